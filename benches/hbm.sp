@@ -1,0 +1,42 @@
+* LOIS: 2 kV HBM zap into the unpowered rail (hbm)
+* HBM network: a 2 kV source with a 10 ns edge behind 100 pF and 1.5 kOhm, which is, by
+* superposition, the charged 100 pF released with a 10 ns edge. Package and bus: 2 nH and
+* 0.1 Ohm into the core node with 100 pF of core load; the rail is read at the core node.
+* Every IP node starts at 0 V (uic). The run lasts 10 us: peak_v is taken over the whole run, so
+* a release before the zap's charge is spent shows as a late rise. At ss_cold the gate decays slowly
+* once the rail has collapsed to about 0.5 V; 10 us lets it pass below 0.5 V inside the run.
+.include ../spice/lois_clamp.spice
+
+Vhbm  nz   0    PWL(0 0 10n 2000)
+Chbm  nz   nc   100p
+Rhbm  nc   npkg 1.5k
+Lpkg  npkg nbus 2n
+Rbus  nbus vdd  0.1
+Cload vdd  0    100p
+
+* en_n tied low through a resistor: the clamp is armed
+Ren   en_n 0 10k
+
+xtrig vdd g en_n 0 lois_trigger
+xbf   vdd g 0 lois_bigfet
+.probe i(xbf)
+
+.tran 0.1n 10u uic
+
+.control
+set num_threads=1
+run
+let rail = v(vdd)
+let gate = v(g)
+let vcap = abs(v(xtrig.a) - v(xtrig.b))
+meas tran peak_v max rail
+meas tran clamp_a max i(xbf:d)
+meas tran vcap_max_v max vcap
+meas tran rail_10ns find rail at=10n
+meas tran g_10ns find gate at=10n
+print peak_v clamp_a vcap_max_v rail_10ns g_10ns
+set wr_singlescale
+set wr_vecnames
+wrdata hbm.dat rail gate
+.endc
+.end

@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Figures from ngspice waveform tables for the clamp sign-off benches.
+
+Reads a table written by ngspice `wrdata` with `set wr_singlescale` and
+`set wr_vecnames`: one header line of vector names (first is `time`), then
+rows of numbers in the same columns. Prints `name = number` lines on stdout.
+Any problem (missing file or column, unparsed line, fewer than 2 rows, time
+not increasing, NaN, a release outside the run) is a message on stderr and
+a non-zero exit, never a zero figure.
+
+Modes:
+  step  columns time, gate. A supply step at --t-step T.
+        release_us: last time at or after T with gate >= --level, minus T.
+          It is the LAST time, not the first falling crossing: a clamp that
+          releases and then re-fires is still on, and a first-crossing
+          measure would miss the re-fire.
+        g_max_v: max gate at or after T.
+  hbm   columns time, rail, gate. The zap starts at t = 0.
+        on_ns: length of the first interval with gate >= --level. It is the
+          first pulse only: a re-fire does not lengthen the protection of the
+          zap, it is a separate event counted in `pulses`.
+        release_us: end of that first interval. pulses: number of intervals.
+        peak_after_v: max rail at or after the release (what the core sees
+          once the clamp lets go).
+  por   columns time, id, trig, gate. A slow power-up.
+        id_peak_ua, trig_peak_v, g_peak_v: the largest value of each (max,
+          not max of abs: a negative spike is not the worst case).
+
+Crossing times are linearly interpolated between samples.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class WaveError(Exception):
+    pass
+
+
+def spice_number(text):
+    """'40u' -> 4e-05, '10n' -> 1e-08, '3e-5' -> 3e-05."""
+    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkgt])?",
+                     text.strip().lower())
+    if not m:
+        raise argparse.ArgumentTypeError("not a number: %r" % text)
+    return float(m.group(1)) * SCALE.get(m.group(2), 1.0)
+
+
+def read_table(path, names):
+    """Return {name: [values]} for the named columns of a wrdata table."""
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise WaveError("cannot read %s: %s" % (path, e.strerror))
+    if not lines:
+        raise WaveError("%s: empty file" % path)
+    header = lines[0].split()
+    if header[0] != "time":
+        raise WaveError("%s: header must start with 'time', got %r" % (path, header[0]))
+    for name in names:
+        if name not in header:
+            raise WaveError("%s: no column %r (has %s)" % (path, name, " ".join(header)))
+    rows = []
+    for n, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise WaveError("%s:%d: %d fields, header has %d" % (path, n, len(fields), len(header)))
+        try:
+            row = [float(x) for x in fields]
+        except ValueError:
+            raise WaveError("%s:%d: cannot parse %r" % (path, n, line.strip()))
+        if not all(math.isfinite(x) for x in row):
+            raise WaveError("%s:%d: NaN or infinite value" % (path, n))
+        if rows and row[0] <= rows[-1][0]:
+            raise WaveError("%s:%d: time not increasing" % (path, n))
+        rows.append(row)
+    if len(rows) < 2:
+        raise WaveError("%s: fewer than 2 rows" % path)
+    return {name: [r[header.index(name)] for r in rows] for name in names}
+
+
+def cross(t0, y0, t1, y1, level):
+    """Time where the segment (t0, y0)-(t1, y1) passes through level."""
+    return t0 + (y0 - level) / (y0 - y1) * (t1 - t0)
+
+
+def value_at(t, y, when):
+    """y at time `when`, interpolated; `when` must lie inside the run."""
+    for i in range(1, len(t)):
+        if t[i] >= when:
+            return y[i - 1] + (y[i] - y[i - 1]) * (when - t[i - 1]) / (t[i] - t[i - 1])
+    raise WaveError("time %g is outside the run" % when)
+
+
+def from_time(t, y, when):
+    """Samples at or after `when`, starting with the interpolated value at it."""
+    if not t[0] <= when <= t[-1]:
+        raise WaveError("time %g is outside the run (%g .. %g)" % (when, t[0], t[-1]))
+    tt = [when] + [x for x in t if x > when]
+    yy = [value_at(t, y, when)] + [v for x, v in zip(t, y) if x > when]
+    return tt, yy
+
+
+def on_intervals(t, y, level):
+    """Maximal (start, end) intervals where y >= level."""
+    spans, start = [], None
+    for i in range(len(t)):
+        if y[i] >= level and start is None:
+            start = t[0] if i == 0 else cross(t[i - 1], y[i - 1], t[i], y[i], level)
+        elif y[i] < level and start is not None:
+            spans.append((start, cross(t[i - 1], y[i - 1], t[i], y[i], level)))
+            start = None
+    if start is not None:
+        raise WaveError("gate still at or above %g V at the end of the run" % level)
+    return spans
+
+
+def mode_step(args):
+    w = read_table(args.path, ["time", "gate"])
+    t, g = w["time"], w["gate"]
+    if t[-1] < args.t_step + args.after - 1e-9 * (t[-1] - t[0]):  # rounding of the sum
+        raise WaveError("run ends at %g s, before the step + %g s (%g s)"
+                        % (t[-1], args.after, args.t_step + args.after))
+    tt, gg = from_time(t, g, args.t_step)
+    spans = on_intervals(tt, gg, args.level)
+    release = spans[-1][1] - args.t_step if spans else 0.0
+    return [("release_us", release * 1e6), ("g_max_v", max(gg))]
+
+
+def mode_hbm(args):
+    w = read_table(args.path, ["time", "rail", "gate"])
+    t, rail, g = w["time"], w["rail"], w["gate"]
+    try:
+        spans = on_intervals(t, g, args.level)
+    except WaveError:
+        raise WaveError("clamp still on at the end of the run (gate >= %g V)" % args.level)
+    if spans:
+        on, release = spans[0][1] - spans[0][0], spans[0][1]
+        peak = max(from_time(t, rail, release)[1])
+    else:
+        on, release, peak = 0.0, 0.0, max(rail)
+    return [("on_ns", on * 1e9), ("release_us", release * 1e6),
+            ("pulses", len(spans)), ("peak_after_v", peak)]
+
+
+def mode_por(args):
+    w = read_table(args.path, ["time", "id", "trig", "gate"])
+    return [("id_peak_ua", max(w["id"]) * 1e6), ("trig_peak_v", max(w["trig"])),
+            ("g_peak_v", max(w["gate"]))]
+
+
+def parse_args(argv):
+    p = argparse.ArgumentParser(description="Figures from ngspice wrdata tables.")
+    sub = p.add_subparsers(dest="mode", required=True)
+    step = sub.add_parser("step", help="release after a supply step")
+    step.add_argument("--t-step", type=spice_number, required=True)
+    step.add_argument("--level", type=spice_number, default=0.1)
+    step.add_argument("--after", type=spice_number, default=30e-6)
+    hbm = sub.add_parser("hbm", help="on-time and rail after an HBM zap")
+    hbm.add_argument("--level", type=spice_number, default=0.5)
+    sub.add_parser("por", help="peaks during a slow power-up")
+    for s in sub.choices.values():
+        s.add_argument("--file", help="table to read (default $SIGNOFF_DIR/MODE.dat)")
+    args = p.parse_args(argv)
+    if args.file:
+        args.path = args.file
+    elif os.environ.get("SIGNOFF_DIR"):
+        args.path = os.path.join(os.environ["SIGNOFF_DIR"], args.mode + ".dat")
+    else:
+        p.error("no --file and SIGNOFF_DIR is not set")
+    return args
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    try:
+        figures = {"step": mode_step, "hbm": mode_hbm, "por": mode_por}[args.mode](args)
+    except WaveError as e:
+        print("waves.py %s: %s" % (args.mode, e), file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print("%s = %s" % (name, value if isinstance(value, int) else "%.6g" % value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LOIS trigger: input inverter with feedback latch} -120 -380 0 0 0.5 0.5 {}
+N 280 -30 280 -280 {lab=vdd}
+N 240 0 220 0 {lab=a}
+N 220 0 220 -240 {lab=a}
+N 280 0 410 0 {lab=vdd}
+N 410 0 410 -280 {lab=vdd}
+N 280 30 430 30 {lab=trig}
+N 430 30 430 -200 {lab=trig}
+N 700 -30 700 -200 {lab=trig}
+N 660 0 640 0 {lab=a}
+N 640 0 640 -240 {lab=a}
+N 700 0 830 0 {lab=vss}
+N 830 0 830 -120 {lab=vss}
+N 700 30 850 30 {lab=vss}
+N 850 30 850 -120 {lab=vss}
+N 1120 -30 1120 -280 {lab=vdd}
+N 1080 0 1060 0 {lab=trig}
+N 1060 0 1060 -200 {lab=trig}
+N 1120 0 1250 0 {lab=vdd}
+N 1250 0 1250 -280 {lab=vdd}
+N 1120 30 1270 30 {lab=b}
+N 1270 30 1270 -160 {lab=b}
+N 1540 -30 1540 -160 {lab=b}
+N 1500 0 1480 0 {lab=trig}
+N 1480 0 1480 -200 {lab=trig}
+N 1540 0 1670 0 {lab=vss}
+N 1670 0 1670 -120 {lab=vss}
+N 1540 30 1690 30 {lab=vss}
+N 1690 30 1690 -120 {lab=vss}
+N 1960 -30 1960 -120 {lab=vss}
+N 1920 0 1900 0 {lab=b}
+N 1900 0 1900 -160 {lab=b}
+N 1960 0 2090 0 {lab=vss}
+N 2090 0 2090 -120 {lab=vss}
+N 1960 30 2110 30 {lab=vss}
+N 2110 30 2110 -120 {lab=vss}
+N 2360 -30 2360 -200 {lab=trig}
+N 2360 30 2510 30 {lab=vss}
+N 2510 30 2510 -120 {lab=vss}
+N 2780 -30 2780 -200 {lab=trig}
+N 2780 30 2930 30 {lab=vss}
+N 2930 30 2930 -120 {lab=vss}
+N 3200 -30 3200 -160 {lab=b}
+N 3200 30 3350 30 {lab=vss}
+N 3350 30 3350 -120 {lab=vss}
+N 0 -280 3420 -280 {lab=vdd}
+N 0 -240 3420 -240 {lab=a}
+N 0 -200 3420 -200 {lab=trig}
+N 0 -160 3420 -160 {lab=b}
+N 0 -120 3420 -120 {lab=vss}
+C {devices/iopin.sym} 0 -280 0 1 {name=p1 lab=vdd}
+C {devices/ipin.sym} 0 -240 0 0 {name=p2 lab=a}
+C {devices/opin.sym} 0 -200 0 1 {name=p3 lab=trig}
+C {devices/opin.sym} 0 -160 0 1 {name=p4 lab=b}
+C {devices/iopin.sym} 0 -120 0 1 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MPA
+l=0.45e-6
+w=10e-6
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 0 0 0 {name=MNA
+l=0.45e-6
+w=3e-6
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 0 0 0 {name=MPF
+l=0.45e-6
+w=4e-6
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 0 {name=MNF
+l=0.45e-6
+w=10e-6
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 0 {name=MCB
+l=20e-6
+w=20e-6
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2360 0 0 0 {name=RT
+w=0.5e-6
+l=2000e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/cap_cpara.sym} 2780 0 0 0 {name=C1
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=C2
+model=cparasitic
+C=20f
+spiceprefix=X}
+T {MPA: INV_A pull-up: trig rises with the rail on a
+fast edge while a is held low} 220 70 0 0 0.25 0.25 {}
+T {MNA: INV_A pull-down: weak, so the trip stays low and
+the hold lasts; stronger released early at hot
+corners} 640 70 0 0 0.25 0.25 {}
+T {MPF: INV_FB pull-up: holds b at vdd in standby,
+bootstraps Mcap on a slow ramp} 1060 70 0 0 0.25 0.25 {}
+T {MNF: INV_FB pull-down: pulls b to 0 once trig passes
+threshold, latches on} 1480 70 0 0 0.25 0.25 {}
+T {MCB: ~1.9 pF on b: keeps b heavy so it is not coupled
+up through the driver PMOS gate on a zap
+(without it the clamp fired late, 3.68 V peak)} 1900 70 0 0 0.25 0.25 {}
+T {RT: ~1 MOhm trig leaker: keeps trig at 0 on a slow
+ramp at -40 C where no subthreshold leakage does
+it; 400 kOhm released the latch early} 2320 70 0 0 0.25 0.25 {}
+T {C1: wire load, trig (kept light)} 2740 70 0 0 0.25 0.25 {}
+T {C2: wire load, b (long run to the driver)} 3160 70 0 0 0.25 0.25 {}
