@@ -18,3 +18,18 @@ clean-netlists:
 	rm -f $(NETLISTS)
 
 # --- further targets (simulation, tests, signoff) go below this line -------
+
+.PHONY: hbm test
+
+# The main job: 2 kV HBM at the typical corner on the schematic (rail peak, clamp current).
+hbm: netlists
+	tclsh scripts/hbm.tcl
+
+# The project's tests and the sign-off of every configuration in signoff/.
+test: netlists
+	tclsh scripts/test.tcl
+
+.PHONY: blocks
+# Block benches (Mcap C-V, INV_A trip, BigFET I-V) at every corner, and the two block plots.
+blocks: netlists
+	tclsh scripts/blocks.tcl

@@ -32,9 +32,15 @@ let vcap = abs(v(xtrig.a) - v(xtrig.b))
 meas tran peak_v max rail
 meas tran clamp_a max i(xbf:d)
 meas tran vcap_max_v max vcap
-meas tran rail_10ns find rail at=10n
-meas tran g_10ns find gate at=10n
-print peak_v clamp_a vcap_max_v rail_10ns g_10ns
+* Turn-on tracking through the 10 ns edge: once the rail passes 1.2 V, g should stay within
+* 0.3 V of it (g_track_min_v = least g - rail from then to 10 ns), and the rail at most 2.5 V
+* (rail_edge_max_v, the peak over the first 10 ns).
+meas tran rail_edge_max_v max rail from=0 to=10n
+meas tran t_rail_1v2 when rail=1.2 rise=1
+let inwin = (time ge t_rail_1v2) * (time le 10n)
+let gtrack = gate - rail + 100 * (1 - inwin)
+meas tran g_track_min_v min gtrack
+print peak_v clamp_a vcap_max_v rail_edge_max_v g_track_min_v
 set wr_singlescale
 set wr_vecnames
 wrdata hbm.dat rail gate

@@ -1,0 +1,52 @@
+#!/usr/bin/env tclsh
+# `make test`: the project's own tests, then the sign-off of every configuration in signoff/.
+#   1. the measurement script's tests (pytest, tests/test_waves.py; they run ngspice too)
+#   2. `signoff run` on each signoff/*.toml that is a configuration (not a limits include)
+#   3. signoff/pending, printed whole
+# Any step that fails, or a verdict other than SIGNOFF PASS or SIGNOFF OPEN, fails the target.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+proc run {args} {
+    puts ">>> $args"
+    if {[catch {exec {*}$args >@stdout 2>@stderr} err opts]} {
+        puts stderr "test.tcl: failed: $args"
+        exit 1
+    }
+}
+
+run python3 -m pytest -q tests
+
+set configs {}
+foreach f [lsort [glob -nocomplain signoff/*.toml]] {
+    if {[string match *.limits.toml $f]} continue
+    lappend configs $f
+}
+if {![llength $configs]} {
+    puts stderr "test.tcl: no configuration in signoff/"
+    exit 1
+}
+set failed 0
+foreach cfg $configs {
+    puts ">>> signoff run $cfg"
+    set log [file join build [file rootname [file tail $cfg]].signoff.log]
+    file mkdir build
+    set rc [catch {exec signoff run $cfg 2>@1 | tee $log >@stdout}]
+    set f [open $log]; set lines [split [string trimright [read $f]] \n]; close $f
+    set verdict [lindex $lines end]
+    if {$verdict ni {"SIGNOFF PASS" "SIGNOFF OPEN"}} {
+        puts stderr "test.tcl: $cfg: verdict '$verdict'"
+        set failed 1
+    } elseif {$rc} {
+        puts stderr "test.tcl: $cfg: signoff exited non-zero"
+        set failed 1
+    }
+}
+
+puts "\n==== signoff/pending (every row not yet met and every part not yet built) ===="
+if {![file exists signoff/pending]} {
+    puts stderr "test.tcl: signoff/pending is missing"
+    exit 1
+}
+set f [open signoff/pending]; puts [read $f]; close $f
+exit $failed
