@@ -31,7 +31,7 @@ foreach cfg $configs {
     puts ">>> signoff run $cfg"
     set log [file join build [file rootname [file tail $cfg]].signoff.log]
     file mkdir build
-    set rc [catch {exec signoff run $cfg 2>@1 | tee $log >@stdout}]
+    set rc [catch {exec signoff run $cfg |& tee $log >@stdout}]
     set f [open $log]; set lines [split [string trimright [read $f]] \n]; close $f
     set verdict [lindex $lines end]
     if {$verdict ni {"SIGNOFF PASS" "SIGNOFF OPEN"}} {
