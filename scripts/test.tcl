@@ -34,7 +34,8 @@ foreach cfg $configs {
     set rc [catch {exec signoff run $cfg |& tee $log >@stdout}]
     set f [open $log]; set lines [split [string trimright [read $f]] \n]; close $f
     set verdict [lindex $lines end]
-    if {$verdict ni {"SIGNOFF PASS" "SIGNOFF OPEN"}} {
+    # the verdict is the last line: "SIGNOFF PASS ..." or "SIGNOFF OPEN ..." (all that failed is pending)
+    if {![regexp {^SIGNOFF (PASS|OPEN)( |$)} $verdict]} {
         puts stderr "test.tcl: $cfg: verdict '$verdict'"
         set failed 1
     } elseif {$rc} {

@@ -69,7 +69,12 @@ current is then 2.9 mA and the rail after release peaks at 0.50 V: the charge is
 review's R1 requires; the 1.0 us figure is the budget for the latch, read here through g.
 Attempt 1: R from 800 um to 1000 um of rppd (412 to 515 kOhm), in a copy of the netlist:
 `signoff sim signoff/lois.toml hbm --corner ff_hot --samples 0`: on-time 916.45 ns against
-916.53 ns, unchanged. Row `hbm_hold` stays pending with this figure.
+916.53 ns, unchanged.
+Attempt 2: Mcap 40 um wide instead of 30 um, same run: 916.47 ns.
+Attempt 3: INV_A's NMOS 2 um instead of 3 um (a lower trip), same run: 916.49 ns.
+Analysis and the three attempts agree: at ff_hot the figure is set by the rail's collapse, not by
+the detector; with g at most the rail, g > 0.5 V until 1.0 us needs the rail above 0.5 V then,
+which only a weaker BigFET would give. Row `hbm_hold` stays pending, printed with 0.918 us.
 
 ## 10. At -40 C the armed clamp does not fire on a fast power-up to 1.32 V
 Cause: at -40 C INV_A's PMOS, with about 1.3 V of gate drive against a raised threshold, does not
