@@ -15,5 +15,5 @@ the part of the work that will close it. Figures are from the schematic. "signof
 | R6. A floating or coupled en_n disables the clamp | closed on the schematic | signoff run, rows `hbmopen_*` and `hbminv_*` at every corner: en_n open with 0.3 pF to each rail, worst peak 2.518 V and on-time 917 ns; en_n driven by an inverter on the zapped rail, worst peak 2.518 V and on-time 916 ns, the same as with en_n tied low. At tt en_n reaches 1.11 V (open) and 2.01 V (inverter). |
 | R7. A power-on ramp from 0 V starts like a zap | closed on the schematic | One sizing passes por and hbm together at every corner (signoff run: por worst 2.22 uA at ss_cold, hbm worst 2.519 V at ss_cold). Mismatch, 30 samples each, by signoff sim por at tt, ss_cold and ff_hot: trig at most 0.0032 V (latch_off, 0.3 V), drain current at most 2.26 uA (por_peak_mc, 100 uA); signoff run refuses these two locked rows (pending). |
 | R8. Corners that never reached the RC extremes; a start-up row that could not fail | closed | The locked corners cross rppd against the transistors; latch_off is the peak of trig over the ramp and 10 us after (figures in R7). The zap under mismatch: row `hbm_mc`, 30 samples at every corner (signoff run): worst rail peak 2.532 V. |
-| R9. Turn-on target that rewarded a late clamp | open: the budget is missed; the limit is met | signoff sim hbm at ss_cold prints both: the rail peaks at 2.519 V in the 10 ns edge (budget 2.5 V), and g lags the rail by up to 1.23 V after the rail passes 1.2 V (budget 0.3 V). The peak is 0.78 V under the 3.3 V limit. With b held at 0 V the driver's PMOS has the whole rail as its gate drive, so near a 1.2 V rail g trails the rail by about the hv PMOS threshold (when the rail passes 1.2 V at ss_cold, g is still about 0 V): the 0.3 V tracking target cannot hold just past 1.2 V with these devices, and is read here as a miss of the budget, not of a limit. The rail's edge peak (2.519 V against 2.5 V) goes with the corner and layout work, where the wiring's resistance adds to the peak. |
+| R9. Turn-on target that rewarded a late clamp | open: the budgets are missed; the limit is met | signoff sim hbm at ss_cold prints both: the rail peaks at 2.519 V in the 10 ns edge (budget 2.5 V), and after the rail passes 1.2 V g lags it by up to 1.23 V (budget 0.3 V), at 1.9 ns, with the rail at 2.30 V and g at 1.07 V (read from that run's hbm.dat). The peak is 0.78 V under the 3.3 V limit. A faster turn-on (a larger driver, a lighter trig) is for the corner work, where the layout's wiring resistance will add to the peak. |
 | R10. Area share inconsistent with the hold | open: layout | The share of R and Mcap against the BigFET is reported from the drawn layout. |
