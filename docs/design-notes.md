@@ -15,9 +15,9 @@ the heavy node of the loop, as the architecture asks, and INV_FB's pull-down hol
 2.35 V at tt (`signoff sim signoff/lois.toml hbm --corner tt`).
 
 ## 2. trig dragged up during the 10 us power-on ramp at ss_cold: latch_off failed
-Cause: at -40 C no subthreshold leakage holds trig at 0 V while every device is below threshold;
-the capacitances of INV_A's PMOS (gate on a, which follows the rail) pulled trig to about half the
-rail: trig_peak 0.35 V against the 0.3 V limit.
+Cause: at -40 C no subthreshold leakage holds trig at 0 V while every device is below threshold,
+so capacitive coupling from the rising rail dragged trig up: trig_peak 0.35 V against the 0.3 V
+limit. Which device's capacitance dominated was not separated in those runs.
 Fix: RT, a 1 MOhm rppd leaker from trig to vss in `lois_fci`. A 400 kOhm leaker was tried first:
 it held trig but fought INV_A's PMOS on a collapsing HBM rail and released the latch early at
 ss_hot and ff_hot, and the rail recharged to about 12 V (see note 3).
