@@ -19,16 +19,25 @@ STYLE = {"tt": "k-", "ss_hot": "r-", "ss_cold": "b-", "ff_hot": "r--", "ff_cold"
 
 
 def read_table(path):
-    """wrdata table with a header row of names: {name: [values]}."""
+    """wrdata table with a header row of names: {name: [values]}. A file without a header, without
+    rows, or with a line that does not hold one number per name stops the script."""
     with open(path) as f:
         names = f.readline().split()
+        if not names:
+            sys.exit("plot_blocks.py: %s: no header of names" % path)
         cols = {n: [] for n in names}
         for line in f:
             vals = line.split()
-            if len(vals) != len(names):
+            try:
+                if len(vals) != len(names):
+                    raise ValueError
+                nums = [float(v) for v in vals]
+            except ValueError:
                 sys.exit("plot_blocks.py: %s: cannot read line %r" % (path, line.strip()))
-            for n, v in zip(names, vals):
-                cols[n].append(float(v))
+            for n, v in zip(names, nums):
+                cols[n].append(v)
+    if not cols[names[0]]:
+        sys.exit("plot_blocks.py: %s: no rows" % path)
     return cols
 
 
@@ -42,6 +51,15 @@ def tables(bench, root="build/signoff"):
         if corner not in found or os.path.getmtime(path) > os.path.getmtime(found[corner]):
             found[corner] = path
     return {c: read_table(found[c]) for c in CORNERS if c in found}
+
+
+def finish(plt, fig, ax, path, loc):
+    """Grid, legend, and the PNG written to path."""
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc=loc)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
 
 
 def main():
@@ -63,11 +81,7 @@ def main():
         ax.set_xlabel("bias a - b (V)")
         ax.set_ylabel("C at node a (pF)")
         ax.set_title("Mcap C-V at 100 kHz\n(schematic, signoff sim mcapcv at each corner)", fontsize=9)
-        ax.grid(True, lw=0.3)
-        ax.legend(fontsize=7, loc="lower right")
-        fig.tight_layout()
-        fig.savefig("docs/plots/mcap_cv.png")
-        plt.close(fig)
+        finish(plt, fig, ax, "docs/plots/mcap_cv.png", "lower right")
         done += 1
     else:
         print("plot_blocks: no mcapcv tables under build/signoff", file=sys.stderr)
@@ -89,11 +103,7 @@ def main():
                      fontsize=9)
         ax.set_xlim(0, top)
         ax.set_ylim(0, None)
-        ax.grid(True, lw=0.3)
-        ax.legend(fontsize=7, loc="upper left")
-        fig.tight_layout()
-        fig.savefig("docs/plots/inva_trip.png")
-        plt.close(fig)
+        finish(plt, fig, ax, "docs/plots/inva_trip.png", "upper left")
         done += 1
     else:
         print("plot_blocks: no invtrip tables under build/signoff", file=sys.stderr)

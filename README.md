@@ -60,7 +60,8 @@ corner is named. Nothing is drawn yet, so no figure comes from an extracted layo
 
 The project's own rows (`signoff/lois.toml`) add HBM under mismatch at every corner (`hbm_mc`:
 worst rail peak 2.532 V over 30 samples at each of the five corners),
-the hold, one pulse, Mcap's voltage under the zap, HBM with en_n open and with en_n driven by an
+the hold, one pulse, Mcap's voltage under the zap, the architecture's turn-on and power-on budgets
+(`turn_on_rail`, `turn_on_track`, `por_g`: all three missed and pending), HBM with en_n open and with en_n driven by an
 inverter on the zapped rail, the latch forced on timing out, and en_n through a fast power-up.
 What is unmet or not built stands in `signoff/pending`, which CI prints; `docs/review.md` gives the
 run that closes each finding of the design review, and `docs/design-notes.md` the failures met on
