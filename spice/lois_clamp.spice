@@ -10,6 +10,15 @@ xrc   vdd a b vss       lois_rc
 xfci  vdd a trig b vss  lois_fci
 xdrv  vdd b g vss       lois_drv
 xkeep g trig en_n vss   lois_keep
+* Estimated wire loads of the nets between leaves, which no layout draws (the kit's
+* cparasitic, which follows the cap corner). The wiring inside a drawn leaf is extracted.
+xca   a    vss cparasitic C=5f     $ a: R to INV_A's gates, short
+xct   trig vss cparasitic C=5f     $ trig: INV_A to INV_FB and the keeper, kept light
+xcb   b    vss cparasitic C=20f    $ b: INV_FB to Mcap's gate and the driver's 500 um of gate
+* g's route from the driver to the BigFET's gate bus: at most 0.5 pF (the peak moves about
+* 0.16 V a pF); about 100 um of wide metal beside the array, estimated at 0.2 pF. It sits here,
+* at the trigger's output, so that benches that place the BigFET apart still see it.
+xcg   g    vss cparasitic C=200f
 .ends lois_trigger
 
 * The whole clamp between the rail and ground; en_n active low (vss or open: armed).

@@ -20,9 +20,6 @@ N 700 0 830 0 {lab=vss}
 N 830 0 830 -120 {lab=vss}
 N 700 30 850 30 {lab=vss}
 N 850 30 850 -120 {lab=vss}
-N 1100 -30 1100 -160 {lab=g}
-N 1100 30 1250 30 {lab=vss}
-N 1250 30 1250 -120 {lab=vss}
 N 0 -240 1320 -240 {lab=vdd}
 N 0 -200 1320 -200 {lab=b}
 N 0 -160 1320 -160 {lab=g}
@@ -45,12 +42,7 @@ ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C1
-model=cparasitic
-C=200f
-spiceprefix=X}
 T {MPD: charges the ~14 pF BigFET gate within the 10 ns
 edge: g >= rail - 0.3 V} 220 70 0 0 0.25 0.25 {}
 T {MND: holds g at 0 in standby and on a power-up
 against the BigFET Cgd} 640 70 0 0 0.25 0.25 {}
-T {C1: wire load of the gate bus to the BigFET array} 1060 70 0 0 0.25 0.25 {}

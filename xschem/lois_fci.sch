@@ -44,12 +44,6 @@ N 2110 30 2110 -120 {lab=vss}
 N 2360 -30 2360 -200 {lab=trig}
 N 2360 30 2510 30 {lab=vss}
 N 2510 30 2510 -120 {lab=vss}
-N 2780 -30 2780 -200 {lab=trig}
-N 2780 30 2930 30 {lab=vss}
-N 2930 30 2930 -120 {lab=vss}
-N 3200 -30 3200 -160 {lab=b}
-N 3200 30 3350 30 {lab=vss}
-N 3350 30 3350 -120 {lab=vss}
 N 0 -280 3420 -280 {lab=vdd}
 N 0 -240 3420 -240 {lab=a}
 N 0 -200 3420 -200 {lab=trig}
@@ -103,14 +97,6 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {sg13g2_pr/cap_cpara.sym} 2780 0 0 0 {name=C1
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=C2
-model=cparasitic
-C=20f
-spiceprefix=X}
 T {MPA: INV_A pull-up: trig rises with the rail on a
 fast edge while a is held low} 220 70 0 0 0.25 0.25 {}
 T {MNA: INV_A pull-down: weak, so the trip stays low and
@@ -126,5 +112,3 @@ up through the driver PMOS gate on a zap
 T {RT: ~1 MOhm trig leaker: keeps trig at 0 on a slow
 ramp at -40 C where no subthreshold leakage does
 it; 400 kOhm released the latch early} 2320 70 0 0 0.25 0.25 {}
-T {C1: wire load, trig (kept light)} 2740 70 0 0 0.25 0.25 {}
-T {C2: wire load, b (long run to the driver)} 3160 70 0 0 0.25 0.25 {}

@@ -40,9 +40,6 @@ N 2380 0 2510 0 {lab=vss}
 N 2510 0 2510 -160 {lab=vss}
 N 2380 30 2530 30 {lab=vss}
 N 2530 30 2530 -160 {lab=vss}
-N 2780 -30 2780 -120 {lab=dis}
-N 2780 30 2930 30 {lab=vss}
-N 2930 30 2930 -160 {lab=vss}
 N 0 -280 3000 -280 {lab=g}
 N 0 -240 3000 -240 {lab=trig}
 N 0 -200 3000 -200 {lab=en_n}
@@ -97,10 +94,6 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2780 0 0 0 {name=C1
-model=cparasitic
-C=5f
-spiceprefix=X}
 T {RF: ~20 kOhm: with CF filters en_n (a glitch or a
 coupled pin inside the turn-on does not disable)} 220 70 0 0 0.25 0.25 {}
 T {CF: ~0.5 pF MOS capacitor of the en_n filter} 640 70 0 0 0.25 0.25 {}
@@ -111,4 +104,3 @@ cannot be disabled mid-zap} 1480 70 0 0 0.25 0.25 {}
 T {MK1: keeper: holds g at vss when en_n is high} 1900 70 0 0 0.25 0.25 {}
 T {MK2: keeper: holds trig at vss when en_n is high, so
 the latch stays off} 2320 70 0 0 0.25 0.25 {}
-T {C1: wire load of dis} 2740 70 0 0 0.25 0.25 {}

@@ -16,9 +16,6 @@ N 700 0 830 0 {lab=a}
 N 830 0 830 -200 {lab=a}
 N 700 30 850 30 {lab=a}
 N 850 30 850 -200 {lab=a}
-N 1100 -30 1100 -200 {lab=a}
-N 1100 30 1250 30 {lab=vss}
-N 1250 30 1250 -120 {lab=vss}
 N 0 -240 1320 -240 {lab=vdd}
 N 0 -200 1320 -200 {lab=a}
 N 0 -160 1320 -160 {lab=b}
@@ -42,12 +39,7 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C1
-model=cparasitic
-C=5f
-spiceprefix=X}
 T {R: ~412 kOhm: with Mcap sets the hold (>= 1 us at
 every corner under HBM)} 220 70 0 0 0.25 0.25 {}
 T {Mcap: lv oxide, ~3x hv C/area; own n-well on a; 0 V
 across it in standby (a = b = vdd)} 640 70 0 0 0.25 0.25 {}
-T {C1: estimated wire load of node a} 1060 70 0 0 0.25 0.25 {}
