@@ -20,6 +20,9 @@ N 700 0 830 0 {lab=vss}
 N 830 0 830 -120 {lab=vss}
 N 700 30 850 30 {lab=vss}
 N 850 30 850 -120 {lab=vss}
+N 1100 -30 1100 -160 {lab=g}
+N 1100 30 1250 30 {lab=vss}
+N 1250 30 1250 -120 {lab=vss}
 N 0 -240 1320 -240 {lab=vdd}
 N 0 -200 1320 -200 {lab=b}
 N 0 -160 1320 -160 {lab=g}
@@ -30,8 +33,8 @@ C {devices/opin.sym} 0 -160 0 1 {name=p3 lab=g}
 C {devices/iopin.sym} 0 -120 0 1 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MPD
 l=0.45e-6
-w=400e-6
-ng=40
+w=800e-6
+ng=80
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -42,7 +45,19 @@ ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-T {MPD: charges the ~14 pF BigFET gate within the 10 ns
-edge: g >= rail - 0.3 V} 220 70 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RG
+w=0.5e-6
+l=100e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {MPD: 800 um: charges the ~14 pF BigFET gate in the
+10 ns edge; 400 um gave 2.34 V at ss_cold, 800 um 2.27 V} 220 70 0 0 0.25 0.25 {}
+T {RG: ~52 kOhm gate pull-down: holds g under 80 mV
+while every device is subthreshold at the start of a
+10 us ramp (65 mV at ff_hot, 0.19 V without); 40 uA at
+g = 2 V against the driver's tens of mA} 1060 70 0 0 0.25 0.25 {}
 T {MND: holds g at 0 in standby and on a power-up
 against the BigFET Cgd} 640 70 0 0 0.25 0.25 {}

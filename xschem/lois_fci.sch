@@ -83,8 +83,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 0 {name=MCB
-l=20e-6
-w=20e-6
+l=40e-6
+w=40e-6
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -106,9 +106,10 @@ T {MPF: INV_FB pull-up: holds b at vdd in standby,
 bootstraps Mcap on a slow ramp} 1060 70 0 0 0.25 0.25 {}
 T {MNF: INV_FB pull-down: pulls b to 0 once trig passes
 threshold, latches on} 1480 70 0 0 0.25 0.25 {}
-T {MCB: ~1.9 pF on b: keeps b heavy so it is not coupled
-up through the driver PMOS gate on a zap
-(without it the clamp fired late, 3.68 V peak)} 1900 70 0 0 0.25 0.25 {}
+T {MCB: ~7.5 pF on b: keeps b heavy so that INV_FB's
+pull-up and the driver PMOS gate do not couple it up on
+a zap; 20 um gave 2.73 V at ss_cold, 40 um 2.34 V; 60 um
+lifts g to 0.25 V on the ramp (b lags the rail)} 1900 70 0 0 0.25 0.25 {}
 T {RT: ~1 MOhm trig leaker: keeps trig at 0 on a slow
 ramp at -40 C where no subthreshold leakage does
 it; 400 kOhm released the latch early} 2320 70 0 0 0.25 0.25 {}
