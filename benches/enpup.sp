@@ -6,10 +6,10 @@
 * 1 us before vdd rises (the en_n filter settles in about 20 ns).
 .include ../spice/lois_clamp.spice
 
-Vsup  nsup 0 PWL(0 0 1u 0 1.005u {1.32 + 0})
+Vsup  nsup 0 PWL(0 0 1u 0 1.005u 1.32)
 Rsup  nsup vdd 10
 Cload vdd 0 100p
-Ven   nen 0 PWL(0 0 10n {1.32 + 0})
+Ven   nen 0 PWL(0 0 10n 1.32)
 Ren   nen en_n 10k
 
 xtrig vdd g en_n 0 lois_trigger

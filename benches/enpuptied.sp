@@ -5,7 +5,7 @@
 * and g at vss only if dis rises before the clamp fires: this run shows whether it does.
 .include ../spice/lois_clamp.spice
 
-Vsup  nsup 0 PWL(0 0 1u 0 1.005u {1.32 + 0})
+Vsup  nsup 0 PWL(0 0 1u 0 1.005u 1.32)
 Rsup  nsup vdd 10
 Cload vdd 0 100p
 Ren   vdd en_n 10k

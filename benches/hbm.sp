@@ -7,7 +7,9 @@
 * once the rail has collapsed to about 0.5 V; 10 us lets it pass below 0.5 V inside the run.
 .include ../spice/lois_clamp.spice
 
-Vhbm  nz   0    PWL(0 0 10n 2000)
+* The zap's charge voltage in kV: 2 for every row; `make hbm-kv` sets 3 and 4 with --at hbm_kv=.
+.param hbm_kv = 2
+Vhbm  nz   0    PWL(0 0 10n {hbm_kv * 1000})
 Chbm  nz   nc   100p
 Rhbm  nc   npkg 1.5k
 Lpkg  npkg nbus 2n

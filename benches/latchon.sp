@@ -5,7 +5,7 @@
 * waves.py reads the gate from 10 ns on: release_us is the last time g >= 0.1 V after that.
 .include ../spice/lois_clamp.spice
 
-Vsup  nsup 0 {1.32 + 0}
+Vsup  nsup 0 1.32
 Rsup  nsup vdd 10
 Cload vdd 0 100p
 Ren   en_n 0 10k

@@ -5,7 +5,7 @@
 * of it, of trig and of g over the whole run.
 .include ../spice/lois_clamp.spice
 
-Vsup  nsup 0 PWL(0 0 1u {1.32 + 0})
+Vsup  nsup 0 PWL(0 0 1u 1.32)
 Rsup  nsup vdd 10
 Cload vdd 0 100p
 Ren   en_n 0 10k

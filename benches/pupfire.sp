@@ -4,7 +4,7 @@
 * the ramp that the enpup bench uses to show that en_n, driven high beforehand, keeps it off.
 .include ../spice/lois_clamp.spice
 
-Vsup  nsup 0 PWL(0 0 5n {1.32 + 0})
+Vsup  nsup 0 PWL(0 0 5n 1.32)
 Rsup  nsup vdd 10
 Cload vdd 0 100p
 Ren   en_n 0 10k

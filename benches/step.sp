@@ -5,7 +5,7 @@
 * (0 if never), so a release followed by a re-fire still counts as on.
 .include ../spice/lois_clamp.spice
 
-Vsup  nsup 0 PWL(0 0 10u {1.32 + 0} 40u {1.32 + 0} 40.01u {1.82 + 0})
+Vsup  nsup 0 PWL(0 0 10u 1.32 40u 1.32 40.01u 1.82)
 Rsup  nsup vdd 10
 Cload vdd 0 100p
 Ren   en_n 0 10k

@@ -73,7 +73,7 @@ Attempt 1: R from 800 um to 1000 um of rppd (412 to 515 kOhm), in a copy of the 
 Attempt 2: Mcap 40 um wide instead of 30 um, same run: 916.47 ns.
 Attempt 3: INV_A's NMOS 2 um instead of 3 um (a higher trip, so a charges further before the
 latch lets go), same run: 916.49 ns.
-The three records, re-run by `scripts/hbm_hold_attempts.sh`, are `docs/attempts/hbm_hold_{1,2,3}.txt`.
+The three records, re-run by `scripts/hbm_hold_attempts.sh`, are `doc/attempts/hbm_hold_{1,2,3}.txt`.
 Analysis and the three attempts agree: at ff_hot the figure is set by the rail's collapse, not by
 the detector; with g at most the rail, g > 0.5 V until 1.0 us needs the rail above 0.5 V then,
 which only a weaker BigFET would give. Row `hbm_hold` stays pending, printed with 0.918 us.
