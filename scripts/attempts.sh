@@ -1,6 +1,6 @@
 #!/bin/bash
 # Writes doc/attempts/ROW_{1,2,3}.txt: the three recorded attempts at a row that stays out of reach.
-#   scripts/attempts.sh hbm_hold | turn_on_track
+#   scripts/attempts.sh hbm_hold | turn_on_track | por_g
 # Each attempt changes sizes in a copy of the project's netlists (a clone of HEAD, `make netlists`,
 # then sed on build/*.spice) and runs the row's bench at the corner where the row is missed, with no
 # mismatch, on the schematic view. Run from the project's root after a commit; one thread a run.
@@ -11,9 +11,10 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 case $row in
   hbm_hold|turn_on_track) bench=hbm ;;
+  por_g) bench=por ;;
   *) echo "attempts.sh: no attempts listed for row $row" >&2; exit 2 ;;
 esac
-corner=$( [ "$row" = hbm_hold ] && echo ff_hot || echo ss_cold )
+case $row in hbm_hold|por_g) corner=ff_hot ;; *) corner=ss_cold ;; esac
 attempt() {  # N what [netlist sed-expression device-regex]...
   local n=$1 what=$2 d=$work/$1
   shift 2
@@ -56,6 +57,14 @@ case $row in
     attempt 3 "INV_A's PMOS and INV_FB's NMOS from 10 to 30 um, so that trig rises and b falls sooner" \
       lois_fci.spice 's/^XMPA trig a vdd vdd sg13_hv_pmos w=10e-6/XMPA trig a vdd vdd sg13_hv_pmos w=30e-6/' '^XMPA ' \
       lois_fci.spice 's/^XMNF b trig vss vss sg13_hv_nmos w=10e-6/XMNF b trig vss vss sg13_hv_nmos w=30e-6/' '^XMNF ' & pids+=($!)
+    ;;
+  por_g)
+    attempt 1 "RG from 200 to 150 um of rppd (104 to 78 kOhm), a stronger hold of g at the start of the ramp" \
+      lois_drv.spice 's/^XRG g vss vss rppd w=0.5e-6 l=200e-6/XRG g vss vss rppd w=0.5e-6 l=150e-6/' '^XRG ' & pids+=($!)
+    attempt 2 "the driver NMOS from 100 to 600 um, a stronger pull-down of g while b lags the rail" \
+      lois_drv.spice 's/^XMND g b vss vss sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10/XMND g b vss vss sg13_hv_nmos w=600e-6 l=0.45e-6 ng=60/' '^XMND ' & pids+=($!)
+    attempt 3 "MCB from 40 to 30 um square, a lighter b that follows the ramp more closely" \
+      lois_fci.spice 's/^XMCB vss b vss vss sg13_hv_nmos w=40e-6 l=40e-6/XMCB vss b vss vss sg13_hv_nmos w=30e-6 l=30e-6/' '^XMCB ' & pids+=($!)
     ;;
 esac
 fail=0

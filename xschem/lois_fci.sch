@@ -70,7 +70,7 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 0 0 0 {name=MPF
 l=0.45e-6
-w=8e-6
+w=4e-6
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -102,10 +102,9 @@ fast edge while a is held low} 220 70 0 0 0.25 0.25 {}
 T {MNA: INV_A pull-down: weak, so the trip stays low and
 the hold lasts; stronger released early at hot
 corners} 640 70 0 0 0.25 0.25 {}
-T {MPF: 8 um INV_FB pull-up: holds b at vdd in standby,
-bootstraps Mcap on a slow ramp, and with en_n high lifts
-the heavy b within 50 ns of a 5 ns power-up (4 um left
-49 mA in the BigFET at ff_hot)} 1060 70 0 0 0.25 0.25 {}
+T {MPF: INV_FB pull-up: holds b at vdd in standby,
+bootstraps Mcap on a slow ramp; 8 um released the hold
+at 0.82 us at ss_cold and the rail recharged to 5.4 V} 1060 70 0 0 0.25 0.25 {}
 T {MNF: INV_FB pull-down: pulls b to 0 once trig passes
 threshold, latches on} 1480 70 0 0 0.25 0.25 {}
 T {MCB: ~7.5 pF on b: keeps b heavy so that INV_FB's

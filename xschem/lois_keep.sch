@@ -82,8 +82,8 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 0 0 0 {name=MK1
 l=0.45e-6
-w=40e-6
-ng=1
+w=100e-6
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -101,8 +101,9 @@ T {RPD: ~200 kOhm weak pull-down: an open en_n leaves
 the clamp armed} 1060 70 0 0 0.25 0.25 {}
 T {MNG: holds dis at vss while g is high: the clamp
 cannot be disabled mid-zap} 1480 70 0 0 0.25 0.25 {}
-T {MK1: 40 um keeper: holds g at vss when en_n is high,
-against the 800 um driver until b has risen (10 um
-left 72 uA at ff_hot 50 ns after a 5 ns power-up)} 1900 70 0 0 0.25 0.25 {}
+T {MK1: 100 um keeper: holds g at vss when en_n is high,
+against the 800 um driver until the heavy b has risen
+(10 um left 49 mA, 60 um 4.5 uA at ff_hot 50 ns after
+a 5 ns power-up; 100 um 2.2 uA)} 1900 70 0 0 0.25 0.25 {}
 T {MK2: keeper: holds trig at vss when en_n is high, so
 the latch stays off} 2320 70 0 0 0.25 0.25 {}
