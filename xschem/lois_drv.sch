@@ -47,7 +47,7 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=RG
 w=0.5e-6
-l=200e-6
+l=600e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -55,10 +55,10 @@ b=0
 m=1}
 T {MPD: 800 um: charges the ~14 pF BigFET gate in the
 10 ns edge; 400 um gave 2.34 V at ss_cold, 800 um 2.27 V} 220 70 0 0 0.25 0.25 {}
-T {RG: ~104 kOhm gate pull-down: holds g near 0.1 V while
-every device is subthreshold at the start of a 10 us ramp
-(0.11 V at ff_hot, 0.25 V without); 52 kOhm gave 65 mV but
-ended the hold at ss_cold at 0.99 us, and the rail rose
-again to 2.54 V} 1060 70 0 0 0.25 0.25 {}
+T {RG: ~310 kOhm gate pull-down: holds g while every device
+is subthreshold at the start of a 10 us ramp (BigFET 8.5 uA
+at ff_hot, 60 uA without); 104 kOhm ended the hold at
+ss_cold at 1.10 us and the rail rose again to 1.74 V, 310 kOhm
+holds to 1.65 us with 0.89 V after} 1060 70 0 0 0.25 0.25 {}
 T {MND: holds g at 0 in standby and on a power-up
 against the BigFET Cgd} 640 70 0 0 0.25 0.25 {}

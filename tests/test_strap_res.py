@@ -1,0 +1,98 @@
+"""Known-answer tests of layout/strap_res.tcl, run as the layout script runs it (tclsh).
+
+Kit figures used below (layout/strap_res.tcl cites them): Metal3 0.088, TopMetal1 0.018 and
+TopMetal2 0.011 ohm/sq, TopVia2 1.1 ohm a cut, TC1 0.00353 /K about 27 C. So the factor at
+125 C is 1 + 0.00353 * 98 = 1.34594 and at -40 C it is 1 - 0.00353 * 67 = 0.76349. Each
+answer is checked to 1e-6 relative: a factor of 2, a lost third of a spread strap or a
+coefficient with the wrong sign (0.65406 at 125 C) is far outside that.
+"""
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PROCS = ROOT / "layout" / "strap_res.tcl"
+TCLSH = shutil.which("tclsh")
+
+
+def tcl(body):
+    """Source the procs, run body, return (exit code, stdout, stderr)."""
+    if TCLSH is None:
+        pytest.fail("no tclsh on PATH")
+    # A script file, not stdin: tclsh reading stdin goes on after an error and exits 0.
+    with tempfile.TemporaryDirectory() as tmp:
+        script = Path(tmp) / "case.tcl"
+        script.write_text("source {%s}\n%s\n" % (PROCS, body))
+        p = subprocess.run([TCLSH, str(script)], capture_output=True, text=True, timeout=60)
+    return p.returncode, p.stdout.strip(), p.stderr.strip()
+
+
+def value(expr):
+    code, out, err = tcl("puts [%s]" % expr)
+    assert code == 0, err
+    return float(out)
+
+
+def test_end_fed_strap_and_temperature():
+    # Metal3, 100 um by 10 um, end to end: 0.088 * 100 / 10 = 0.88 ohm at 27 C.
+    assert value("strap_res::strap m3 100 10 end") == pytest.approx(0.88, rel=1e-6)
+    # At 125 C: 0.88 * 1.34594 = 1.1844272; at -40 C: 0.88 * 0.76349 = 0.6718712.
+    assert value("strap_res::at_temp [strap_res::strap m3 100 10] 125") == \
+        pytest.approx(1.1844272, rel=1e-6)
+    assert value("strap_res::at_temp [strap_res::strap m3 100 10] -40") == \
+        pytest.approx(0.6718712, rel=1e-6)
+
+
+def test_small_network():
+    # A 20 um by 2 um TopMetal1 strap taking its current evenly along its length and giving it
+    # up at one end (0.018 * 20 / 2 / 3 = 0.06), 8 TopVia2 cuts (1.1 / 8 = 0.1375), and a
+    # 40 um by 4 um TopMetal2 spine fed along its length with the port at its middle
+    # (0.011 * 40 / 4 / 12 = 0.0091667): 0.2066667 ohm at 27 C, 0.2781609 ohm at 125 C.
+    r = value("strap_res::at_temp [strap_res::series"
+              " [strap_res::strap tm1 20 2 spread]"
+              " [strap_res::vias topvia2 8]"
+              " [strap_res::strap tm2 40 4 centre]] 125")
+    assert r == pytest.approx(0.2066667 * 1.34594, rel=1e-6)
+    assert r == pytest.approx(0.2781609, rel=1e-6)
+
+
+def test_parallel():
+    # Two equal straps in parallel: half of one; 1 and 3 ohm: 0.75 ohm.
+    assert value("strap_res::parallel [strap_res::strap m3 100 10] "
+                 "[strap_res::strap m3 100 10]") == pytest.approx(0.44, rel=1e-6)
+    assert value("strap_res::parallel 1 3") == pytest.approx(0.75, rel=1e-6)
+
+
+@pytest.mark.parametrize("layer, w, h, cuts", [
+    # Via2 on a 0.2 um strip, 3.92 um long: one column, floor((3.92 - 0.01 + 0.22) / 0.41) = 10.
+    ("via2", 0.2, 3.92, 10),
+    # Via3 over 10 um by 10 um, a large array (0.29 um space): floor(10.28 / 0.48) = 21 a side.
+    ("via3", 10, 10, 441),
+    # TopVia2 over a 7.9 um by 71.54 um spine, 0.5 um border: 4 by floor(71.6 / 1.96) = 36.
+    ("topvia2", 7.9, 71.54, 144),
+])
+def test_cut_counts(layer, w, h, cuts):
+    assert value("strap_res::cuts %s %s %s" % (layer, w, h)) == cuts
+
+
+@pytest.mark.parametrize("expr", [
+    "strap_res::strap m3 100 -1",            # negative width
+    "strap_res::strap m3 100 0",             # zero width
+    "strap_res::strap m3 -5 1",              # negative length
+    "strap_res::strap m9 100 10",            # unknown layer
+    "strap_res::strap m3 100 10 half",       # unknown spreading mode
+    "strap_res::strap m3 1O0 10",            # not a number
+    "strap_res::vias via7 10",               # unknown via layer
+    "strap_res::vias via2 0",                # no cuts
+    "strap_res::cuts metal2 1 1",            # a metal where a via layer belongs
+    "strap_res::at_temp -0.5 125",           # negative resistance
+    "strap_res::parallel",                   # nothing in parallel
+])
+def test_garbled_input_fails(expr):
+    code, out, err = tcl("puts [%s]" % expr)
+    assert code != 0
+    assert "strap_res:" in err
+    assert out == ""
