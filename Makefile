@@ -4,8 +4,11 @@
 CELLS    := rc fci drv keep bigfet
 NETLISTS := $(CELLS:%=build/lois_%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/lois_%.gds)
+MERGED   := $(CELLS:%=build/merged/lois_%.spice)
 
 .PHONY: all netlists clean-netlists
+# keep every built file (the GDS between a layout script and its extraction too)
+.SECONDARY:
 
 all: netlists
 
@@ -25,26 +28,36 @@ layout: $(LAYOUTS)
 build/gds/lois_%.gds: layout/lois_%.tcl scripts/layout.tcl scripts/extblock.py
 	tclsh scripts/layout.tcl $*
 
+# bigfet's script sources its strap-resistance model
+build/gds/lois_bigfet.gds: layout/strap_res.tcl
+
+# --- extracted: LVS match, Magic's extraction, fingers merged -> build/merged/ --
+.PHONY: extracted
+extracted: $(MERGED)
+
+build/merged/lois_%.spice: build/gds/lois_%.gds build/lois_%.spice signoff/lois_%.toml scripts/extract.tcl scripts/merge_fingers.py
+	tclsh scripts/extract.tcl $*
+
 # --- further targets (simulation, tests, signoff) go below this line -------
 
 .PHONY: hbm test
 
-# The main job: 2 kV HBM at the typical corner on the schematic (rail peak, clamp current).
-hbm: netlists
+# The main job: 2 kV HBM at the typical corner on the extracted leaves (rail peak, clamp current).
+hbm: netlists extracted
 	tclsh scripts/hbm.tcl
 
 # The project's tests and the sign-off of every configuration in signoff/.
-test: netlists
+test: netlists extracted
 	tclsh scripts/test.tcl
 
 .PHONY: hbm-kv
 # The transistor zap at 3 and 4 kV at ss_cold and ff_hot, recorded in doc/hbm_kv.md.
-hbm-kv: netlists
+hbm-kv: netlists extracted
 	tclsh scripts/hbm_kv.tcl
 
 .PHONY: crossings
 # Each block's shortest bench at the corners outside the locked set, recorded in doc/crossings.md.
-crossings: netlists
+crossings: netlists extracted
 	tclsh scripts/crossings.tcl
 
 .PHONY: blocks

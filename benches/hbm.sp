@@ -20,10 +20,11 @@ Cload vdd  0    100p
 Ren   en_n 0 10k
 
 xtrig vdd g en_n 0 lois_trigger
-xbf   vdd g 0 lois_bigfet
+* the BigFET with its ESD path's strap resistance in series (spice/lois_clamp.spice)
+xbf   vdd g 0 lois_bigfet_esd
 .probe i(xbf)
 
-.tran 0.1n 10u uic
+.tran 1n 10u uic
 
 .control
 set num_threads=1

@@ -16,7 +16,8 @@ Cenv  en_n vdd 0.3p
 Cens  en_n 0   0.3p
 
 xtrig vdd g en_n 0 lois_trigger
-xbf   vdd g 0 lois_bigfet
+* the BigFET with its ESD path's strap resistance in series (spice/lois_clamp.spice)
+xbf   vdd g 0 lois_bigfet_esd
 .probe i(xbf)
 
 .tran 0.1n 10u uic

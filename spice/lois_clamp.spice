@@ -21,8 +21,18 @@ xcb   b    vss cparasitic C=20f    $ b: INV_FB to Mcap's gate and the driver's 5
 xcg   g    vss cparasitic C=200f
 .ends lois_trigger
 
+* The BigFET with the metal of its ESD path, which a capacitance-only extraction cannot see: the
+* drain and source straps and vias inside lois_bigfet at 125 C, from the geometry that
+* layout/lois_bigfet.tcl draws (its printed line, `make layout`; tests/test_strap_res.py holds the
+* two figures to that line). The HBM decks and the whole clamp use it.
+.subckt lois_bigfet_esd d g s
+rstrap_d d  dx 0.0524
+xbf      dx g sx lois_bigfet
+rstrap_s sx s  0.0522
+.ends lois_bigfet_esd
+
 * The whole clamp between the rail and ground; en_n active low (vss or open: armed).
 .subckt lois_clamp vdd vss en_n
 xtrig vdd g en_n vss lois_trigger
-xbf   vdd g vss      lois_bigfet
+xbf   vdd g vss      lois_bigfet_esd
 .ends lois_clamp

@@ -6,6 +6,7 @@ TopMetal2 0.011 ohm/sq, TopVia2 1.1 ohm a cut, TC1 0.00353 /K about 27 C. So the
 answer is checked to 1e-6 relative: a factor of 2, a lost third of a spread strap or a
 coefficient with the wrong sign (0.65406 at 125 C) is far outside that.
 """
+import os
 import shutil
 import subprocess
 import tempfile
@@ -96,3 +97,23 @@ def test_garbled_input_fails(expr):
     assert code != 0
     assert "strap_res:" in err
     assert out == ""
+
+
+def test_hbm_decks_use_the_layout_figures():
+    # spice/lois_clamp.spice puts the ESD path's strap resistance in series with the BigFET; its two
+    # figures must be the ones that layout/lois_bigfet.tcl printed for the geometry it drew
+    # (`make layout` keeps Magic's output in build/gds/lois_bigfet.log). No log: the test fails.
+    import re
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "build", "gds", "lois_bigfet.log")) as f:
+        log = f.read()
+    m = re.search(r"ESD path metal resistance at 125 C: drain ([0-9.]+) ohm, source ([0-9.]+) ohm",
+                  log)
+    assert m, "no ESD path line in build/gds/lois_bigfet.log"
+    with open(os.path.join(root, "spice", "lois_clamp.spice")) as f:
+        spice = f.read()
+    rd = re.search(r"^rstrap_d\s+\S+\s+\S+\s+([0-9.]+)\s*$", spice, re.M)
+    rs = re.search(r"^rstrap_s\s+\S+\s+\S+\s+([0-9.]+)\s*$", spice, re.M)
+    assert rd and rs, "no rstrap_d or rstrap_s line in spice/lois_clamp.spice"
+    assert float(rd.group(1)) == float(m.group(1))
+    assert float(rs.group(1)) == float(m.group(2))
