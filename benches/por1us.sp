@@ -1,7 +1,7 @@
 * LOIS: 1 us power-on ramp to 1.32 V (por1us)
 * Linear ramp from 0 V to 1.32 V in 1 us through 10 Ohm into 100 pF of core load, then 10 us
 * held. Every node starts at 0 V (uic): the feedback latch must resolve off. The BigFET's drain
-* current is its terminal current (.probe on the top-level instance); waves.py takes the peaks
+* current is its terminal current (.probe on the top-level instance); the deck takes the peaks
 * of it, of trig and of g over the whole run.
 .include ../spice/lois_clamp.spice
 
@@ -19,11 +19,12 @@ xbf   vdd g 0 lois_bigfet
 .control
 set num_threads=1
 run
-let id = i(xbf:d)
-let trig = v(xtrig.trig)
-let gate = v(g)
-set wr_singlescale
-set wr_vecnames
-wrdata por.dat id trig gate
+* the largest value of each over the whole run (max, not max of abs: a negative spike of
+* displacement current is not the worst case)
+meas tran id_peak max i(xbf:d)
+meas tran trig_peak_v max v(xtrig.trig)
+meas tran g_peak_v max v(g)
+let id_peak_ua = id_peak * 1e6
+print id_peak_ua trig_peak_v g_peak_v
 .endc
 .end

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Figures from ngspice waveform tables for the clamp sign-off benches.
+"""Figures of the clamp's behaviour that need more than one ngspice measure.
 
-Reads a table written by ngspice `wrdata` with `set wr_singlescale` and
-`set wr_vecnames`: one header line of vector names (first is `time`), then
-rows of numbers in the same columns. Prints `name = number` lines on stdout.
-Any problem (missing file or column, unparsed line, fewer than 2 rows, time
-not increasing, NaN, a release outside the run) is a message on stderr and
-a non-zero exit, never a zero figure.
+The clamp must hold a zap with one conduction interval and no re-fire, must never fire again after
+a powered step, and must stay off through a slow power-up. These figures are read from the
+waveform tables that the benches write with ngspice `wrdata` (`set wr_singlescale`,
+`set wr_vecnames`: one header line of vector names, `time` first, then rows of numbers), and
+printed as `name = number` lines. Any problem (missing file or column, unparsed line, fewer than
+2 rows, time not increasing, NaN, a release outside the run) is a message on stderr and a non-zero
+exit, never a zero figure.
 
 Modes:
   step  columns time, gate. A supply step at --t-step T.
@@ -22,9 +23,6 @@ Modes:
         release_us: end of that first interval. pulses: number of intervals.
         peak_after_v: max rail at or after the release (what the core sees
           once the clamp lets go).
-  por   columns time, id, trig, gate. A slow power-up.
-        id_peak_ua, trig_peak_v, g_peak_v: the largest value of each (max,
-          not max of abs: a negative spike is not the worst case).
 
 Crossing times are linearly interpolated between samples.
 """
@@ -149,12 +147,6 @@ def mode_hbm(args):
             ("pulses", len(spans)), ("peak_after_v", peak)]
 
 
-def mode_por(args):
-    w = read_table(args.path, ["time", "id", "trig", "gate"])
-    return [("id_peak_ua", max(w["id"]) * 1e6), ("trig_peak_v", max(w["trig"])),
-            ("g_peak_v", max(w["gate"]))]
-
-
 def parse_args(argv):
     p = argparse.ArgumentParser(description="Figures from ngspice wrdata tables.")
     sub = p.add_subparsers(dest="mode", required=True)
@@ -164,7 +156,6 @@ def parse_args(argv):
     step.add_argument("--after", type=spice_number, default=30e-6)
     hbm = sub.add_parser("hbm", help="on-time and rail after an HBM zap")
     hbm.add_argument("--level", type=spice_number, default=0.5)
-    sub.add_parser("por", help="peaks during a slow power-up")
     for s in sub.choices.values():
         s.add_argument("--file", help="table to read (default $SIGNOFF_DIR/MODE.dat)")
     args = p.parse_args(argv)
@@ -180,7 +171,7 @@ def parse_args(argv):
 def main(argv=None):
     args = parse_args(argv)
     try:
-        figures = {"step": mode_step, "hbm": mode_hbm, "por": mode_por}[args.mode](args)
+        figures = {"step": mode_step, "hbm": mode_hbm}[args.mode](args)
     except WaveError as e:
         print("waves.py %s: %s" % (args.mode, e), file=sys.stderr)
         return 1

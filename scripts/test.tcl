@@ -1,9 +1,12 @@
 #!/usr/bin/env tclsh
-# `make test`: the project's own tests, then the sign-off of every configuration in signoff/.
-#   1. the measurement script's tests (pytest, tests/test_waves.py; they run ngspice too)
-#   2. `signoff run` on each signoff/*.toml that is a configuration (not a limits include)
-#   3. signoff/pending, printed whole
-# Any step that fails, or a verdict other than SIGNOFF PASS or SIGNOFF OPEN, fails the target.
+# LOIS is signed off by `signoff run` on each configuration in signoff/: the whole clamp on its
+# extracted leaves at the locked corners and under mismatch (lois.toml), each drawn leaf's DRC,
+# LVS and block row (lois_<cell>.toml), and the leakage on the schematic (lois_schematic.toml).
+# Before that, the project's own measurements are held to their known answers (pytest, tests/),
+# and the drawn leaves to the two layout rules that the specification names (LU.b and the space
+# beside wide metal, scripts/layout_rules.py on build/gds/). Every unmet row stands in
+# signoff/pending, printed whole at the end. A failed step, or a verdict other than SIGNOFF PASS or
+# SIGNOFF OPEN, fails the target.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -16,6 +19,7 @@ proc run {args} {
 }
 
 run python3 -m pytest -q tests
+run python3 scripts/layout_rules.py {*}[lsort [glob build/gds/lois_*.gds]]
 
 set configs {}
 foreach f [lsort [glob -nocomplain signoff/*.toml]] {

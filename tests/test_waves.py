@@ -269,38 +269,6 @@ def test_hbm_still_on_at_the_end_fails(tmp_path):
           words=("still on",))
 
 
-# ----------------------------------------------------------------- por ----
-
-POR_ROWS = [
-    # time       id        trig    gate
-    [0.0,        0.0,      0.0,    0.0],
-    [1e-6,       20e-6,    0.3,    0.2],    # the positive peaks
-    [2e-6,       -500e-6,  -0.9,   -0.6],   # larger negative spikes
-    [3e-6,       15e-6,    0.25,   0.1],    # smaller positive values
-    [4e-6,       1e-6,     0.0,    0.0],
-]
-
-
-@pytest.mark.parametrize("order", ["as_is", "reversed"])
-def test_por_peaks_are_max_not_abs(tmp_path, order):
-    rows = POR_ROWS if order == "as_is" else reverse_values(POR_ROWS)
-    f = figures("por", "--file",
-                table(tmp_path / "p.dat", ["time", "id", "trig", "gate"], rows))
-    assert close(f["id_peak_ua"], 20.0, 1e-6)
-    assert close(f["trig_peak_v"], 0.3, 1e-9)
-    assert close(f["g_peak_v"], 0.2, 1e-9)
-
-
-def test_por_columns_found_by_name(tmp_path):
-    rows = [[t, g, extra, trig, i] for (t, i, trig, g), extra
-            in zip(POR_ROWS, [9.0] * len(POR_ROWS))]
-    f = figures("por", "--file",
-                table(tmp_path / "p.dat", ["time", "gate", "vdd", "trig", "id"], rows))
-    assert close(f["id_peak_ua"], 20.0, 1e-6)
-    assert close(f["trig_peak_v"], 0.3, 1e-9)
-    assert close(f["g_peak_v"], 0.2, 1e-9)
-
-
 # --------------------------------------------------------- bad input ----
 
 GOOD_STEP = [[0.0, 0.0], [40e-6, 0.0], [41e-6, 1.0], [42e-6, 0.0], [80e-6, 0.0]]
@@ -310,7 +278,7 @@ def step_fails(path, words=()):
     return fails("step", "--t-step", "40u", "--file", path, words=words)
 
 
-@pytest.mark.parametrize("mode", ["step", "hbm", "por"])
+@pytest.mark.parametrize("mode", ["step", "hbm"])
 def test_missing_file_fails(tmp_path, mode):
     extra = ["--t-step", "40u"] if mode == "step" else []
     fails(mode, *extra, "--file", tmp_path / "none.dat", words=("cannot read",))
@@ -319,7 +287,6 @@ def test_missing_file_fails(tmp_path, mode):
 @pytest.mark.parametrize("mode,header", [
     ("step", ["time", "vdd"]),
     ("hbm", ["time", "gate", "vdd"]),
-    ("por", ["time", "id", "gate"]),
 ])
 def test_missing_column_fails(tmp_path, mode, header):
     rows = [[i * 1e-6] + [0.0] * (len(header) - 1) for i in range(80)]
@@ -387,7 +354,7 @@ def test_empty_file_fails(tmp_path):
     step_fails(p, words=("empty",))
 
 
-@pytest.mark.parametrize("mode", ["hbm", "por"])
+@pytest.mark.parametrize("mode", ["hbm"])
 def test_bad_table_fails_in_other_modes(tmp_path, mode):
     header = ["time", "rail", "gate"] if mode == "hbm" else ["time", "id", "trig", "gate"]
     rows = [[0.0] + [0.0] * (len(header) - 1), [1e-6] + ["nan"] * (len(header) - 1)]

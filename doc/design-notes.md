@@ -84,3 +84,80 @@ lift trig past INV_FB's threshold before b follows the rail; the loop resolves o
 behaviour, but then the `enpup` bench has no firing for the keeper to stop at the cold corners.
 Runs: `pupfire` with a 5 ns edge, 2.1e-5 mA (ss_cold) and 3.1e-5 mA (ff_cold) 50 ns after the edge;
 the same in a copy with a 1 ns edge, 1.5e-5 mA and 4.5e-5 mA. Row `pup_fires` stays pending.
+
+## 11. Drawn as the layout's twelve devices, the BigFET turned on late: 2.73 V at ss_cold
+Cause: the schematic's one instance of ng 600 read the peak about 0.2 V low (the kit gives each
+instance its own body network). As twelve devices of 50 fingers the rail reached 2.73 V in the
+edge at ss_cold, over the 2.5 V turn-on budget. Node b rose with the rail to about 1 V in the first
+2 ns, coupled up through the driver PMOS's gate and pulled up by INV_FB's PMOS while trig was still
+low, and a followed b through Mcap, so INV_A was late too.
+Fix: a heavier b, MCB 40 um square (2.34 V at ss_cold; 30 um gave 2.49 V, 20 um 2.73 V), and the
+driver PMOS at 800 um (2.27 V); in scratch copies of the ss_cold hbm deck, 30 ns runs.
+A driver of 800 um with MCB at 20 um failed outright (the rail ran to 15 V: b coupled up and turned
+the driver off).
+
+## 12. The heavier b lifted g at the start of the power-on ramp; a gate pull-down trades with the hold
+Cause: while every device is subthreshold (rail under about 0.4 V) b lags the rail and nothing
+holds g: g reached 0.19 V at ff_hot on the 10 us ramp with MCB at 40 um (0.085 V at 20 um). A
+stronger driver NMOS does not help (600 um: 0.25 V): it is as subthreshold as the rest.
+Fix: RG, an rppd pull-down on g. It also loads the driver late in the hold, when the rail has
+collapsed to about 1 V and the driver PMOS is barely on at -40 C; released early, the latch lets the
+zap's remaining charge lift the rail again (note 4). ss_cold hbm, whole run, scratch copies:
+52 kOhm released at 0.99 us and the rail rose to 2.54 V; 104 kOhm 1.10 us and 1.74 V (row
+`hbm_after` failed in `signoff run`); 208 kOhm 1.32 us and 1.12 V; 310 kOhm 1.65 us and 0.89 V.
+RG is 600 um of rppd (about 310 kOhm): the power-on peak of g is then about 0.19 V at ff_hot and the
+BigFET's current about 8.5 uA (60 uA with no RG; the limit is 100 uA). The 80 mV budget on g
+(`por_g`) stays missed: three recorded attempts in `doc/attempts/por_g_{1,2,3}.txt`
+(`scripts/attempts.sh por_g`); the one that meets it (MCB at 30 um) ends the hold at ss_cold at
+0.96 us with the rail back at 2.77 V.
+
+## 13. en_n high did not stop a fast power-up at the hot corners once b was heavy
+Cause: with MCB at 40 um, INV_FB's 4 um PMOS needs tens of ns to lift b (and Mcap with it) after a
+5 ns power-up, and meanwhile the 800 um driver PMOS lifts g against the 10 um keeper: `enpup` read
+49 mA at ff_hot and 33 mA at ss_hot 50 ns after the edge (`signoff run`, row `enpup_off`).
+Fix: MK1 (g's keeper) 100 um in ten fingers: 2.4 uA at ff_hot. A stronger INV_FB pull-up (8 um)
+was tried first: it cured `enpup` but released the hold at ss_cold at 0.82 us, and the rail
+recharged to 5.4 V (the latch's positive feedback runs through that PMOS).
+
+## 14. Magic hung on wide single fingers
+Cause: the kit's generator check for latch-up spacing loops for ever on an hv NMOS wider than about
+29 um a finger and on a 30 um lv PMOS finger ("Transistor width must be < 29 um ..."), at full CPU.
+Fix: MCB drawn as two 20 x 40 um halves and Mcap as two 15 x 30 um fingers; LVS merges them into
+the schematic's single devices. Each layout script wraps its body in `catch` and quits, so an
+error no longer leaves Magic waiting.
+
+## 15. DRC faults from the generators' defaults
+- M2.d: the generator puts a Via1 and a 0.067 um2 Metal2 pad on every gate contact, under Metal2's
+  0.144 um2 minimum area (1,200 in the BigFET). Fix: `viagate 0` where the gates are joined in
+  Metal1, and the unused pads enlarged elsewhere.
+- pSD.i and pSD.j1: with a gate contact at one end only, the generator leaves pSD 0.22 um past the
+  gate (0.30 and 0.40 um asked). Fix: gate contacts at both ends.
+- Rppd.c: EXTBlock drawn over every pSD of an rppd cell also covered its guard ring's contacts.
+  Fix: `guard 0` on the resistors, and `scripts/extblock.py` now covers only pSD that overlaps the
+  resistor's poly.
+- NW.e1: the n-well round an hv ntap must be at least 0.62 um wide; 0.5 um was drawn. Fix: 0.7 um.
+
+## 16. LVS faults while drawing
+- Fifteen of sixteen RPD segments missing: `gencell` over an identical instance adds nothing.
+  Fix: each segment generated at its own place.
+- MK2's gate open: its stub was drawn at MK1's height. Fix: from MK2's own gate pad.
+- MNA's and MNF's sources floating. Fix: Metal1 bridges from each source strip to its p+ ring.
+- Widths that changed under the layout (MK1 to 100 um, RG to 200 then 600 um) were caught by LVS
+  and redrawn.
+
+## 17. The extracted view was too slow for CI: 676 s of CPU for one hbm run
+Cause: Magic extracts one device a finger (600 in the BigFET, 90 in the driver), and every
+instance carries the kit's body network; with `.tran 0.1n` one hbm run at tt on all five extracted
+leaves took 676 s of CPU (`/usr/bin/time signoff sim signoff/lois.toml hbm --corner tt --samples 0`,
+peak 2.0211 V).
+Fix: `make extracted` signs off on the project's own netlists (`extracted = "build/merged/..."`):
+`scripts/merge_fingers.py` merges parallel fingers into devices of 50 fingers in the BigFET (the
+schematic's partition) and into one device elsewhere, keeping every one of Magic's capacitors.
+Same run on the merged netlists: 2.0291 V (0.40 % above the per-finger figure, within the 1 % that
+R12 allows) in 53 s; with `.tran 1n` 2.0297 V in 9.6 s. The time step of every deck is in
+`doc/tstep.md` (note 18).
+
+## 18. Tests of a Tcl proc passed on errors
+Cause: `tclsh` reading its script from standard input carries on after an error and exits 0, so
+the strap-resistance proc's refusals of garbled input looked like passes (11 of 17 tests).
+Fix: each case is written to a file and run as `tclsh case.tcl`.
