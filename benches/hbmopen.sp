@@ -20,7 +20,7 @@ xtrig vdd g en_n 0 lois_trigger
 xbf   vdd g 0 lois_bigfet_esd
 .probe i(xbf)
 
-.tran 0.1n 10u uic
+.tran 10n 10u uic
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ xtrig vdd g en_n 0 lois_trigger
 xbf   vdd g 0 lois_bigfet
 
 .ic v(vdd)=1.32 v(g)=1.32 v(xtrig.trig)=1.32 v(xtrig.a)=0 v(xtrig.b)=0
-.tran 10n 40u uic
+.tran 100n 40u uic
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ xtrig vdd g en_n 0 lois_trigger
 xbf   vdd g 0 lois_bigfet
 .probe i(xbf)
 
-.tran 5n 30u uic
+.tran 50n 30u uic
 
 .control
 set num_threads=1

@@ -5,6 +5,11 @@ Cuts (Cont, Via1..4, TopVia1..2) and texts are left out, so that the devices sho
 the layers above are drawn as outlines over them, so that the straps show too.
 
     python3 scripts/layout_png.py build/gds/lois_bigfet.gds doc/plots/lois_bigfet.png [WIDTH]
+    python3 scripts/layout_png.py build/gds/lois_rc.gds,build/gds/lois_fci.gds,... core.png
+
+Several GDS files, joined by commas, are drawn side by side in one picture, 5 um apart, each
+leaf as drawn (the picture's own GDS is written next to the PNG's name in build/, as
+build/<png name>.gds, for this picture only: the leaves have no drawn top cell).
 
 Uses KLayout's Python module ($PYTHON_EXE has it) with the kit's layer properties
 ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp). WIDTH is the picture's width in pixels
@@ -33,12 +38,39 @@ def fail(msg):
     sys.exit(1)
 
 
+def side_by_side(files, png):
+    """Write the top cells of `files` in a row, 5 um apart, to build/<png name>.gds."""
+    row = db.Layout()
+    row.dbu = 0.001
+    top = row.create_cell("leaves")
+    x = 0.0
+    for f in files:
+        if not os.path.isfile(f):
+            fail("no GDS %s" % f)
+        part = db.Layout()
+        part.read(f)
+        tops = part.top_cells()
+        if len(tops) != 1:
+            fail("%s has %d top cells, not one" % (f, len(tops)))
+        cell = row.create_cell(tops[0].name)
+        cell.copy_tree(tops[0])
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + 5.0
+    out = os.path.join("build", os.path.splitext(os.path.basename(png))[0] + ".gds")
+    os.makedirs("build", exist_ok=True)
+    row.write(out)
+    return out
+
+
 def main(argv):
     if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
     gds, png = argv[1], argv[2]
     width = int(argv[3]) if len(argv) == 4 else 800
+    if "," in gds:
+        gds = side_by_side(gds.split(","), png)
     if not os.path.isfile(gds):
         fail("no GDS %s" % gds)
     pdk = os.environ.get("PDK_ROOT", "")

@@ -161,3 +161,13 @@ R12 allows) in 53 s; with `.tran 1n` 2.0297 V in 9.6 s. The time step of every d
 Cause: `tclsh` reading its script from standard input carries on after an error and exits 0, so
 the strap-resistance proc's refusals of garbled input looked like passes (11 of 17 tests).
 Fix: each case is written to a file and run as `tclsh case.tcl`.
+
+## 19. Time steps (R12)
+`scripts/tstep_compare.sh` ran each transient deck at tt on the extracted leaves at three steps a
+decade apart (`doc/tstep.md`). Each deck keeps the coarsest step whose figures move less than 1 %
+against the tenfold finer one: hbm, hbmopen and hbminv 10n (worst 0.25 %, 7 s a run against 77 s
+at 0.1n); step and latchon 100n; por, pupfire and enpuptied 50n; por1us 5n (50n moved its peak by
+3.1 %). Two figures sit at the solver's floor and move by more at every step, so their decks keep
+the step they had: leak's vcap_mv (1 to 1.5 nV across Mcap, against a 50 mV limit; the current
+moves 0.05 %), 50n; enpup's id_after_ua (0.04 to 0.07 uA, against a 100 uA limit; its other figures
+move 0.1 %), 5n.
