@@ -25,7 +25,9 @@ attempt() {  # N what [netlist sed-expression device-regex]...
   (cd "$d" && make -s netlists > /dev/null)
   local changes=()
   while [ $# -gt 0 ]; do
+    cp "$d/build/$1" "$d/before.spice"
     sed -i "$2" "$d/build/$1"
+    cmp -s "$d/build/$1" "$d/before.spice" && { echo "attempt $n: '$2' changed nothing in $1" >&2; return 1; }
     changes+=("# Change, in a copy of build/$1 (sed): $2" "# Device line after the change:")
     changes+=("$(grep -E "$3" "$d/build/$1" | sed 's/^/#   /')")
     shift 3
@@ -71,8 +73,8 @@ case $row in
       lois_fci.spice 's/^XMNF b trig vss vss sg13_hv_nmos w=10e-6/XMNF b trig vss vss sg13_hv_nmos w=30e-6/' '^XMNF ' & pids+=($!)
     ;;
   por_g)
-    attempt 1 "RG from 200 to 150 um of rppd (104 to 78 kOhm), a stronger hold of g at the start of the ramp" \
-      lois_drv.spice 's/^XRG g vss vss rppd w=0.5e-6 l=200e-6/XRG g vss vss rppd w=0.5e-6 l=150e-6/' '^XRG ' & pids+=($!)
+    attempt 1 "RG from 600 to 300 um of rppd (310 to 155 kOhm), a stronger hold of g at the start of the ramp" \
+      lois_drv.spice 's/^XRG g vss vss rppd w=0.5e-6 l=600e-6/XRG g vss vss rppd w=0.5e-6 l=300e-6/' '^XRG ' & pids+=($!)
     attempt 2 "the driver NMOS from 100 to 600 um, a stronger pull-down of g while b lags the rail" \
       lois_drv.spice 's/^XMND g b vss vss sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10/XMND g b vss vss sg13_hv_nmos w=600e-6 l=0.45e-6 ng=60/' '^XMND ' & pids+=($!)
     attempt 3 "MCB from 40 to 30 um square, a lighter b that follows the ramp more closely" \

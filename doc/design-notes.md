@@ -105,11 +105,16 @@ collapsed to about 1 V and the driver PMOS is barely on at -40 C; released early
 zap's remaining charge lift the rail again (note 4). ss_cold hbm, whole run, scratch copies:
 52 kOhm released at 0.99 us and the rail rose to 2.54 V; 104 kOhm 1.10 us and 1.74 V (row
 `hbm_after` failed in `signoff run`); 208 kOhm 1.32 us and 1.12 V; 310 kOhm 1.65 us and 0.89 V.
-RG is 600 um of rppd (about 310 kOhm): the power-on peak of g is then about 0.19 V at ff_hot and the
-BigFET's current about 8.5 uA (60 uA with no RG; the limit is 100 uA). The 80 mV budget on g
-(`por_g`) stays missed: three recorded attempts in `doc/attempts/por_g_{1,2,3}.txt`
-(`scripts/attempts.sh por_g`); the one that meets it (MCB at 30 um) ends the hold at ss_cold at
-0.96 us with the rail back at 2.77 V.
+RG is 600 um of rppd (about 310 kOhm): the power-on peak of g is then about 0.19 V at ff_hot on the
+schematic and the BigFET's current about 8.5 uA (60 uA with no RG; the limit is 100 uA); on the
+extracted leaves `signoff run` reads 0.22 V and 15.4 uA (20.5 uA worst over 30 mismatch samples).
+The 80 mV budget on g (`por_g`) stays missed. Three recorded attempts, each also run through the
+zap at ss_cold (`scripts/attempts.sh por_g`, `doc/attempts/por_g_{1,2,3}.txt`, schematic view):
+RG at 300 um, 0.139 V, with the rail after release at 1.30 V against 1.32 V; the driver NMOS at
+600 um, 0.176 V; MCB at 30 um, 0.103 V. With MCB at 30 um and RG at 200 um an earlier run met the
+budget (0.057 V) but released the hold at ss_cold at 0.96 us with the rail back at 2.77 V. The
+budget and the hold at ss_cold pull RG in opposite directions, and the rail after release is the
+hazard (R1): `por_g` is out of reach, printed with its best figure.
 
 ## 13. en_n high did not stop a fast power-up at the hot corners once b was heavy
 Cause: with MCB at 40 um, INV_FB's 4 um PMOS needs tens of ns to lift b (and Mcap with it) after a
