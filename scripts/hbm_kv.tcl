@@ -8,6 +8,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set cmd {signoff sim signoff/lois.toml hbm --corner ss_cold,ff_hot --samples 0 --at hbm_kv=3,4}
 set rc [catch {exec {*}$cmd 2>@1} out]
+regsub {\nchild process exited abnormally$} $out {} out
 puts $out
 set rows {}
 set failed 0
