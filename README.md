@@ -14,84 +14,135 @@ no voltage and draws no gate current.
        a ─────────┤  a → trig ├─ trig ┤  trig → b  ├─ b ─┤  b → g  ├─ g ── BigFET
        │          └───────────┘   │   └────────────┘  │  └─────────┘   │    │ sg13_hv NMOS,
       Mcap: sg13_lv PMOS, gate on b, source, drain and n-well on a     │    │ 600 x 10 um
+                                  │          MCB (b's capacitor)       │    │
                                   └── KEEP: trig → vss, g → vss ───────┘    │
                                       gated by en_n through a filter        │ s
  vss ───────────────────────────────────────────────────────────────────────┘
 ```
 
-| cell (xschem, `xschem/`) | ports | job |
+| cell (xschem, `xschem/`; layout, `layout/`) | ports | job |
 |---|---|---|
 | `lois_rc` | vdd a b vss | R from vdd to a; Mcap between a and b |
-| `lois_fci` | vdd a trig b vss | INV_A and INV_FB: the feedback latch, skewed towards off; b made heavy by a MOS capacitor |
-| `lois_drv` | vdd b g vss | the CMOS inverter that drives the BigFET's gate |
+| `lois_fci` | vdd a trig b vss | INV_A and INV_FB, the feedback latch, skewed towards off; MCB makes b the heavy node; RT holds trig down |
+| `lois_drv` | vdd b g vss | the CMOS inverter (800 um PMOS) that drives the BigFET's gate; RG holds g down while every device is subthreshold |
 | `lois_keep` | g trig en_n vss | en_n (active low) through an RC filter to dis; dis gates the keepers; an NMOS gated by g holds dis low while the clamp fires |
-| `lois_bigfet` | d g s | the 6000 um BigFET |
+| `lois_bigfet` | d g s | the 6000 um BigFET: twelve devices of 50 fingers in six rows, ptap rows between them and a ptap ring |
 
-`spice/lois_clamp.spice` (hand-written) puts them together: `lois_trigger vdd g en_n vss` and
-`lois_clamp vdd vss en_n`. On an unpowered rail a fast edge lifts trig while a and b are held low,
-b goes low, g follows the rail and the BigFET conducts; R then charges a through Mcap until INV_A
-trips and the latch lets go. On a powered rail INV_FB holds b at vdd and Mcap drags a along: the
-detector is blind by design, so LOIS protects an unpowered rail and does not fire on powered
-transients. en_n is held low, tied or left open for an armed clamp; driven high from a source not
-fed by vdd, at least 1 us before vdd rises, it keeps the clamp off through a fast power-up.
+`spice/lois_clamp.spice` (hand-written) puts them together: `lois_trigger vdd g en_n vss`,
+`lois_bigfet_esd d g s` (the BigFET with its straps' resistance) and `lois_clamp vdd vss en_n`,
+with the estimated wire loads of the nets between leaves, which no layout draws (g's route 0.2 pF,
+budget 0.5 pF). On an unpowered rail a fast edge lifts trig while a and b are held low, b goes
+low, g follows the rail and the BigFET conducts; R then charges a through Mcap until INV_A trips
+and the latch lets go. On a powered rail INV_FB holds b at vdd and Mcap drags a along: the detector
+is blind by design, so LOIS protects an unpowered rail and does not fire on powered transients.
+en_n is held low, tied or left open for an armed clamp; driven high from a source not fed by vdd,
+at least 1 us before vdd rises, it keeps the clamp off through a fast power-up.
+
+LOIS has no logic, so it has no logic bench, reset test or OpenROAD flow.
 
 ## Results
 
-Every locked row of the specification. All figures are from the schematic (the xschem netlists
-with estimated wire loads), from `signoff run signoff/lois.toml` as `make test` runs it; the worst
-corner is named. Nothing is drawn yet, so no figure comes from an extracted layout.
+Every locked row of the specification, from `signoff run signoff/lois.toml` as `make test` runs
+it, on the extracted layout of all five leaves (Magic's capacitance extraction, fingers merged by
+`make extracted`, the ESD path's strap resistance in series in the HBM decks), unless the view
+says otherwise. The run: `signoff run` of commit "Time steps from doc/tstep.md (R12) ..." in a
+clone, the same as CI's; the worst corner is named.
 
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
-| `main_tt` | BigFET peak drain current >= 1.2 A under 2 kV HBM | 1.298 A | schematic | tt | `signoff run`, bench hbm |
-| `main` | the same at every corner | 1.298 A | schematic | ff_hot (worst) | `signoff run`, bench hbm |
-| `hbm_peak` | peak rail <= 3.3 V under 2 kV HBM, on the extracted layout | 2.519 V; the extracted view waits for the layout (pending: `layout`) | schematic | ss_cold | `signoff run`, bench hbm |
-| `hbm_on` | on-time (g > 0.5 V) >= 500 ns | 917 ns | schematic | ff_hot | `signoff run`, bench hbm |
-| `step_release` | g below 0.1 V within 10 us of a 0.5 V step at 1.32 V | 0 us (never reaches 0.1 V) | schematic | all | `signoff run`, bench step |
-| `leak_tt` | standby current <= 50 nA, tt, 1.2 V | 0.18 nA; the extracted view waits for the layout (pending: `layout`) | schematic | tt | `signoff run`, bench leak |
-| `leak_ff_hot` | standby current <= 20 uA, ff, 1.32 V, 125 C | 359 nA | schematic | ff_hot | `signoff run`, bench leak |
-| `cap_v` | standby voltage across Mcap <= 50 mV | 0.0018 mV | schematic | ff_hot | `signoff run`, bench leak |
-| `por_peak` | BigFET current <= 100 uA, 10 us ramp to 1.32 V | 2.22 uA | schematic | ss_cold | `signoff run`, bench por |
-| `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold, ff_hot | 2.26 uA; **pending**: `signoff run` refuses the fixed ramp for this locked row | schematic | ss_cold | `signoff sim signoff/lois.toml por --corner C` |
-| `latch_off` | trig <= 0.3 V over the ramp and 10 us after, 30 samples at tt, ss_cold, ff_hot | 0.0032 V; **pending** as por_peak_mc | schematic | ff_hot | `signoff sim signoff/lois.toml por --corner C` |
-| `model_agree` | model's HBM peak within 10% of the transistors' | **pending**: no model yet | — | — | — |
-| `por_1us` (stretch) | BigFET current <= 1 mA, 1 us ramp, tt | 13.4 uA | schematic | tt | `signoff run`, bench por1us |
+| `main_tt` | BigFET peak drain current >= 1.2 A under 2 kV HBM | 1.292 A | extracted | tt | `signoff run`, bench hbm |
+| `main` | the same at every corner | 1.291 A | extracted | ff_hot | `signoff run`, bench hbm |
+| `hbm_peak` | peak rail <= 3.3 V under 2 kV HBM | 2.377 V | extracted | ss_hot | `signoff run`, bench hbm |
+| `hbm_on` | on-time (g > 0.5 V) >= 500 ns | 915 ns | extracted | ff_hot | `signoff run`, bench hbm |
+| `step_release` | g below 0.1 V within 10 us of a 0.5 V step at 1.32 V | 0 us (g never reaches 0.1 V) | extracted | all | `signoff run`, bench step |
+| `leak_tt` | standby current <= 50 nA, tt, 1.2 V | 0.201 nA; 0.200 nA on the schematic | extracted; schematic | tt | `signoff run`; `signoff run signoff/lois_schematic.toml` |
+| `leak_ff_hot` | standby current <= 20 uA, ff, 1.32 V, 125 C | 390 nA | extracted | ff_hot | `signoff run`, bench leak |
+| `cap_v` | standby voltage across Mcap <= 50 mV | 0.0018 mV | extracted | ff_hot | `signoff run`, bench leak |
+| `por_peak` | BigFET current <= 100 uA, 10 us ramp to 1.32 V | 15.4 uA | extracted | ff_hot | `signoff run`, bench por |
+| `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold, ff_hot | 20.5 uA | extracted | ff_hot | `signoff run`, bench por |
+| `latch_off` | trig <= 0.3 V over the ramp and 10 us after, 30 samples at tt, ss_cold, ff_hot | 0.0042 V | extracted | ff_hot | `signoff run`, bench por |
+| `model_agree` | model's HBM peak within 10 % of the transistors' | **pending**: no model yet | — | — | — |
+| `por_1us` (stretch) | BigFET current <= 1 mA, 1 us ramp, tt | 17.2 uA | extracted | tt | `signoff run`, bench por1us |
 | `model_3kv` (stretch) | model's 3 kV HBM peak <= 3.3 V | not built | — | — | — |
 
-The project's own rows (`signoff/lois.toml`) add HBM under mismatch at every corner (`hbm_mc`:
-worst rail peak 2.532 V over 30 samples at each of the five corners),
-the hold, one pulse, Mcap's voltage under the zap, the architecture's turn-on and power-on budgets
-(`turn_on_rail`, `turn_on_track`, `por_g`: all three missed and pending), HBM with en_n open and with en_n driven by an
-inverter on the zapped rail, the latch forced on timing out, and en_n through a fast power-up.
-What is unmet or not built stands in `signoff/pending`, which CI prints; `docs/review.md` gives the
-run that closes each finding of the design review, and `docs/design-notes.md` the failures met on
-the way.
+Start-up: the feedback latch (INV_A, INV_FB and Mcap) is the only self-biased block, and LOIS has
+no feedback amplifier, so no stability row applies. Its start-up is shown by `latch_off` and
+`por_peak_mc` above: from 0 V on a 10 us ramp, 90 mismatch samples, the latch resolves off.
+
+The extracted view against the schematic, bench hbm, no mismatch: 2.051 V against 2.093 V at tt,
+2.377 V against 2.376 V at ss_hot (`signoff sim signoff/lois.toml hbm --corner tt,ss_hot
+--samples 0`, with and without `--schematic`). The merged extraction read 0.40 % above Magic's
+per-finger one at tt (`doc/design-notes.md`, note 17).
+
+The project's own rows (`signoff/lois.toml`, all on the extracted leaves, worst corner): HBM under
+mismatch, 30 samples at each of the five corners (`hbm_mc`, 2.382 V); the rail after the clamp lets
+go (`hbm_after`, 0.95 V at ss_cold, limit 1.32 V); one pulse (`hbm_pulses`); Mcap under the zap
+(`mcap_esd`, 0.49 V); the turn-on budget on the rail (`turn_on_rail`, 2.372 V at ss_hot, budget
+2.5 V); HBM with en_n open and with en_n driven by an inverter on the zapped rail (2.377 V, 915 ns);
+the latch forced on, timing out (`latch_timeout`, 2.23 us); the armed clamp firing on a 5 ns
+power-up (`pup_fires`, 40 mA) and en_n stopping it (`enpup_off`, 4.9 uA at ff_hot). Three budgets
+are out of reach after three recorded attempts each and stand in `signoff/pending` with their best
+figures: `hbm_hold` (0.917 us at ff_hot), `turn_on_track` (-1.13 V at ss_cold) and `por_g`
+(0.222 V at ff_hot). Records beyond CI: `doc/hbm_kv.md` (3 and 4 kV at ss_cold and ff_hot, 3.08 V
+worst at 4 kV), `doc/crossings.md` (corners outside the lock: no new miss), `doc/tstep.md` (time
+steps).
+
+## Layout
+
+| cell | area (um2) | block row (its own configuration, extracted) |
+|---|---|---|
+| `lois_rc` | 2702.3 | Mcap's capacitance at 0 V (`signoff/lois_rc.toml`) |
+| `lois_fci` | 4485.6 | INV_A's trip against the rail (`signoff/lois_fci.toml`) |
+| `lois_drv` | 2972.9 | g's rise into the BigFET's gate (`signoff/lois_drv.toml`) |
+| `lois_keep` | 1566.2 | the keeper's pull-down current (`signoff/lois_keep.toml`) |
+| `lois_bigfet` | 7417 | drain current at Vgs = Vds = 3 V (`signoff/lois_bigfet.toml`) |
+| the five leaves | 19144 | |
+
+Areas are signoff's `area_um2` of each leaf (`signoff run signoff/lois_<cell>.toml`, every one
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, extraction and its row). The
+core leaves are 11727 um2 against the architecture's 4,000 um2 budget: R, RT, RPD and MCB dominate
+(R10 asked the share from the drawn cells). The ESD path's metal inside the BigFET is 0.0524 ohm
+(drain) and 0.0522 ohm (source) at 125 C (budget 0.15 ohm together), printed by
+`layout/lois_bigfet.tcl` from its own geometry. Measured on the GDS by `scripts/layout_rules.py`
+(`make test`): LU.b, the farthest N+ from a substrate tie, 10.44 um worst (in `lois_fci`; limit
+20 um); the least space beside wide metal, 1.70 um on Metal3 to Metal5 (in `lois_bigfet`; limit
+0.6 um), with no wide line on Metal1, Metal2 or TopMetal2 that has a neighbour within 20 um.
+
+![BigFET](doc/plots/lois_bigfet.png)
+
+![The four core leaves side by side (rc, fci, drv, keep), each as drawn; no top cell is drawn](doc/plots/lois_core.png)
+
+The pictures are drawn by `scripts/layout_png.py` from `make layout`'s GDS.
 
 ## Use
 
 Two commands, from the project's root:
 
 ```
-make hbm     # the main job: 2 kV HBM at tt on the schematic; prints the rail peak and the clamp current
-make test    # netlists, the project's tests, then `signoff run` on every configuration in signoff/
+make hbm     # the main job: 2 kV HBM at tt on the extracted leaves; prints the rail peak and the clamp current
+make test    # netlists, layout, extraction, the project's tests, then `signoff run` on every configuration in signoff/
 ```
 
-`make blocks` runs the block benches (Mcap's C-V, INV_A's trip, the BigFET's I-V) at every corner
-and redraws `docs/plots/mcap_cv.png` and `docs/plots/inva_trip.png`. CI runs `.ci/run`, which
-installs what it uses and calls `make test`.
+`make hbm` fails only where the bench can't run or a row of the specification is missed; a missed
+row of the project's own (a budget in `signoff/pending`) is printed. Other targets: `make layout`
+(the five GDS in `build/gds/`), `make extracted` (the merged netlists in `build/merged/`), `make
+blocks` (Mcap's C-V, INV_A's trip, the BigFET's I-V at every corner, and `doc/plots/mcap_cv.png`,
+`doc/plots/inva_trip.png`), `make hbm-kv` (`doc/hbm_kv.md`), `make crossings`
+(`doc/crossings.md`). CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Tools the project needs
 
-ngspice 45, xschem, Tcl, Python 3 with pytest (matplotlib for `make blocks`), the IHP SG13G2 kit
-in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine: it runs the benches
-at the locked corners and with mismatch and judges every figure against the specification. Only
-SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN means that all that
-failed stands in `signoff/pending`.
+ngspice 45, xschem, Magic, Tcl, Python 3 with pytest, the klayout module and matplotlib, the IHP
+SG13G2 kit in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine: it runs
+the benches at the locked corners and with mismatch, checks the drawn leaves (DRC, LVS,
+extraction), and judges every figure against the specification. Only SIGNOFF PASS, the last line
+of `signoff run`, is signed off; SIGNOFF OPEN means that all that failed stands in
+`signoff/pending`.
 
 ## Layout of the repository
 
-`xschem/` leaf cells, `spice/` the levels above, `benches/` ngspice decks and `waves.py` (the
-waveform measures), `signoff/` the configuration, the locked limits and the pending list,
-`scripts/` the Tcl steps of the Makefile, `tests/` the measure's tests, known-answer cases and the
-planted fault, `docs/` notes, the review table and plots, `doc/design_review.rst` the cases of the
-second review.
+`xschem/` leaf cells, `layout/` their Magic scripts, `spice/` the levels above, `benches/` ngspice
+decks and `waves.py` (the waveform measures), `signoff/` the configurations, the locked limits and
+the pending list, `scripts/` the Tcl steps of the Makefile and the project's measurement scripts,
+`tests/` their tests, known-answer cases and the planted faults, `doc/` the design notes, the review
+table (`design_review.rst`), the records and the plots.
