@@ -45,8 +45,8 @@ LOIS has no logic, so it has no logic bench, reset test or OpenROAD flow.
 Every locked row of the specification, from `signoff run signoff/lois.toml` as `make test` runs
 it, on the extracted layout of all five leaves (Magic's capacitance extraction, fingers merged by
 `make extracted`, the ESD path's strap resistance in series in the HBM decks), unless the view
-says otherwise. The run: `signoff run` of commit "Time steps from doc/tstep.md (R12) ..." in a
-clone, the same as CI's; the worst corner is named.
+says otherwise. The run: `signoff run` on each configuration in a clone of commit a978201 (the
+figures have not moved since); the worst corner is named.
 
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
