@@ -26,8 +26,24 @@ meas tran id_aft max id from=55n to=30u
 let id_peak_ma = id_pk * 1e3
 let id_after_ma = id_aft * 1e3
 print id_peak_ma id_after_ma
-set wr_singlescale
-set wr_vecnames
-wrdata step.dat gate
+* the power-up's edge ends at 5 ns
+let t_step = 5n
+let t_end = 30u
+* ---- release: the last time g is at or above 0.1 V after t_step, less t_step; 0 if g never
+* gets there; a gate still at or above 0.1 V at the run's end reads as on for the rest of the run
+meas tran g_max_v max v(g) from=$&t_step to=$&t_end
+let g_end_v = v(g)[length(v(g)) - 1]
+if g_end_v >= 0.1
+  let release_us = (t_end - t_step) * 1e6
+else
+  if g_max_v >= 0.1
+    meas tran t_last when v(g)=0.1 fall=last from=$&t_step
+    let release_us = (t_last - t_step) * 1e6
+  else
+    let release_us = 0
+  end
+end
+print release_us g_max_v
+* ---- end of release
 .endc
 .end

@@ -1,21 +1,16 @@
 #!/usr/bin/env python3
-"""Figures of the clamp's behaviour that need more than one ngspice measure.
+"""Figures of the clamp under a zap that need more than one ngspice measure.
 
-The clamp must hold a zap with one conduction interval and no re-fire, must never fire again after
-a powered step, and must stay off through a slow power-up. These figures are read from the
-waveform tables that the benches write with ngspice `wrdata` (`set wr_singlescale`,
+The clamp must hold a zap in one conduction interval, with no release and re-fire, and the rail
+must not rise again once it lets go. The first interval, the number of intervals and the rail's
+peak after the release are read from the waveform table that the hbm benches write with ngspice
+`wrdata` (`set wr_singlescale`,
 `set wr_vecnames`: one header line of vector names, `time` first, then rows of numbers), and
 printed as `name = number` lines. Any problem (missing file or column, unparsed line, fewer than
 2 rows, time not increasing, NaN, a release outside the run) is a message on stderr and a non-zero
 exit, never a zero figure.
 
-Modes:
-  step  columns time, gate. A supply step at --t-step T.
-        release_us: last time at or after T with gate >= --level, minus T.
-          It is the LAST time, not the first falling crossing: a clamp that
-          releases and then re-fires is still on, and a first-crossing
-          measure would miss the re-fire.
-        g_max_v: max gate at or after T.
+Mode:
   hbm   columns time, rail, gate. The zap starts at t = 0.
         on_ns: length of the first interval with gate >= --level. It is the
           first pulse only: a re-fire does not lengthen the protection of the
@@ -119,18 +114,6 @@ def on_intervals(t, y, level):
     return spans
 
 
-def mode_step(args):
-    w = read_table(args.path, ["time", "gate"])
-    t, g = w["time"], w["gate"]
-    if t[-1] < args.t_step + args.after - 1e-9 * (t[-1] - t[0]):  # rounding of the sum
-        raise WaveError("run ends at %g s, before the step + %g s (%g s)"
-                        % (t[-1], args.after, args.t_step + args.after))
-    tt, gg = from_time(t, g, args.t_step)
-    spans = on_intervals(tt, gg, args.level)
-    release = spans[-1][1] - args.t_step if spans else 0.0
-    return [("release_us", release * 1e6), ("g_max_v", max(gg))]
-
-
 def mode_hbm(args):
     w = read_table(args.path, ["time", "rail", "gate"])
     t, rail, g = w["time"], w["rail"], w["gate"]
@@ -150,10 +133,6 @@ def mode_hbm(args):
 def parse_args(argv):
     p = argparse.ArgumentParser(description="Figures from ngspice wrdata tables.")
     sub = p.add_subparsers(dest="mode", required=True)
-    step = sub.add_parser("step", help="release after a supply step")
-    step.add_argument("--t-step", type=spice_number, required=True)
-    step.add_argument("--level", type=spice_number, default=0.1)
-    step.add_argument("--after", type=spice_number, default=30e-6)
     hbm = sub.add_parser("hbm", help="on-time and rail after an HBM zap")
     hbm.add_argument("--level", type=spice_number, default=0.5)
     for s in sub.choices.values():
@@ -171,7 +150,7 @@ def parse_args(argv):
 def main(argv=None):
     args = parse_args(argv)
     try:
-        figures = {"step": mode_step, "hbm": mode_hbm}[args.mode](args)
+        figures = {"hbm": mode_hbm}[args.mode](args)
     except WaveError as e:
         print("waves.py %s: %s" % (args.mode, e), file=sys.stderr)
         return 1

@@ -67,124 +67,6 @@ def close(a, b, tol):
     return abs(a - b) <= tol
 
 
-# ---------------------------------------------------------------- step ----
-
-def step(name, t_step="40u", *extra):
-    return figures("step", "--t-step", t_step, *extra, "--file", CASES / name)
-
-
-def test_step_never_crosses_gives_zero():
-    f = step("step_flat.dat")
-    assert f["release_us"] == 0.0
-    assert close(f["g_max_v"], 0.02, 1e-9)
-
-
-def test_step_one_pulse_is_its_end_less_the_step():
-    # on at 40 us, falls 1 -> 0 between 42.91 and 43.01 us: 0.1 V at 43.00 us
-    f = step("step_pulse.dat")
-    assert close(f["release_us"], 3.0, 1e-4)
-    assert close(f["g_max_v"], 1.0, 1e-9)
-
-
-def test_step_level_option_moves_the_crossing():
-    # 0.5 V is crossed half-way down the 42.91-43.01 us edge: 42.96 us
-    f = step("step_pulse.dat", "40u", "--level", "0.5")
-    assert close(f["release_us"], 2.96, 1e-4)
-
-
-def test_step_refire_is_the_last_interval_not_the_first():
-    # first pulse ends at 43.00 us, re-fire 0.8 -> 0 between 51.93 and 52.01 us
-    # crosses 0.1 V at 51.93 + 0.08 * 0.7 / 0.8 = 52.00 us
-    f = step("step_refire.dat")
-    assert close(f["release_us"], 12.0, 1e-4)
-    assert close(f["g_max_v"], 1.0, 1e-9)
-
-
-def test_step_refire_peak_in_both_orders(tmp_path):
-    rows = [[0.0, 0.0], [39.99e-6, 0.0], [40e-6, 1.0], [42.91e-6, 1.0],
-            [43.01e-6, 0.0], [50e-6, 0.0], [50.01e-6, 0.8], [51.93e-6, 0.8],
-            [52.01e-6, 0.0], [80e-6, 0.0]]
-    # re-fire higher than the first pulse: 0.8 first, then 1.0
-    swapped = [[t, {1.0: 0.8, 0.8: 1.0}.get(g, g)] for t, g in rows]
-    f = figures("step", "--t-step", "40u",
-                "--file", table(tmp_path / "s.dat", ["time", "gate"], swapped))
-    assert close(f["g_max_v"], 1.0, 1e-9)
-    # re-fire falls 1.0 -> 0 over 51.93-52.01 us: 0.1 V at 52.002 us
-    assert close(f["release_us"], 12.002, 1e-4)
-
-
-def test_step_gate_exactly_at_the_level_counts_as_on(tmp_path):
-    # a plateau at exactly 0.1 V from 42 to 45 us is on (gate >= level)
-    rows = [[0.0, 0.0], [40e-6, 0.0], [42e-6, 0.1], [45e-6, 0.1], [46e-6, 0.0],
-            [80e-6, 0.0]]
-    f = figures("step", "--t-step", "40u",
-                "--file", table(tmp_path / "s.dat", ["time", "gate"], rows))
-    assert close(f["release_us"], 5.0, 1e-4)
-
-
-def test_step_gate_already_high_at_the_step_time():
-    # gate 0.2 at 30 us falling to 0 at 50 us: 0.15 V at a step at 35 us,
-    # 0.1 V at 40 us, so on from the step itself until 40 us
-    f = step("step_high_at_t.dat", "35u")
-    assert close(f["release_us"], 5.0, 1e-4)
-    # the 0.2 V before the step does not count
-    assert close(f["g_max_v"], 0.15, 1e-9)
-
-
-def test_step_ignores_a_pulse_before_the_step():
-    f = step("step_high_at_t.dat", "50u")
-    assert f["release_us"] == 0.0
-    assert close(f["g_max_v"], 0.0, 1e-12)
-
-
-def test_step_time_spellings_agree():
-    a = step("step_pulse.dat", "40u")
-    b = step("step_pulse.dat", "4e-5")
-    c = step("step_pulse.dat", "40000n")
-    assert a == b == c
-
-
-def test_step_run_too_short_fails():
-    # ends at 60 us, the step is at 40 us: less than 30 us after it
-    fails("step", "--t-step", "40u", "--file", CASES / "step_short.dat",
-          words=("run ends",))
-
-
-def test_step_run_ending_exactly_30us_after_the_step_passes(tmp_path):
-    # step at 12 us, run to 42 us: exactly the 30 us asked for
-    rows = [[0.0, 0.0], [12e-6, 0.0], [13e-6, 1.0], [14e-6, 1.0], [15e-6, 0.0],
-            [42e-6, 0.0]]
-    f = figures("step", "--t-step", "12u",
-                "--file", table(tmp_path / "s.dat", ["time", "gate"], rows))
-    # falls 1 -> 0 over 14-15 us: 0.1 V at 14.9 us
-    assert close(f["release_us"], 2.9, 1e-4)
-
-
-def test_step_still_high_at_the_end_fails():
-    fails("step", "--t-step", "40u", "--file", CASES / "step_still_high.dat",
-          words=("still",))
-
-
-def test_step_step_time_outside_the_run_fails():
-    fails("step", "--t-step", "-1u", "--after", "0", "--file", CASES / "step_flat.dat")
-
-
-def test_default_table_comes_from_signoff_dir(tmp_path):
-    shutil.copy(CASES / "step_pulse.dat", tmp_path / "step.dat")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    f = figures("step", "--t-step", "40u", env=env)
-    assert close(f["release_us"], 3.0, 1e-4)
-
-
-def test_no_file_and_no_signoff_dir_fails():
-    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
-    fails("step", "--t-step", "40u", env=env)
-
-
-def test_bad_step_time_fails():
-    fails("step", "--t-step", "40us", "--file", CASES / "step_pulse.dat")
-
-
 # ----------------------------------------------------------------- hbm ----
 
 NS = 1e-9
@@ -271,158 +153,85 @@ def test_hbm_still_on_at_the_end_fails(tmp_path):
 
 # --------------------------------------------------------- bad input ----
 
-GOOD_STEP = [[0.0, 0.0], [40e-6, 0.0], [41e-6, 1.0], [42e-6, 0.0], [80e-6, 0.0]]
+# a zap table: the gate on from 10 to 20 us, the rail at 1 V throughout
+GOOD_HBM = [[0.0, 1.0, 0.0], [10e-6, 1.0, 1.0], [20e-6, 1.0, 1.0], [21e-6, 1.0, 0.0],
+            [30e-6, 1.0, 0.0]]
+HBM_HEADER = ["time", "rail", "gate"]
 
 
-def step_fails(path, words=()):
-    return fails("step", "--t-step", "40u", "--file", path, words=words)
+def hbm_fails(path, words=()):
+    return fails("hbm", "--file", path, words=words)
 
 
-@pytest.mark.parametrize("mode", ["step", "hbm"])
-def test_missing_file_fails(tmp_path, mode):
-    extra = ["--t-step", "40u"] if mode == "step" else []
-    fails(mode, *extra, "--file", tmp_path / "none.dat", words=("cannot read",))
+def test_missing_file_fails(tmp_path):
+    hbm_fails(tmp_path / "none.dat", words=("cannot read",))
 
 
-@pytest.mark.parametrize("mode,header", [
-    ("step", ["time", "vdd"]),
-    ("hbm", ["time", "gate", "vdd"]),
-])
-def test_missing_column_fails(tmp_path, mode, header):
-    rows = [[i * 1e-6] + [0.0] * (len(header) - 1) for i in range(80)]
-    extra = ["--t-step", "40u"] if mode == "step" else []
-    fails(mode, *extra, "--file", table(tmp_path / "m.dat", header, rows),
-          words=("no column",))
+def test_missing_column_fails(tmp_path):
+    rows = [[i * 1e-6, 0.0, 0.0] for i in range(80)]
+    hbm_fails(table(tmp_path / "m.dat", ["time", "gate", "vdd"], rows), words=("no column",))
 
 
 def test_header_not_starting_with_time_fails(tmp_path):
-    step_fails(table(tmp_path / "h.dat", ["gate", "time"],
-                     [[g, t] for t, g in GOOD_STEP]), words=("time",))
+    hbm_fails(table(tmp_path / "h.dat", ["rail", "time", "gate"],
+                    [[r, t, g] for t, r, g in GOOD_HBM]), words=("time",))
 
 
 def test_no_header_fails(tmp_path):
-    p = table(tmp_path / "h.dat", ["time", "gate"], GOOD_STEP)
+    p = table(tmp_path / "h.dat", HBM_HEADER, GOOD_HBM)
     p.write_text("\n".join(p.read_text().splitlines()[1:]) + "\n")
-    step_fails(p, words=("header",))
+    hbm_fails(p, words=("header",))
 
 
 @pytest.mark.parametrize("bad", ["1.0e-0x", "0.5V", "--", "1,5"])
 def test_garbled_number_fails(tmp_path, bad):
-    rows = [list(r) for r in GOOD_STEP]
-    rows[2][1] = bad
-    step_fails(table(tmp_path / "g.dat", ["time", "gate"], rows), words=("parse",))
+    rows = [list(r) for r in GOOD_HBM]
+    rows[2][2] = bad
+    hbm_fails(table(tmp_path / "g.dat", HBM_HEADER, rows), words=("parse",))
 
 
 def test_missing_field_fails(tmp_path):
-    p = table(tmp_path / "f.dat", ["time", "gate"], GOOD_STEP)
+    p = table(tmp_path / "f.dat", HBM_HEADER, GOOD_HBM)
     lines = p.read_text().splitlines()
-    lines[3] = lines[3].split()[0]
+    lines[3] = " ".join(lines[3].split()[:2])
     p.write_text("\n".join(lines) + "\n")
-    step_fails(p, words=("fields",))
+    hbm_fails(p, words=("fields",))
 
 
-@pytest.mark.parametrize("t3", [40.5e-6, 41e-6])   # going back, standing still
+@pytest.mark.parametrize("t3", [15e-6, 20e-6])   # going back, standing still
 def test_time_not_increasing_fails(tmp_path, t3):
-    rows = [list(r) for r in GOOD_STEP]
-    rows[3][0] = t3                                   # the row before is at 41 us
-    step_fails(table(tmp_path / "t.dat", ["time", "gate"], rows), words=("not increasing",))
+    rows = [list(r) for r in GOOD_HBM]
+    rows[3][0] = t3                                 # the row before is at 20 us
+    hbm_fails(table(tmp_path / "t.dat", HBM_HEADER, rows), words=("not increasing",))
 
 
 @pytest.mark.parametrize("bad", ["nan", "-nan", "inf"])
-@pytest.mark.parametrize("col", [0, 1])
+@pytest.mark.parametrize("col", [0, 1, 2])
 def test_nan_fails(tmp_path, bad, col):
-    rows = [list(r) for r in GOOD_STEP]
+    rows = [list(r) for r in GOOD_HBM]
     rows[2][col] = bad
-    step_fails(table(tmp_path / "n.dat", ["time", "gate"], rows), words=("NaN",))
+    hbm_fails(table(tmp_path / "n.dat", HBM_HEADER, rows), words=("NaN",))
 
 
 def test_nan_in_an_unused_column_fails(tmp_path):
-    rows = [r + [0.0] for r in GOOD_STEP]
-    rows[1][2] = "nan"
-    step_fails(table(tmp_path / "n.dat", ["time", "gate", "vdd"], rows), words=("NaN",))
+    rows = [r + [0.0] for r in GOOD_HBM]
+    rows[1][3] = "nan"
+    hbm_fails(table(tmp_path / "n.dat", HBM_HEADER + ["vdd"], rows), words=("NaN",))
 
 
 @pytest.mark.parametrize("nrows", [0, 1])
 def test_fewer_than_two_rows_fails(tmp_path, nrows):
-    step_fails(table(tmp_path / "r.dat", ["time", "gate"], GOOD_STEP[:nrows]),
-               words=("fewer than 2",))
+    hbm_fails(table(tmp_path / "r.dat", HBM_HEADER, GOOD_HBM[:nrows]), words=("fewer than 2",))
 
 
 def test_empty_file_fails(tmp_path):
     p = tmp_path / "e.dat"
     p.write_text("\n")
-    step_fails(p, words=("empty",))
+    hbm_fails(p, words=("empty",))
 
 
-@pytest.mark.parametrize("mode", ["hbm"])
-def test_bad_table_fails_in_other_modes(tmp_path, mode):
-    header = ["time", "rail", "gate"] if mode == "hbm" else ["time", "id", "trig", "gate"]
-    rows = [[0.0] + [0.0] * (len(header) - 1), [1e-6] + ["nan"] * (len(header) - 1)]
-    fails(mode, "--file", table(tmp_path / "b.dat", header, rows), words=("NaN",))
-
-
-# ------------------------------------------- step on an ngspice forced pulse ----
-
-TAU = 1e3 * 1e-12   # Rs * Cg in forced_pulse.sp
-TR = 10e-9          # linear edges of the PWL source
-LEVEL = 0.1
-
-
-def fall_crossing(v, level=LEVEL, tau=TAU, tr=TR):
-    """Time after the start of a falling ramp (v -> 0 in tr, from a settled v)
-    at which the RC-filtered gate falls through level.
-    During the ramp:  g(t) = v - (v / tr) * (t - tau * (1 - exp(-t / tau)))
-    after it:         g(t) = g(tr) * exp(-(t - tr) / tau)"""
-    g_tr = v * tau / tr * (1 - math.exp(-tr / tau))
-    if g_tr <= level:
-        lo, hi = 0.0, tr
-        for _ in range(200):
-            mid = (lo + hi) / 2
-            g = v - v / tr * (mid - tau * (1 - math.exp(-mid / tau)))
-            lo, hi = (mid, hi) if g > level else (lo, mid)
-        return lo
-    return tr + tau * math.log(g_tr / level)
-
-
-def test_fall_crossing_formula():
-    # about 9/10 of the edge plus the RC delay tau: just under 10 ns
-    assert close(fall_crossing(1.0), 9e-9 + TAU, 0.01e-9)
-
-
-@pytest.fixture(scope="module")
-def forced_pulse_tables(tmp_path_factory):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    out = tmp_path_factory.mktemp("forced_pulse")
-    p = subprocess.run([ngspice, "-b", str(CASES / "forced_pulse.sp")], cwd=out,
-                       capture_output=True, text=True, timeout=120)
-    assert p.returncode == 0, p.stdout + p.stderr
-    for name in ("flat", "pulse", "refire"):
-        assert (out / (name + ".dat")).is_file(), p.stdout + p.stderr
-    return out
-
-
-def forced(tables, name):
-    return figures("step", "--t-step", "40u", "--file", tables / (name + ".dat"))
-
-
-def test_forced_pulse_never_crossing(forced_pulse_tables):
-    f = forced(forced_pulse_tables, "flat")
-    assert f["release_us"] == 0.0
-    assert close(f["g_max_v"], 0.05, 1e-4)
-
-
-def test_forced_pulse_release(forced_pulse_tables):
-    # falling edge starts 2 + 3 us after the step
-    expect = (5e-6 + fall_crossing(1.0)) * 1e6
-    f = forced(forced_pulse_tables, "pulse")
-    assert close(f["release_us"], expect, 1e-3)      # 1 ns: a tenth of the edge delay
-    assert close(f["g_max_v"], 1.0, 1e-3)
-
-
-def test_forced_pulse_refire_release(forced_pulse_tables):
-    # the re-fire's falling edge starts 12 + 1 us after the step
-    expect = (13e-6 + fall_crossing(1.0)) * 1e6
-    f = forced(forced_pulse_tables, "refire")
-    assert close(f["release_us"], expect, 1e-3)
-    assert close(f["g_max_v"], 1.0, 1e-3)
+def test_the_good_table_passes(tmp_path):
+    # the table the cases above garble
+    f = figures("hbm", "--file", table(tmp_path / "ok.dat", HBM_HEADER, GOOD_HBM))
+    # on from the 0.5 V crossing at 5 us (0 -> 1 V over 0..10 us) to 20.5 us: 15.5 us
+    assert close(f["on_ns"], 15.5e3, 1e-6) and f["pulses"] == 1
