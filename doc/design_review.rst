@@ -45,8 +45,10 @@ figures are in the README's results table, with the run that made them.
    * - R4
      - A step that never fires voids a first-crossing measure; ``cap_v`` has either sign.
      - medium
-     - release_us is the last time g >= 0.1 V after the step, 0 if never; vcap is abs(a - b).
-     - ``tests/test_waves.py`` on ``tests/cases/forced_pulse.sp``; ``step_release``, ``cap_v`` in
+     - release_us is the last time g >= 0.1 V after the step (ngspice's ``when ... fall=last``),
+       0 if never; vcap is abs(a - b).
+     - ``tests/test_release_measure.py`` runs the step deck's own measure on
+       ``tests/cases/forced_pulse.sp``; ``step_release``, ``cap_v`` in
        signoff run.
    * - R5
      - g at 0.25 V at ff_hot would draw milliamperes during the 10 us ramp.
