@@ -45,8 +45,8 @@ LOIS has no logic, so it has no logic bench, reset test or OpenROAD flow.
 Every locked row of the specification, from `signoff run signoff/lois.toml` as `make test` runs
 it, on the extracted layout of all five leaves (Magic's capacitance extraction, fingers merged by
 `make extracted`, the ESD path's strap resistance in series in the HBM decks), unless the view
-says otherwise. The run: `signoff run` on each configuration in a clone of commit a978201 (the
-figures have not moved since); the worst corner is named.
+says otherwise. The run: the fresh-clone `.ci/run` of commit e0500e7 (`make test`, 99 s wall on
+8 cores), whose figures equal those of commit a978201's run; the worst corner is named.
 
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
