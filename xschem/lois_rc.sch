@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {LOIS RC timer: rail-edge detector, hold >= 1 us} -120 -340 0 0 0.5 0.5 {}
+T {LOIS RC timer: rail-edge detector and the hold's RC} -120 -340 0 0 0.5 0.5 {}
 N 260 -30 260 -240 {lab=vdd}
 N 260 30 410 30 {lab=a}
 N 410 30 410 -200 {lab=a}
@@ -39,7 +39,8 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {R: ~412 kOhm: with Mcap sets the hold (>= 1 us at
-every corner under HBM)} 220 70 0 0 0.25 0.25 {}
+T {R: ~412 kOhm: with Mcap sets the hold under HBM (past
+1.3 us at ss_cold, where the rail would rise again after
+an early release; 1000 um moved ff_hot's 0.92 us by 0.1 ns)} 220 70 0 0 0.25 0.25 {}
 T {Mcap: lv oxide, ~3x hv C/area; own n-well on a; 0 V
 across it in standby (a = b = vdd)} 640 70 0 0 0.25 0.25 {}
