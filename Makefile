@@ -38,6 +38,13 @@ extracted: $(MERGED)
 build/merged/lois_%.spice: build/gds/lois_%.gds build/lois_%.spice signoff/lois_%.toml scripts/extract.tcl scripts/merge_fingers.py
 	tclsh scripts/extract.tcl $*
 
+# --- model: the Verilog-A clamp model compiled by OpenVAF ------------------
+.PHONY: model
+model: build/model/lois_clamp.osdi
+
+build/model/lois_clamp.osdi: model/lois_clamp.va scripts/build_model.tcl
+	tclsh scripts/build_model.tcl
+
 # --- further targets (simulation, tests, signoff) go below this line -------
 
 .PHONY: hbm test
@@ -47,11 +54,11 @@ hbm: netlists extracted
 	tclsh scripts/hbm.tcl
 
 # The project's tests and the sign-off of every configuration in signoff/.
-test: netlists extracted
+test: netlists extracted model
 	tclsh scripts/test.tcl
 
 .PHONY: hbm-kv
-# The transistor zap at 3 and 4 kV at ss_cold and ff_hot, recorded in doc/hbm_kv.md.
+# The transistor zap at 0.5, 2, 3 and 4 kV at every corner, recorded in doc/hbm_kv.md and doc/records/.
 hbm-kv: netlists extracted
 	tclsh scripts/hbm_kv.tcl
 
@@ -64,3 +71,23 @@ crossings: netlists extracted
 # Block benches (Mcap C-V, INV_A trip, BigFET I-V) at every corner, and the two block plots.
 blocks: netlists
 	tclsh scripts/blocks.tcl
+
+.PHONY: por-sweep
+# The power-on ramp at every corner, from 100 us down until one passes 100 uA, in doc/por_sweep.md.
+por-sweep: netlists extracted
+	tclsh scripts/por_sweep.tcl
+
+.PHONY: plots-hbm
+# The 2 kV HBM rail and gate waveforms at tt and ss_hot, drawn into doc/plots/hbm_waves.png.
+plots-hbm: netlists extracted
+	tclsh scripts/plot_hbm.tcl
+
+.PHONY: records-model records
+# The model's sweeps (HBM 0.5 to 4 kV, power-on 1 us to 1 ms, every corner) against the
+# transistor points that hbm-kv and por-sweep recorded, in doc/records.md and doc/records/.
+records-model: netlists extracted model
+	tclsh scripts/records.tcl
+
+# Every record beyond CI: the transistor points first, then the model against them.
+records: hbm-kv por-sweep
+	$(MAKE) records-model

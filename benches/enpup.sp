@@ -3,7 +3,9 @@
 * 10 kOhm, with a 10 ns edge at 0; 1 us later the rail rises from 0 V to 1.32 V in 5 ns through
 * 10 Ohm into 100 pF, the ramp that fires the armed clamp (pupfire). The keeper must hold trig
 * and g at vss: the clamp draws no current. Rule stated in the datasheet: en_n high at least
-* 1 us before vdd rises (the en_n filter settles in about 20 ns).
+* 1 us before vdd rises (the en_n filter settles in about 20 ns). en_high_ua is the current that
+* the en_n source delivers once the rail is up (the average over the last 10 us): the datasheet's
+* en_n current when driven high, through RF and RPD to vss.
 .include ../spice/lois_clamp.spice
 
 Vsup  nsup 0 PWL(0 0 1u 0 1.005u 1.32)
@@ -30,6 +32,9 @@ meas tran trig_peak_v max v(xtrig.trig)
 meas tran g_peak_v max v(g)
 let id_peak_ua = id_pk * 1e6
 let id_after_ua = id_aft * 1e6
-print id_peak_ua id_after_ua trig_peak_v g_peak_v
+let ien = -i(ven)
+meas tran ien_avg avg ien from=11u to=21u
+let en_high_ua = ien_avg * 1e6
+print id_peak_ua id_after_ua trig_peak_v g_peak_v en_high_ua
 .endc
 .end

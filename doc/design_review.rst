@@ -2,7 +2,8 @@ LOIS design review: findings and the runs that cover them
 =========================================================
 
 One row for each finding of the reviews of the plan (R1 to R10), for the two cases of the second
-review of the first circuit, and for each finding R11 to R17. Severity: **high** where the clamp
+review of the first circuit, for each finding R11 to R17, and for each finding R18 to R27 of
+the review of the model plan against the drawn clamp. Severity: **high** where the clamp
 could fail to protect or could draw large current in use, **medium** where a figure could be
 misjudged, **low** where only a record or a run time was at stake. "signoff run" is
 ``signoff run signoff/lois.toml`` (every row on the extracted leaves) as ``make test`` runs it; the
@@ -120,15 +121,20 @@ figures are in the README's results table, with the run that made them.
    * - R13
      - A model fitted to the 10 ns point cannot agree within 10 % on a peak set by turn-on timing.
      - medium
-     - For the model: thresholded inverter currents and the gate charge, fitted from block
-       benches.
-     - ``model_agree``: pending with the model.
+     - ``model/lois_clamp.va``: inverter and driver currents that fade below threshold (EKV), the
+       nodes a, trig, b, g with their measured capacitances, the BigFET's gate charge; every
+       parameter fitted by ``model/fit.py`` from the block benches ``benches/model_*.sp`` at the
+       corner, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
+     - Row ``model_agree`` (and ``model_spike``, ``model_plateau``) of the command bench ``model``
+       in signoff run at every corner; ``tests/test_model_fit.py``.
    * - R14
      - A model whose inverters trip from the first millivolt fires on every fast power-up.
      - medium
-     - For the model: the same thresholded inverters, RT on trig; the power-on sweep only after
-       matching the transistor points at 1 and 10 us.
-     - Pending with the model.
+     - The same thresholded inverters, RT on trig, the driver's subthreshold fitted on its transfer
+       curves, and b's coupling to the rail as a function of v(vdd) - v(b); the power-on sweep is
+       recorded only after the model matches the transistor points at 1 and 10 us (the BigFET's
+       peak drain current within a factor of 2 at every corner).
+     - ``make records-model`` (``doc/records.md``: ratios 0.55 to 1.14 at 1 and 10 us).
    * - R15
      - A circuit fault in the xschem leaf alone no longer reaches the extracted view.
      - medium
@@ -147,3 +153,84 @@ figures are in the README's results table, with the run that made them.
      - ``signoff/lois_schematic.toml`` lists the leaves without layout and carries the same
        leakage limit at tt.
      - ``signoff run signoff/lois_schematic.toml`` (row ``leak_tt_schematic``).
+   * - R18
+     - The 2 kV peak is the turn-on spike near 2 ns at the cold corners (2.200 V at ss_cold) but
+       the plateau near 10 ns at the hot ones (2.377 V at ss_hot, g on the rail, the BigFET a
+       diode carrying 1.29 A); at tt the two are 0.9 % apart. A model right on one event only can
+       pick the wrong maximum.
+     - high
+     - The BigFET is fitted with its gate on its drain (``bigfet_diag``, weighted) as well as on
+       its output and transfer curves; the model bench prints the error on the spike (0 to 5 ns)
+       and on the plateau (5 to 40 ns) beside the peak.
+     - Rows ``model_spike`` and ``model_plateau`` (project rows, 10 %) in signoff run.
+   * - R19
+     - The ESD path's straps (0.0524 + 0.0522 ohm) are outside the leaf that the I-V bench
+       simulates: 0.135 V of 2.377 V at ss_hot, more than half the 10 % budget.
+     - high
+     - The model carries ``rs_d`` and ``rs_s`` in series with a channel fitted on ``lois_bigfet``
+       alone; ``model/run.py`` reads them from ``spice/lois_clamp.spice``.
+     - ``plateau_err_pct`` at ss_hot in signoff run; ``tests/test_model_fit.py`` ties the two
+       figures.
+   * - R20
+     - 3 and 4 kV lie past the fitted window (4 kV at ss_hot reaches 3.48 V, g and the drain near
+       3.4 V); the old record ran 3 and 4 kV only at ss_cold and ff_hot and read 3.08 V worst.
+     - medium
+     - The BigFET's block bench sweeps gate and drain to 4 and 4.5 V; ``make hbm-kv`` runs 0.5,
+       2, 3 and 4 kV at all five corners. 4 kV at ss_hot is over 3.3 V on the transistors and is
+       recorded as such; it is no row of the specification.
+     - ``make hbm-kv`` (``doc/hbm_kv.md``); ``make records-model`` (model against transistors at
+       0.5, 2, 3 and 4 kV, within -2.7 to +1.3 %).
+   * - R21
+     - b's capacitance steps up only above MCB's threshold (about 2.3 pF at 0 V, 7 pF above
+       0.75 V), and b couples to the rail through the driver PMOS's gate; no bench measured either.
+     - medium
+     - ``benches/model_fcicap.sp`` (C-V of b, trig's capacitance and couplings) and
+       ``benches/model_drv.sp`` (g's couplings, b's coupling to the rail against v(vdd) - v(b));
+       the wire loads of ``spice/lois_clamp.spice`` are added by the fit.
+     - ``model_spike`` in signoff run; ``make records-model``.
+   * - R22
+     - The 10 us power-on peak at ff_hot (15.4 uA) is g at 0.22 V: set by subthreshold currents,
+       RG and the driver NMOS, which a model whose currents stop at threshold drops.
+     - high
+     - EKV currents, exponential below threshold; the driver's transfer curves (b swept at 0.6,
+       1.32 and 2 V) in the fit; RG measured with no junction forward biased (design note 21).
+     - ``make records-model``: ff_hot at 10 us, model 17.6 uA against 15.4 uA.
+   * - R23
+     - About a quarter of the 1 us power-on peak is the drain's displacement current, and at 1 us
+       the clamp partly fires at the hot corners (1.1 mA at ss_hot, 18.9 mA at ff_hot).
+     - medium
+     - The model's drain junction and gate-drain capacitance are fitted against the drain voltage;
+       the match criterion (factor of 2 at 1 and 10 us, every corner) is written in
+       ``scripts/records.tcl``; the fastest safe rise time is found on the transistors.
+     - ``make por-sweep`` (``doc/por_sweep.md``: fastest safe rise time 10 us);
+       ``make records-model``.
+   * - R24
+     - A slope counted twice: a fit at one temperature run at another.
+     - low
+     - Each corner is fitted on its own, with the thermal voltage of its temperature in the fit
+       and ``$vt`` in the model.
+     - Row ``model_agree`` at every corner.
+   * - R25
+     - g passes the rail by 0.10 to 0.19 V after the spike: a current clamped at zero for a
+       reversed drain-source voltage would hold g up.
+     - low
+     - The EKV current is odd in its drain-source voltage (``tests/test_model_fit.py``). The
+       drain-well diode of the driver PMOS is not in the model: at 0.19 V it carries nothing.
+     - ``model_plateau`` in signoff run.
+   * - R26
+     - The existing block benches could not give the parameters (``mcapcv`` mixes Mcap with a's
+       capacitance to ground and stops at -0.2 V; ``invtrip`` gives a ratio, not a strength; no
+       bench gave the gate charge or the driver's current).
+     - medium
+     - New block benches for the model, ``benches/model_{rc,fci,fcicap,drv,bigfet}.sp``, run by
+       the command bench through the corner's header and the leaves' netlist; Mcap's C-V from
+       -1.5 to 1.5 V with both a and b at or above 0 V.
+     - The command bench ``model`` in signoff run; ``tests/test_model_fit.py``.
+   * - R27
+     - A fault that moves the model must also fail a gating row: a size slip moves the model and
+       the transistors alike, so ``model_agree`` cannot catch it and ``model_3kv`` gates nothing.
+     - medium
+     - ``tests/faults/bigfet_two_rows.patch``: the BigFET drawn with two of its six rows, the same
+       slip in ``xschem/lois_bigfet.sch`` and ``layout/lois_bigfet.tcl``. Caught by ``hbm_peak``;
+       the model's 2 kV peak moves with it (design note 22 gives both figures).
+     - The ``[[fault]]`` of signoff/lois.toml, ``fails = "spec:hbm_peak"``.

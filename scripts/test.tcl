@@ -2,6 +2,8 @@
 # LOIS is signed off by `signoff run` on each configuration in signoff/: the whole clamp on its
 # extracted leaves at the locked corners and under mismatch (lois.toml), each drawn leaf's DRC,
 # LVS and block row (lois_<cell>.toml), and the leakage on the schematic (lois_schematic.toml).
+# lois.toml also fits the Verilog-A model at every corner (the command bench model) and compares it
+# with the transistors; `make test` builds the model first (`make model`).
 # Before that, the project's own measurements are held to their known answers (pytest, tests/),
 # and the drawn leaves to the two layout rules that the specification names (LU.b and the space
 # beside wide metal, scripts/layout_rules.py on build/gds/). Every unmet row stands in

@@ -1,0 +1,226 @@
+#!/usr/bin/env tclsh
+# `make records-model`: the Verilog-A model's long sweeps, recorded in doc/records.md and
+# doc/records/model_{hbm,por}.csv, failures too, beside the transistor points that `make hbm-kv`
+# and `make por-sweep` recorded in doc/records/hbm_transistors.csv and por_transistors.csv.
+#   1. `signoff sim signoff/lois.toml model --corner <all five> --samples 0` fits the model at
+#      every corner from the block benches (the leaves extracted) and leaves each corner's
+#      parameters in build/signoff/lois.sim.model/spec/model/<corner>/model_hbm/.
+#   2. HBM from 0.5 to 4 kV in 0.5 kV steps at every corner (benches/model_zap.sp), and power-on
+#      ramps from 1 us to 1 ms, three a decade (benches/model_por.sp), on the model.
+#   3. The model against the transistors at each transistor point. Before the power-on sweep
+#      counts, the model must match the transistors at 1 and 10 us at every corner (R14): the
+#      BigFET's peak drain current within a factor of MATCH_FACTOR. A corner that misses is
+#      written down and makes the target fail; its sweep is still recorded, marked as such.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set corners {tt ss_hot ss_cold ff_hot ff_cold}
+set kvs {0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0}
+set ramps {1 2.15 4.64 10 21.5 46.4 100 215 464 1000}
+set MATCH_FACTOR 2.0
+set osdi [file join $root build model lois_clamp.osdi]
+set simdir [file join $root build signoff lois.sim.model]
+set failures {}
+
+proc fail_now {msg} { puts stderr "records.tcl: $msg"; exit 1 }
+
+# ---- transistor points (CSV with a comment line on top) -----------------------------
+proc read_csv {path} {
+    if {![file exists $path]} { fail_now "$path is missing: run make hbm-kv and make por-sweep" }
+    set f [open $path]; set text [read $f]; close $f
+    set header {}; set rows {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set cells [split $line ,]
+        if {$header eq ""} { set header $cells; continue }
+        if {[llength $cells] != [llength $header]} { fail_now "$path: a row of [llength $cells] cells: $line" }
+        set row {}
+        foreach k $header v $cells { dict set row $k $v }
+        lappend rows $row
+    }
+    if {![llength $rows]} { fail_now "$path: no rows" }
+    return $rows
+}
+set hbm_tr [read_csv doc/records/hbm_transistors.csv]
+set por_tr [read_csv doc/records/por_transistors.csv]
+proc tr_point {rows key keyval corner field} {
+    foreach r $rows {
+        if {[dict get $r corner] eq $corner && abs([dict get $r $key] - $keyval) < 1e-6 * max(1.0, $keyval)} {
+            return [dict get $r $field]
+        }
+    }
+    return ""
+}
+
+# ---- 1. the fit at every corner -----------------------------------------------------
+set cmd [list signoff sim signoff/lois.toml model --corner [join $corners ,] --samples 0]
+set rc [catch {exec {*}$cmd 2>@1} out]
+regsub {\nchild process exited abnormally$} $out {} out
+puts $out
+set agree {}
+foreach c $corners {
+    if {![regexp -line "^model $c: .*hbm_err_pct=(\\S+?)," $out -> e]} {
+        fail_now "the model bench gave no figures at $c (see its output above)"
+    }
+    dict set agree $c $e
+}
+
+# ---- 2. the sweeps on the model -------------------------------------------------------
+if {![file exists $osdi]} { fail_now "$osdi is not built (make model)" }
+set env(SPICE_USERINIT_DIR) [file join $simdir spice]
+proc run_model {corner deck param value} {
+    global simdir osdi
+    set dir [file join $simdir spec model $corner model_hbm]
+    if {![file exists [file join $dir lois_clamp_params.inc]]} { fail_now "no fitted parameters at $corner" }
+    set f [open benches/$deck.sp]; set lines [split [read $f] \n]; close $f
+    set body [join [lrange $lines 1 end] \n]
+    set n [regsub -line "^\\.param $param = \\S+\$" $body ".param $param = $value" body]
+    if {$n != 1} { fail_now "benches/$deck.sp has no .param $param line" }
+    regsub -line {^\.control$} $body ".control\npre_osdi $osdi" body
+    set name "${deck}_${param}_$value"
+    set f [open [file join $dir $name.sp] w]
+    puts $f "[lindex $lines 0]\n.include ../header.spice\n$body"
+    close $f
+    set cwd [pwd]; cd $dir
+    set rc [catch {exec ngspice -b $name.sp 2>@1} log]
+    cd $cwd
+    set f [open [file join $dir $name.log] w]; puts $f $log; close $f
+    set figs {}
+    if {$rc || [regexp -line {^\s*(Error|error:)|Timestep too small|unrecognized parameter} $log]} {
+        return $figs
+    }
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> k v] && [string is double -strict $v]} {
+            dict set figs $k $v
+        }
+    }
+    return $figs
+}
+
+set hbm_rows {}; set por_rows {}
+set hbm_md {}; set por_md {}; set match_md {}
+foreach c $corners {
+    foreach kv $kvs {
+        set figs [run_model $c model_zap hbm_kv $kv]
+        if {![dict exists $figs peak_v]} {
+            lappend failures "model zap at $c, $kv kV: no figures"
+            lappend hbm_md "| $c | $kv | run failed | | | |"
+            continue
+        }
+        set pk [dict get $figs peak_v]
+        set tr [tr_point $hbm_tr kv $kv $c peak_v]
+        set diff ""
+        if {$tr ne ""} { set diff [format "%+.1f %%" [expr {100.0 * ($pk - $tr) / $tr}]] }
+        lappend hbm_rows [format "%s,%s,%.4f,%.4f,%.1f,%s" $c $kv $pk [dict get $figs clamp_a] \
+                              [dict get $figs on_ns] $tr]
+        lappend hbm_md [format "| %s | %s | %.3f V%s | %s | %s | %.0f ns |" $c $kv $pk \
+                            [expr {$pk > 3.3 ? " **over 3.3 V**" : ""}] \
+                            [expr {$tr eq "" ? "" : [format "%.3f V" $tr]}] $diff [dict get $figs on_ns]]
+    }
+    set matched 1
+    foreach r $ramps {
+        set figs [run_model $c model_por ramp_us $r]
+        if {![dict exists $figs id_peak_ua]} {
+            lappend failures "model power-on at $c, $r us: no figures"
+            lappend por_md "| $c | $r | run failed | | | |"
+            if {$r == 1 || $r == 10} { set matched 0 }
+            continue
+        }
+        set id [dict get $figs id_peak_ua]
+        set tr [tr_point $por_tr ramp_us $r $c id_peak_ua]
+        set ratio ""
+        if {$tr ne "" && $tr > 0} { set ratio [format "%.2f" [expr {$id / $tr}]] }
+        if {$r == 1 || $r == 10} {
+            if {$ratio eq ""} {
+                set ok 0; set why "no transistor point"
+            } else {
+                set ok [expr {$ratio <= $MATCH_FACTOR && $ratio >= 1.0 / $MATCH_FACTOR}]
+                set why [expr {$ok ? "matches" : "**misses**"}]
+            }
+            if {!$ok} { set matched 0 }
+            lappend match_md [format "| %s | %s | %.3g uA | %s | %s | %s |" $c $r $id \
+                                  [expr {$tr eq "" ? "" : [format "%.3g uA" $tr]}] $ratio $why]
+        }
+        lappend por_rows [format "%s,%s,%.5g,%.5g,%.4f,%.4f,%s" $c $r $id [dict get $figs iclamp_peak_ua] \
+                              [dict get $figs g_peak_v] [dict get $figs trig_peak_v] $tr]
+        lappend por_md [format "| %s | %s | %.3g uA%s | %s | %s | %.3f V |" $c $r $id \
+                            [expr {$id > 100 ? " **over 100 uA**" : ""}] \
+                            [expr {$tr eq "" ? "" : [format "%.3g uA" $tr]}] $ratio [dict get $figs g_peak_v]]
+    }
+    if {!$matched} { lappend failures "power-on at $c: the model does not match the transistors at 1 and 10 us, so its sweep there is not a record of the clamp" }
+}
+
+# ---- 3. records -------------------------------------------------------------------
+file mkdir doc/records
+set f [open doc/records/model_hbm.csv w]
+puts $f "# generated by scripts/records.tcl (make records-model): HBM on the Verilog-A model; transistor_peak_v from doc/records/hbm_transistors.csv"
+puts $f "corner,kv,peak_v,clamp_a,on_ns,transistor_peak_v"
+foreach r $hbm_rows { puts $f $r }
+close $f
+set f [open doc/records/model_por.csv w]
+puts $f "# generated by scripts/records.tcl (make records-model): power-on ramps to 1.32 V on the Verilog-A model; transistor_id_peak_ua from doc/records/por_transistors.csv"
+puts $f "corner,ramp_us,id_peak_ua,iclamp_peak_ua,g_peak_v,trig_peak_v,transistor_id_peak_ua"
+foreach r $por_rows { puts $f $r }
+close $f
+
+set f [open doc/records.md w]
+puts $f "# Records on the Verilog-A model"
+puts $f ""
+puts $f "Generated by `make records-model` (scripts/records.tcl); do not edit. The model"
+puts $f "(model/lois_clamp.va) is fitted at each corner by `[join $cmd { }]`, whose block benches"
+puts $f "simulate the leaves extracted (build/merged/). Each sweep point is one ngspice run of"
+puts $f "benches/model_zap.sp or benches/model_por.sp with that corner's parameters. Transistor points"
+puts $f "come from `make hbm-kv` and `make por-sweep` (doc/hbm_kv.md, doc/por_sweep.md), the leaves"
+puts $f "extracted. Figures marked model are the model's; transistor figures are the extracted clamp's."
+puts $f ""
+puts $f "## The model against the transistors at 2 kV (row model_agree)"
+puts $f ""
+puts $f "| corner | hbm_err_pct |"
+puts $f "|---|---|"
+foreach c $corners { puts $f [format "| %s | %.2f %% |" $c [dict get $agree $c]] }
+puts $f ""
+puts $f "## HBM from 0.5 to 4 kV"
+puts $f ""
+puts $f "Peak rail voltage (limit 3.3 V at 2 kV; the other charges are records, not rows)."
+puts $f ""
+puts $f "| corner | kV | model peak | transistor peak | model - transistor | model on-time |"
+puts $f "|---|---|---|---|---|---|"
+foreach r $hbm_md { puts $f $r }
+puts $f ""
+puts $f "## Power-on ramps to 1.32 V from 1 us to 1 ms"
+puts $f ""
+puts $f "The model matches the transistors at 1 and 10 us first (R14): the BigFET's peak drain current"
+puts $f "within a factor of $MATCH_FACTOR at every corner."
+puts $f ""
+puts $f "| corner | ramp (us) | model | transistors | model / transistors | |"
+puts $f "|---|---|---|---|---|---|"
+foreach r $match_md { puts $f $r }
+puts $f ""
+puts $f "Peak BigFET drain current (limit 100 uA for the 10 us ramp; the others are records)."
+puts $f ""
+puts $f "| corner | ramp (us) | model | transistors | model / transistors | model g peak |"
+puts $f "|---|---|---|---|---|---|"
+foreach r $por_md { puts $f $r }
+puts $f ""
+puts $f "## Failures"
+puts $f ""
+if {[llength $failures]} {
+    foreach x $failures { puts $f "- $x" }
+} else {
+    puts $f "None: every run gave its figures and the model matched at 1 and 10 us at every corner."
+}
+close $f
+puts "records.tcl: wrote doc/records.md, doc/records/model_hbm.csv, doc/records/model_por.csv"
+# the datasheet's two plots of the records
+if {[catch {exec python3 scripts/plot_records.py doc/records/model_hbm.csv doc/records/hbm_transistors.csv \
+                doc/records/model_por.csv doc/records/por_transistors.csv doc/plots 2>@1} out]} {
+    puts stderr $out
+    lappend failures "the plots of the records were not drawn"
+} else {
+    puts $out
+}
+if {[llength $failures]} {
+    foreach x $failures { puts stderr "records.tcl: $x" }
+    exit 1
+}

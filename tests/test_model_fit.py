@@ -1,0 +1,186 @@
+"""Known answers for the model's fit (model/fit.py) and the parts of model/run.py that read tables.
+
+Each fit gets a table made with known parameters by the same equations and must give them back
+closely enough that a factor of 2 or a swapped sign would show; a missing, garbled or too short
+table must fail.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import fit as F  # noqa: E402
+import run as R  # noqa: E402
+
+UT = F.thermal_voltage(27.0)
+NMOS = dict(vt=0.65, n=1.35, beta=3.0, theta=0.4, **{"lambda": 0.03}, sigma=0.02, theta2=0.04)
+PMOS = dict(vt=0.60, n=1.45, beta=1.0e-4 / 8, theta=0.2, **{"lambda": 0.04}, sigma=0.01, theta2=0.0)
+
+
+def grid(p):
+    vg, vd = np.meshgrid(np.linspace(0.0, 3.5, 36), np.linspace(0.05, 3.5, 24))
+    vg, vd = vg.ravel(), vd.ravel()
+    return vg, vd, F.mos_current(p, vg, vd, UT)
+
+
+def test_thermal_voltage():
+    assert F.thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
+    assert F.thermal_voltage(-40.0) < F.thermal_voltage(125.0)
+
+
+def test_fit_mos_recovers_known_parameters():
+    vg, vd, i = grid(NMOS)
+    p, worst = F.fit_mos(vg, vd, i, UT, i_floor=1e-12)
+    assert worst < 0.01
+    assert p["vt"] == pytest.approx(NMOS["vt"], abs=0.01)
+    assert p["n"] == pytest.approx(NMOS["n"], rel=0.02)
+    assert p["beta"] == pytest.approx(NMOS["beta"], rel=0.05)   # a factor of 2 would fail
+    # the current at a strong-inversion point and at a subthreshold point
+    for vgs, vds in ((2.0, 2.0), (0.3, 1.2)):
+        assert F.mos_current(p, vgs, vds, UT) == pytest.approx(F.mos_current(NMOS, vgs, vds, UT), rel=0.02)
+
+
+def test_fit_mos_pmos_scale():
+    vg, vd, i = grid(PMOS)
+    p, worst = F.fit_mos(vg, vd, i, UT)
+    assert worst < 0.01
+    assert p["beta"] == pytest.approx(PMOS["beta"], rel=0.05)
+    assert p["vt"] == pytest.approx(PMOS["vt"], abs=0.01)
+
+
+def test_fit_mos_weights_lean_on_their_points():
+    # a table whose diagonal is 10 % above the model's: weighted, the fit moves towards it
+    vg, vd, i = grid(NMOS)
+    diag = np.linspace(1.5, 3.5, 21)
+    vg2 = np.r_[vg, diag]
+    vd2 = np.r_[vd, diag]
+    i2 = np.r_[i, 1.1 * F.mos_current(NMOS, diag, diag, UT)]
+    plain, _ = F.fit_mos(vg2, vd2, i2, UT)
+    leaned, _ = F.fit_mos(vg2, vd2, i2, UT, weights=np.r_[np.ones(len(vg)), np.full(21, 30.0)])
+    target = 1.1 * F.mos_current(NMOS, 2.5, 2.5, UT)
+    assert abs(F.mos_current(leaned, 2.5, 2.5, UT) - target) < abs(F.mos_current(plain, 2.5, 2.5, UT) - target)
+    with pytest.raises(F.FitError):
+        F.fit_mos(vg, vd, i, UT, weights=np.ones(3))
+
+
+def test_fit_mos_swapped_sign_fails():
+    vg, vd, i = grid(NMOS)
+    with pytest.raises(F.FitError):
+        F.fit_mos(vg, vd, -i, UT)   # every current negative: no usable point
+
+
+def test_ekv_is_odd_in_vds_at_zero_gate_drive():
+    # with the source and drain swapped the current reverses (vgs referred to the source)
+    i_fwd = F.mos_current(NMOS, 1.0, 0.3, UT)
+    assert i_fwd > 0
+    assert F.mos_current(NMOS, 1.0, -0.3, UT) < 0
+    assert F.mos_current(NMOS, 1.0, 0.0, UT) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_fit_csteps_one_and_two_steps():
+    v = np.linspace(0.0, 3.5, 36)
+    c = F.csteps(v, 2.3e-12, 4.8e-12, 0.55, 0.06)
+    p, worst = F.fit_csteps(v, c, steps=1)
+    assert worst < 1e-3
+    assert p["c0"] == pytest.approx(2.3e-12, rel=0.02)
+    assert p["c1"] == pytest.approx(4.8e-12, rel=0.02)
+    assert p["v1"] == pytest.approx(0.55, abs=0.01)
+    v = np.linspace(-1.5, 1.5, 61)
+    c = F.csteps(v, 2.0e-12, 9.0e-12, 0.33, 0.04, 10.0e-12, -0.9, 0.12)
+    p, worst = F.fit_csteps(v, c, steps=2)
+    assert worst < 1e-3
+    assert p["c1"] == pytest.approx(9.0e-12, rel=0.03)   # the inversion step, upward
+    assert p["c2"] == pytest.approx(10.0e-12, rel=0.03)  # the accumulation step, below v2
+    assert p["v2"] == pytest.approx(-0.9, abs=0.02)
+    with pytest.raises(F.FitError):
+        F.fit_csteps(v, -c, steps=2)
+
+
+def test_fit_cjunc():
+    v = np.linspace(0.0, 4.0, 21)
+    p, worst = F.fit_cjunc(v, F.cjunc(v, 2.2e-12, 0.7, 0.35))
+    assert worst < 1e-3
+    assert p["cj0"] == pytest.approx(2.2e-12, rel=0.02)
+    assert p["mj"] == pytest.approx(0.35, rel=0.05)
+    with pytest.raises(F.FitError):
+        F.fit_cjunc(np.r_[-0.3, v], np.r_[3e-12, F.cjunc(v, 2.2e-12, 0.7, 0.35)])
+
+
+@pytest.mark.parametrize("ka", [0.4, 2.5])
+def test_fit_trip_recovers_ka_either_side_of_one(ka):
+    nmos = dict(NMOS, beta=3.0 / 6000)
+    rails = np.array([0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 3.5])
+    trips = np.array([F.trip_model(r, ka, nmos, PMOS, 10.0, 3.0, 1.0e6, UT) or -1.0 for r in rails])
+    assert (trips > 0).sum() >= 5
+    got, worst = F.fit_trip(rails, trips, nmos, PMOS, 10.0, 3.0, 1.0e6, UT)
+    assert got == pytest.approx(ka, rel=0.02)
+    assert worst < 0.002
+
+
+def test_trip_model_none_when_pmos_cannot_lift_trig():
+    nmos = dict(NMOS, beta=3.0 / 6000)
+    assert F.trip_model(0.2, 1.0, nmos, PMOS, 10.0, 3.0, 1.0e3, UT) is None
+
+
+def test_read_table_missing_garbled_short(tmp_path):
+    with pytest.raises(F.FitError):
+        F.read_table(tmp_path / "none.dat", 2)
+    bad = tmp_path / "bad.dat"
+    bad.write_text(" v c\n 0.0 1e-12\n 0.1 x\n 0.2 1e-12\n")
+    with pytest.raises(F.FitError):
+        F.read_table(bad, 2)
+    short = tmp_path / "short.dat"
+    short.write_text(" v c\n 0.0 1e-12\n")
+    with pytest.raises(F.FitError):
+        F.read_table(short, 2)
+    few = tmp_path / "few.dat"
+    few.write_text(" v c\n 0.0\n 0.1\n 0.2\n")
+    with pytest.raises(F.FitError):
+        F.read_table(few, 2)
+    good = tmp_path / "good.dat"
+    good.write_text(" v c\n 0.0 1e-12\n 0.1 2e-12\n 0.2 3e-12\n")
+    assert F.read_table(good, 2)[2, 1] == pytest.approx(3e-12)
+
+
+def test_printed_values():
+    log = "r_det_ohm = 4.0849e+05\nother = 1\nr_g_ohm = abc\n"
+    assert R.printed(log, "r_det_ohm") == pytest.approx(408490.0)
+    with pytest.raises(F.FitError):
+        R.printed(log, "r_t_ohm")
+    with pytest.raises(F.FitError):
+        R.printed(log, "r_g_ohm")
+
+
+def test_wire_loads_and_straps_of_the_top_level():
+    loads = R.wire_loads()
+    assert loads == pytest.approx(dict(a=5e-15, trig=5e-15, b=20e-15, g=200e-15))
+    straps = R.strap_resistances()
+    assert straps["rstrap_d"] == pytest.approx(0.0524)
+    assert straps["rstrap_s"] == pytest.approx(0.0522)
+
+
+def _zap(tmp_path, spike, plateau):
+    t = np.linspace(0.0, 60e-9, 601)
+    rail = spike * np.exp(-((t - 2e-9) / 0.5e-9) ** 2) + plateau * np.exp(-((t - 10e-9) / 3e-9) ** 2)
+    path = tmp_path / f"zap_{spike}_{plateau}.dat"
+    lines = [" time rail gate"] + [f" {a:.6e} {b:.6e} {b * 0.9:.6e}" for a, b in zip(t, rail)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("spike,plateau", [(2.2, 1.9), (1.8, 2.4)])
+def test_peaks_split_spike_and_plateau_both_orders(tmp_path, spike, plateau):
+    s, p = R.peaks(_zap(tmp_path, spike, plateau))
+    assert s == pytest.approx(spike, rel=0.01)
+    assert p == pytest.approx(plateau, rel=0.01)
+
+
+def test_model_card_lists_every_parameter():
+    card = R.model_card(dict(r_det=4.1e5, f_vt=0.66))
+    assert ".model lois_clamp_fit lois_clamp" in card
+    assert "+ f_vt=0.66" in card and "+ r_det=410000" in card

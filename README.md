@@ -58,12 +58,12 @@ says otherwise. The run: the fresh-clone `.ci/run` of commit e0500e7 (`make test
 | `leak_tt` | standby current <= 50 nA, tt, 1.2 V | 0.201 nA; 0.200 nA on the schematic | extracted; schematic | tt | `signoff run`; `signoff run signoff/lois_schematic.toml` |
 | `leak_ff_hot` | standby current <= 20 uA, ff, 1.32 V, 125 C | 390 nA | extracted | ff_hot | `signoff run`, bench leak |
 | `cap_v` | standby voltage across Mcap <= 50 mV | 0.0018 mV | extracted | ff_hot | `signoff run`, bench leak |
-| `por_peak` | BigFET current <= 100 uA, 10 us ramp to 1.32 V | 15.4 uA | extracted | ff_hot | `signoff run`, bench por |
+| `por_peak` | BigFET current <= 100 uA, 10 us ramp to 1.32 V | 15.6 uA | extracted | ff_hot | `signoff run`, bench por |
 | `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold, ff_hot | 20.5 uA | extracted | ff_hot | `signoff run`, bench por |
 | `latch_off` | trig <= 0.3 V over the ramp and 10 us after, 30 samples at tt, ss_cold, ff_hot | 0.0042 V | extracted | ff_hot | `signoff run`, bench por |
-| `model_agree` | model's HBM peak within 10 % of the transistors' | **pending**: no model yet | — | — | — |
+| `model_agree` | model's HBM peak within 10 % of the transistors' | 1.92 % | model against extracted | ss_cold | `signoff run`, bench model |
 | `por_1us` (stretch) | BigFET current <= 1 mA, 1 us ramp, tt | 17.2 uA | extracted | tt | `signoff run`, bench por1us |
-| `model_3kv` (stretch) | model's 3 kV HBM peak <= 3.3 V | not built | — | — | — |
+| `model_3kv` (stretch) | model's 3 kV HBM peak <= 3.3 V, tt | 2.508 V | model | tt | `signoff run`, bench model |
 
 Start-up: the feedback latch (INV_A, INV_FB and Mcap) is the only self-biased block, and LOIS has
 no feedback amplifier, so no stability row applies. Its start-up is shown by `latch_off` and
@@ -80,12 +80,35 @@ go (`hbm_after`, 0.95 V at ss_cold, limit 1.32 V); one pulse (`hbm_pulses`); Mca
 (`mcap_esd`, 0.49 V); the turn-on budget on the rail (`turn_on_rail`, 2.372 V at ss_hot, budget
 2.5 V); HBM with en_n open and with en_n driven by an inverter on the zapped rail (2.377 V, 915 ns);
 the latch forced on, timing out (`latch_timeout`, 2.23 us); the armed clamp firing on a 5 ns
-power-up (`pup_fires`, 40 mA) and en_n stopping it (`enpup_off`, 4.9 uA at ff_hot). Three budgets
+power-up (`pup_fires`, 40 mA) and en_n stopping it (`enpup_off`, 4.9 uA at ff_hot); en_n's current
+when driven high (`en_high`, 6.2 uA at ss_cold); the model's spike and plateau (`model_spike`,
+2.1 %; `model_plateau`, 0.6 %). Three budgets
 are out of reach after three recorded attempts each and stand in `signoff/pending` with their best
 figures: `hbm_hold` (0.917 us at ff_hot), `turn_on_track` (-1.13 V at ss_cold) and `por_g`
-(0.222 V at ff_hot). Records beyond CI: `doc/hbm_kv.md` (3 and 4 kV at ss_cold and ff_hot, 3.08 V
-worst at 4 kV), `doc/crossings.md` (corners outside the lock: no new miss), `doc/tstep.md` (time
-steps).
+(0.222 V at ff_hot). Records beyond CI: `doc/hbm_kv.md` and `doc/records/hbm_transistors.csv`
+(0.5, 2, 3 and 4 kV at all five corners: 2.937 V worst at 3 kV, 3.480 V at 4 kV at ss_hot, over
+3.3 V; `make hbm-kv`), `doc/por_sweep.md` and `doc/records/por_transistors.csv` (the power-on ramp
+from 100 us down: the fastest safe rise time, every corner's BigFET current at or below 100 uA, is
+10 us; at 5 us ff_hot reads 107 uA, at 1 us 18.9 mA; `make por-sweep`), `doc/crossings.md`
+(corners outside the lock: no new miss), `doc/tstep.md` (time steps).
+
+![2 kV HBM: rail and BigFET gate at tt and ss_hot, the first 20 ns and the whole run](doc/plots/hbm_waves.png)
+
+The waveforms are from transistors with the leaves extracted: `signoff sim signoff/lois.toml hbm
+--corner tt,ss_hot --samples 0`, drawn by `scripts/plot_hbm.py` (`make plots-hbm`).
+
+## Model
+
+`model/lois_clamp.va` is the clamp for system simulation: ports `vdd vss en_n`, continuous time,
+no events, compiled by OpenVAF (`make model`). It keeps the circuit's nodes (a, trig, b, g, dis):
+R and Mcap's C-V, EKV currents for every transistor that fade below threshold, RT, RG, the
+BigFET's current, gate charge and capacitances, and the straps. The command bench `model` of
+`signoff/lois.toml` (`model/run.py`) runs the block benches `benches/model_*.sp` on the extracted
+leaves at the corner, fits every parameter (`model/fit.py`, tested in `tests/test_model_fit.py`),
+and runs the model's and the transistors' 2 kV zap: 0.2 to 1.9 % apart over the five corners, the
+spike 2.1 % and the plateau 0.6 % worst. `make records` sweeps HBM from 0.5 to 4 kV and power-on
+from 1 us to 1 ms on the model beside the transistor points (`doc/records.md`). The datasheet is
+`doc/datasheet.md`.
 
 ## Layout
 
@@ -127,12 +150,16 @@ make test    # netlists, layout, extraction, the project's tests, then `signoff 
 row of the project's own (a budget in `signoff/pending`) is printed. Other targets: `make layout`
 (the five GDS in `build/gds/`), `make extracted` (the merged netlists in `build/merged/`), `make
 blocks` (Mcap's C-V, INV_A's trip, the BigFET's I-V at every corner, and `doc/plots/mcap_cv.png`,
-`doc/plots/inva_trip.png`), `make hbm-kv` (`doc/hbm_kv.md`), `make crossings`
+`doc/plots/inva_trip.png`), `make model` (`build/model/lois_clamp.osdi`), `make records` (the
+transistor points, then `make records-model`: `doc/records.md` and its two plots), `make hbm-kv`
+(`doc/hbm_kv.md`), `make por-sweep`
+(`doc/por_sweep.md`), `make plots-hbm` (`doc/plots/hbm_waves.png`), `make crossings`
 (`doc/crossings.md`). CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Tools the project needs
 
-ngspice 45, xschem, Magic, Tcl, Python 3 with pytest, the klayout module and matplotlib, the IHP
+ngspice 45, xschem, Magic, OpenVAF, Tcl, Python 3 with pytest, the klayout module, matplotlib,
+numpy and scipy, the IHP
 SG13G2 kit in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine: it runs
 the benches at the locked corners and with mismatch, checks the drawn leaves (DRC, LVS,
 extraction), and judges every figure against the specification. Only SIGNOFF PASS, the last line
@@ -142,7 +169,8 @@ of `signoff run`, is signed off; SIGNOFF OPEN means that all that failed stands 
 ## Layout of the repository
 
 `xschem/` leaf cells, `layout/` their Magic scripts, `spice/` the levels above, `benches/` ngspice
-decks and `waves.py` (the waveform measures), `signoff/` the configurations, the locked limits and
+decks and `waves.py` (the waveform measures), `model/` the Verilog-A model, its fit and its
+command bench, `signoff/` the configurations, the locked limits and
 the pending list, `scripts/` the Tcl steps of the Makefile and the project's measurement scripts,
-`tests/` their tests, known-answer cases and the planted faults, `doc/` the design notes, the review
-table (`design_review.rst`), the records and the plots.
+`tests/` their tests, known-answer cases and the planted faults, `doc/` the datasheet, the design
+notes, the review table (`design_review.rst`), the records and the plots.

@@ -176,3 +176,94 @@ at 0.1n); step and latchon 100n; por, pupfire and enpuptied 50n; por1us 5n (50n 
 the step they had: leak's vcap_mv (1 to 1.5 nV across Mcap, against a 50 mV limit; the current
 moves 0.05 %), 50n; enpup's id_after_ua (0.04 to 0.07 uA, against a 100 uA limit; its other figures
 move 0.1 %), 5n.
+
+## 20. A model parameter that ngspice ignored
+Cause: the fit gained a second mobility term (theta2) before the Verilog-A model did. ngspice
+printed "unrecognized parameter - ignored" for the `.model` card and ran the model without it, and
+the 2 kV comparison still read 5.3 % worst.
+Fix: theta2 went into `model/lois_clamp.va`. `model/run.py` now fails a run whose log holds
+"unrecognized parameter" or an unavailable vector.
+
+## 21. RG measured through a forward-biased junction
+Cause: the driver bench first read RG with the rail at 0 V and g at 0.2 V. The driver PMOS's drain
+junction (g to its n-well on the rail) was then forward biased, so RG read 280 kOhm against
+309 kOhm. Taking that current away from the pull-down curves left the NMOS fit 21 times off at a
+0.4 V rail.
+Fix: `benches/model_drv.sp` reads RG with the rail and g both at 0.2 V and b at 0 V. The PMOS has no
+drain-source voltage and its junction sits at 0 V. RG now reads 308.9 kOhm at tt.
+
+## 22. The model's fault: the BigFET drawn with two of its six rows
+`tests/faults/bigfet_two_rows.patch` sets the layout script's row count to 2 and drops M5..M12
+from the schematic. LVS still matches and the extracted BigFET has 200 fingers.
+
+Two other row counts were tried first:
+- Three rows put a drain bar on the source ring. The bars alternate S D S D from the bottom, so an
+  odd count ends on the wrong net.
+- Four rows raised ss_hot only to 2.893 V, under `hbm_peak`'s 3.3 V. Only the project's turn-on
+  budget row caught it.
+
+Figures at tt and ss_hot, clean against faulted (the transistors from `signoff sim
+signoff/lois.toml hbm`, the model from `signoff sim signoff/lois.toml model`, in a clone with the
+patch built):
+
+| figure | tt, clean | tt, faulted | ss_hot, clean | ss_hot, faulted |
+|---|---|---|---|---|
+| transistors' 2 kV peak (extracted) | 2.050 V | 3.711 V | 2.377 V | 4.306 V |
+| model's 2 kV peak | 2.056 V | 3.649 V | 2.387 V | 4.294 V |
+| model's 3 kV peak | 2.508 V | 4.940 V | 2.936 V | 5.709 V |
+
+The model follows the fault through its fits, so `model_agree` cannot catch it. `hbm_peak` does:
+4.306 V at ss_hot in signoff run.
+
+## 23. The model fired where the transistors did not, and the other way round (R14)
+The first power-on comparison missed in three steps. Each cause and fix:
+
+1. Cause: b's coupling to the rail was one capacitance, read with the driver PMOS inverted
+   (1 pF). On a slow ramp b follows the rail and the PMOS is off, so the coupling is about half of
+   that. The model held b up and g down: at ss_hot and 1 us it read 22.8 uA where the transistors
+   read 1114 uA.
+   Fix: the coupling is a C-V against v(vdd) - v(b) (`drv_cbv.dat`).
+2. Cause: after step 1, ff_hot at 10 us read 45 uA against 15.4 uA. The driver's subthreshold
+   slope came only from rails of 0.4 V and up.
+   Fix: the driver's transfer curves (b swept at rails of 0.6, 1.32 and 2 V) joined the fit. The
+   NMOS's curve is taken less its first point, RG's current.
+3. Cause: ss_hot at 1 us, where the transistors partly fire, read 0.47 of their current. The
+   BigFET's gate-drain capacitance had been a mean over 0 to 2 V.
+   Fix: it falls with v(d) - v(g) like a junction (1.6 pF at 0 V, 1.1 pF at 4 V).
+
+Every corner now matches at 1 and 10 us within a factor of 0.55 to 1.14 (`make records-model`,
+`doc/records.md`).
+
+## 24. The BigFET's fit missed the plateau by up to 10 %
+Cause: the fit took a log residual over every point of the I-V grid. The grid is mostly
+subthreshold points and high-drain points with a low gate, which a zap never visits. With the gate
+on the drain (the plateau), the fitted current was 5 % high at 2.5 V and 12 % high at 3.5 V.
+Fix:
+- The fit keeps the region that a zap and a power-on visit: the drain at most 1.5 V above the gate,
+  or at most 1.5 V.
+- The diagonal weighs ten points.
+- The mobility term has a square part.
+
+The diagonal is now within 2.5 % above 1.5 V, and the plateau error is 0.6 % worst.
+
+## 25. Records that no row gates: 4 kV at ss_hot, and the fastest safe rise time
+- `make hbm-kv` at every corner: 4 kV at ss_hot reaches 3.480 V on the transistors, over 3.3 V.
+  The earlier record ran only ss_cold and ff_hot and read 3.08 V worst. It is the plateau: the
+  BigFET as a diode at 2.58 A, hot and slow.
+- `make por-sweep`: at 5 us, ff_hot draws 107 uA. The fastest safe rise time is therefore 10 us,
+  the specification's own ramp.
+
+Neither is a row of the specification: `hbm_peak` is at 2 kV and `por_peak` at 10 us. The lever for
+both is the BigFET's width, against leakage at ff_hot (the central trade of the architecture).
+Neither is fixed. Both are written in the datasheet.
+
+## 26. Time steps of the power-on deck and of the zap's spike
+`tstep_compare.sh` checked the por deck's 50n step only at tt. At ff_hot it moved the 10 us peak by
+1.3 % against a tenfold finer step.
+Fix: `benches/por.sp` now steps at ramp_us / 500, which is 20n at 10 us: 15.572 uA against
+15.602 uA at 2n (0.2 %). `benches/model_por.sp` uses the same step.
+
+The hbm decks' 10n step was judged on the overall peak, which at tt is the plateau. On the spike,
+`.tran 1n` against `.tran 10n` moved the transistors by at most 0.06 % (ss_cold 2.2010 against
+2.1997 V) and the model by 0.07 % (`signoff sim signoff/lois.toml model`, every corner, in a clone
+with both decks at 1n).
