@@ -194,7 +194,7 @@ figures are in the README's results table, with the run that made them.
      - high
      - EKV currents, exponential below threshold; the driver's transfer curves (b swept at 0.6,
        1.32 and 2 V) in the fit; RG measured with no junction forward biased (design note 21).
-     - ``make records-model``: ff_hot at 10 us, model 17.6 uA against 15.4 uA.
+     - ``make records-model``: ff_hot at 10 us, model 17.7 uA against 15.6 uA.
    * - R23
      - About a quarter of the 1 us power-on peak is the drain's displacement current, and at 1 us
        the clamp partly fires at the hot corners (1.1 mA at ss_hot, 18.9 mA at ff_hot).

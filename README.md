@@ -45,8 +45,8 @@ LOIS has no logic, so it has no logic bench, reset test or OpenROAD flow.
 Every locked row of the specification, from `signoff run signoff/lois.toml` as `make test` runs
 it, on the extracted layout of all five leaves (Magic's capacitance extraction, fingers merged by
 `make extracted`, the ESD path's strap resistance in series in the HBM decks), unless the view
-says otherwise. The run: the fresh-clone `.ci/run` of commit e0500e7 (`make test`, 99 s wall on
-8 cores), whose figures equal those of commit a978201's run; the worst corner is named.
+says otherwise. The run: the fresh-clone `.ci/run` of commit 1a0f63f (`make test`, 147 s wall on
+8 cores, an empty HOME); the worst corner is named.
 
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ says otherwise. The run: the fresh-clone `.ci/run` of commit e0500e7 (`make test
 | `leak_ff_hot` | standby current <= 20 uA, ff, 1.32 V, 125 C | 390 nA | extracted | ff_hot | `signoff run`, bench leak |
 | `cap_v` | standby voltage across Mcap <= 50 mV | 0.0018 mV | extracted | ff_hot | `signoff run`, bench leak |
 | `por_peak` | BigFET current <= 100 uA, 10 us ramp to 1.32 V | 15.6 uA | extracted | ff_hot | `signoff run`, bench por |
-| `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold, ff_hot | 20.5 uA | extracted | ff_hot | `signoff run`, bench por |
+| `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold, ff_hot | 20.7 uA | extracted | ff_hot | `signoff run`, bench por |
 | `latch_off` | trig <= 0.3 V over the ramp and 10 us after, 30 samples at tt, ss_cold, ff_hot | 0.0042 V | extracted | ff_hot | `signoff run`, bench por |
 | `model_agree` | model's HBM peak within 10 % of the transistors' | 1.92 % | model against extracted | ss_cold | `signoff run`, bench model |
 | `por_1us` (stretch) | BigFET current <= 1 mA, 1 us ramp, tt | 17.2 uA | extracted | tt | `signoff run`, bench por1us |
@@ -85,7 +85,7 @@ when driven high (`en_high`, 6.2 uA at ss_cold); the model's spike and plateau (
 2.1 %; `model_plateau`, 0.6 %). Three budgets
 are out of reach after three recorded attempts each and stand in `signoff/pending` with their best
 figures: `hbm_hold` (0.917 us at ff_hot), `turn_on_track` (-1.13 V at ss_cold) and `por_g`
-(0.222 V at ff_hot). Records beyond CI: `doc/hbm_kv.md` and `doc/records/hbm_transistors.csv`
+(0.223 V at ff_hot). Records beyond CI: `doc/hbm_kv.md` and `doc/records/hbm_transistors.csv`
 (0.5, 2, 3 and 4 kV at all five corners: 2.937 V worst at 3 kV, 3.480 V at 4 kV at ss_hot, over
 3.3 V; `make hbm-kv`), `doc/por_sweep.md` and `doc/records/por_transistors.csv` (the power-on ramp
 from 100 us down: the fastest safe rise time, every corner's BigFET current at or below 100 uA, is

@@ -62,7 +62,7 @@ ss_hot, with on-times of 915 ns (extracted, signoff run).
     (extracted, signoff run).
 - **Power-up from 0 V.** A slow ramp bootstraps Mcap and the loop settles off.
   - Peak BigFET current on a 10 us ramp: 15.6 uA at ff_hot. Over 30 mismatch samples the worst
-    is 20.5 uA, and trig stays at or below 4.2 mV.
+    is 20.7 uA, and trig stays at or below 4.2 mV.
   - **Fastest safe rise time: 10 us.** This is the shortest ramp at which every corner stays at
     or below 100 uA. At 5 us, ff_hot draws 107 uA. At 1 us the clamp partly fires at the hot
     corners: 1.1 mA at ss_hot, 18.9 mA at ff_hot.
@@ -85,7 +85,7 @@ All figures are at the worst corner. The limits are in `signoff/lois.limits.toml
 | `leak_ff_hot` | standby current at most 20 uA (1.32 V, 125 C, ff) | 390 nA | extracted | ff_hot | signoff run, bench leak |
 | `cap_v` | standby voltage across Mcap at most 50 mV | 0.0018 mV | extracted | ff_hot | signoff run, bench leak |
 | `por_peak` | BigFET current on a 10 us ramp to 1.32 V at most 100 uA | 15.6 uA | extracted | ff_hot | signoff run, bench por |
-| `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold and ff_hot | 20.5 uA | extracted | ff_hot | signoff run, bench por |
+| `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold and ff_hot | 20.7 uA | extracted | ff_hot | signoff run, bench por |
 | `latch_off` | trig at most 0.3 V over the ramp and 10 us after, 30 samples | 0.0042 V | extracted | ff_hot | signoff run, bench por |
 | `model_agree` | the model's 2 kV peak within 10 % of the transistors' | 1.92 % | model against extracted | ss_cold | signoff run, bench model |
 | `por_1us` (stretch) | BigFET current on a 1 us ramp at most 1 mA, tt | 17.2 uA | extracted | tt | signoff run, bench por1us |
@@ -102,7 +102,7 @@ Three architecture budgets are out of reach after three recorded attempts each. 
 as unmet in `signoff/pending`:
 - hold 0.917 us against 1.0 us;
 - g tracking the rail at -1.13 V against -0.3 V;
-- g on a power-on ramp at 0.222 V against 0.08 V.
+- g on a power-on ramp at 0.223 V against 0.08 V.
 
 The specification's limits that these budgets serve are met.
 
