@@ -60,5 +60,7 @@ is subthreshold at the start of a 10 us ramp (BigFET 8.5 uA
 at ff_hot, 60 uA without); 104 kOhm ended the hold at
 ss_cold at 1.10 us and the rail rose again to 1.74 V, 310 kOhm
 holds to 1.65 us with 0.89 V after} 1060 70 0 0 0.25 0.25 {}
-T {MND: holds g at 0 in standby and on a power-up
-against the BigFET Cgd} 640 70 0 0 0.25 0.25 {}
+T {MND: 100 um: holds g at 0 in standby and on a power-up
+against the BigFET Cgd; 600 um lowered g on the 10 us
+ramp at ff_hot from 0.222 to 0.176 V, still over the
+80 mV budget (doc/attempts/por_g_2.txt)} 640 70 0 0 0.25 0.25 {}

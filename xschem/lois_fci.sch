@@ -97,16 +97,20 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-T {MPA: INV_A pull-up: trig rises with the rail on a
-fast edge while a is held low} 220 70 0 0 0.25 0.25 {}
-T {MNA: INV_A pull-down: weak, so the trip stays low and
-the hold lasts; stronger released early at hot
-corners} 640 70 0 0 0.25 0.25 {}
-T {MPF: INV_FB pull-up: holds b at vdd in standby,
+T {MPA: 10 um INV_A pull-up: trig rises with the rail on a
+fast edge while a is held low; 30 um (with MNF 30 um)
+let g lag the rail more, -1.19 V at ss_cold
+(doc/attempts/turn_on_track_3.txt)} 220 70 0 0 0.25 0.25 {}
+T {MNA: 3 um INV_A pull-down: weak, so the trip stays low
+(0.59 V at a 1.2 V rail at tt, bench model_fci) and the
+hold lasts; stronger released early at hot corners;
+2 um moved ff_hot's hold by 0.04 ns (hbm_hold_3.txt)} 640 70 0 0 0.25 0.25 {}
+T {MPF: 4 um INV_FB pull-up: holds b at vdd in standby,
 bootstraps Mcap on a slow ramp; 8 um released the hold
 at 0.82 us at ss_cold and the rail recharged to 5.4 V} 1060 70 0 0 0.25 0.25 {}
-T {MNF: INV_FB pull-down: pulls b to 0 once trig passes
-threshold, latches on} 1480 70 0 0 0.25 0.25 {}
+T {MNF: 10 um INV_FB pull-down: pulls b to 0 against
+MPF once trig passes threshold, latches on; 30 um
+(with MPA 30 um) let g lag more (turn_on_track_3.txt)} 1480 70 0 0 0.25 0.25 {}
 T {MCB: ~7.5 pF on b: keeps b heavy so that INV_FB's
 pull-up and the driver PMOS gate do not couple it up on
 a zap; 20 um gave 2.73 V at ss_cold, 40 um 2.34 V; 60 um

@@ -96,14 +96,19 @@ model=sg13_hv_nmos
 spiceprefix=X}
 T {RF: ~20 kOhm: with CF filters en_n (a glitch or a
 coupled pin inside the turn-on does not disable)} 220 70 0 0 0.25 0.25 {}
-T {CF: ~0.5 pF MOS capacitor of the en_n filter} 640 70 0 0 0.25 0.25 {}
+T {CF: 10 x 10 um hv NMOS, ~0.5 pF: with RF about
+10 ns, so en_n settles on dis in about 20 ns
+(bench enpup)} 640 70 0 0 0.25 0.25 {}
 T {RPD: ~200 kOhm weak pull-down: an open en_n leaves
 the clamp armed} 1060 70 0 0 0.25 0.25 {}
-T {MNG: holds dis at vss while g is high: the clamp
-cannot be disabled mid-zap} 1480 70 0 0 0.25 0.25 {}
+T {MNG: 2 um: holds dis at vss while g is high, against
+RF's current: the clamp cannot be disabled mid-zap
+(hbminv: en_n driven high, on-time 915 ns at ff_hot)} 1480 70 0 0 0.25 0.25 {}
 T {MK1: 100 um keeper: holds g at vss when en_n is high,
 against the 800 um driver until the heavy b has risen
 (10 um left 49 mA, 60 um 4.5 uA at ff_hot 50 ns after
 a 5 ns power-up; 100 um 2.2 uA)} 1900 70 0 0 0.25 0.25 {}
-T {MK2: keeper: holds trig at vss when en_n is high, so
-the latch stays off} 2320 70 0 0 0.25 0.25 {}
+T {MK2: 2 um keeper: holds trig at vss when en_n is high,
+so the latch stays off; trig is light (INV_A's 10 um
+PMOS, RT): trig peaks at 0.25 V through a 5 ns
+power-up at ss_hot and ff_hot (bench enpup)} 2320 70 0 0 0.25 0.25 {}

@@ -106,8 +106,9 @@ BigFET's current, gate charge and capacitances, and the straps. The command benc
 `signoff/lois.toml` (`model/run.py`) runs the block benches `benches/model_*.sp` on the extracted
 leaves at the corner, fits every parameter (`model/fit.py`, tested in `tests/test_model_fit.py`),
 and runs the model's and the transistors' 2 kV zap: 0.2 to 1.9 % apart over the five corners, the
-spike 2.1 % and the plateau 0.6 % worst. `make records` sweeps HBM from 0.5 to 4 kV and power-on
-from 1 us to 1 ms on the model beside the transistor points (`doc/records.md`). The datasheet is
+spike 2.1 % and the plateau 0.6 % worst (model against the extracted leaves, the run of the results
+table). `make records` sweeps HBM from 0.5 to 4 kV and power-on from 1 us to 1 ms on the model
+beside the transistor points (`doc/records.md`, which names its runs). The datasheet is
 `doc/datasheet.md`.
 
 ## Layout
