@@ -62,6 +62,12 @@ test: netlists extracted model
 hbm-kv: netlists extracted
 	tclsh scripts/hbm_kv.tcl
 
+.PHONY: hbm-pre
+# 2 kV onto a rail left at 0.3, 0.6 and 0.95 V or held at 1.2 V, at every corner: the arming
+# level and the powered zap, recorded in doc/hbm_pre.md and doc/records/.
+hbm-pre: netlists extracted
+	tclsh scripts/hbm_pre.tcl
+
 .PHONY: crossings
 # Each block's shortest bench at the corners outside the locked set, recorded in doc/crossings.md.
 crossings: netlists extracted
@@ -73,7 +79,8 @@ blocks: netlists
 	tclsh scripts/blocks.tcl
 
 .PHONY: por-sweep
-# The power-on ramp at every corner, from 100 us down until one passes 100 uA, in doc/por_sweep.md.
+# The power-on ramp at every corner from 100 us down to 100 ns, and faster until every corner passes
+# 100 uA; each corner's fastest safe rise time, in doc/por_sweep.md.
 por-sweep: netlists extracted
 	tclsh scripts/por_sweep.tcl
 
@@ -89,5 +96,5 @@ records-model: netlists extracted model
 	tclsh scripts/records.tcl
 
 # Every record beyond CI: the transistor points first, then the model against them.
-records: hbm-kv por-sweep
+records: hbm-kv hbm-pre por-sweep
 	$(MAKE) records-model

@@ -15,7 +15,7 @@
 Vrail vdd 0 1.2
 Va    a   0 0
 
-xfci vdd a trig b 0 lois_fci
+xfci vdd a trig b s 0 lois_fci
 
 .control
 set num_threads=1

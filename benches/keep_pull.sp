@@ -11,8 +11,10 @@
 Ven  en_n 0 pwl(0 0 10n {vdd})
 Vg   g    0 0.3
 Vtr  trig 0 0.3
+* s (the slope detector node, MK3 drain) held as trig is
+Vs   s    0 0.3
 
-xk g trig en_n 0 lois_keep
+xk g trig s en_n 0 lois_keep
 
 .tran 10n 2u
 .control

@@ -7,12 +7,15 @@
 *                  with a at 0 V (INV_A cannot lift it against RT) or does not end below it
 *   r_t_ohm        (printed) RT: rail and a at 0 V, 0.3 uA driven into trig, RT = v(trig) / 0.3 uA (DC);
 *                  both of INV_A's devices are off and their junctions reverse or at 0 V
+*   r_s_ohm        (printed) RS: rail and a at 0 V, 10 uA driven into s, RS = v(s) / 10 uA (DC); s
+*                  holds only MS's gate and CS besides RS
 
 Vrail vdd  0 1.2
 Va    a    0 0
 Itrig 0 trig 0
+Is    0 s    0
 
-xfci vdd a trig b 0 lois_fci
+xfci vdd a trig b s 0 lois_fci
 
 .control
 set num_threads=1
@@ -30,6 +33,16 @@ setplot $resplot
 let r_t_ohm = $vts / 0.3e-6
 print r_t_ohm
 alter itrig dc = 0
+* ---- RS
+alter is dc = 10e-6
+op
+let vsn = v(s)
+set vss_ = "$&vsn"
+destroy $curplot
+setplot $resplot
+let r_s_ohm = $vss_ / 10e-6
+print r_s_ohm
+alter is dc = 0
 * ---- INV_A's trip against the rail
 compose rail values 0.4 0.5 0.6 0.7 0.8 1.0 1.2 1.5 2.0 2.5 3.0 3.5
 let nr = length(rail)

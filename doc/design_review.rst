@@ -2,8 +2,10 @@ LOIS design review: findings and the runs that cover them
 =========================================================
 
 One row for each finding of the reviews of the plan (R1 to R10), for the two cases of the second
-review of the first circuit, for each finding R11 to R17, and for each finding R18 to R27 of
-the review of the model plan against the drawn clamp. Severity: **high** where the clamp
+review of the first circuit, for each finding R11 to R17, for each finding R18 to R27 of
+the review of the model plan against the drawn clamp, and for each finding R28 to R35 of the third
+round (the detector's rise-time discrimination, the rail's starting level, the negative zap, the
+area and g's route). Severity: **high** where the clamp
 could fail to protect or could draw large current in use, **medium** where a figure could be
 misjudged, **low** where only a record or a run time was at stake. "signoff run" is
 ``signoff run signoff/lois.toml`` (every row on the extracted leaves) as ``make test`` runs it; the
@@ -54,10 +56,9 @@ figures are in the README's results table, with the run that made them.
    * - R5
      - g at 0.25 V at ff_hot would draw milliamperes during the 10 us ramp.
      - high
-     - RG on g (design note 12). The 80 mV budget on g is missed (about 0.19 V early in the ramp,
-       when the rail is near 0.3 V); the limit it serves, ``por_peak``, holds with a wide margin.
-     - ``por_peak``, ``por_peak_mc`` in signoff run; ``por_g`` pending with three attempts
-       (``doc/attempts/por_g_{1,2,3}.txt``).
+     - RG on g (design note 12). The 80 mV budget on g was missed with the heavy b of the first
+       circuit; with the slope detector b follows the ramp and the budget is met (design note 12).
+     - ``por_peak``, ``por_peak_mc`` and ``por_g`` in signoff run.
    * - R6
      - A floating or coupled en_n disables the clamp during a zap.
      - high
@@ -234,3 +235,75 @@ figures are in the README's results table, with the run that made them.
        slip in ``xschem/lois_bigfet.sch`` and ``layout/lois_bigfet.tcl``. Caught by ``hbm_peak``;
        the model's 2 kV peak moves with it (design note 22 gives both figures).
      - The ``[[fault]]`` of signoff/lois.toml, ``fails = "spec:hbm_peak"``.
+   * - R28
+     - A fast power-up fires the clamp at the hot corners: 1 us to 1.32 V read 18.9 mA at ff_hot
+       and 1.1 mA at ss_hot on the landed clamp; b, heavy with MCB, lagged the rail and the
+       driver resolved the lag as on. Fastest safe rise time 10 us.
+     - high
+     - MCB removed: b carries no capacitor and follows the ramp; the turn-on on a zap now comes
+       from the slope detector (CS, RS, MS in ``lois_fci``), whose time constant (about 35 ns)
+       keeps s at millivolts on a 1 us ramp (design notes 28 and 29).
+     - Rows ``por_fast`` (every corner) and ``por_fast_mc`` (30 samples at ff_hot and ss_hot) in
+       signoff run, bench ``por1us``; ``make por-sweep`` down to 100 ns (``doc/por_sweep.md``,
+       each corner's fastest safe rise time).
+   * - R29
+     - A rail that does not start at 0 V disarms the detector: a second zap from the 0.95 V that
+       the first left at ss_cold reached 14.1 V, a zap on a rail powered at 1.2 V 9.4 V.
+     - high
+     - The slope detector sets the latch from any starting level: a zap lifts s near the rail,
+       MS pulls b down, a follows through Mcap and trig latches. CT on trig and MPF at 0.9 um keep
+       the hold until the rail has collapsed, so little is left for the next zap (design note 30).
+     - Row ``hbm_twice`` (bench ``hbm2``, every corner) in signoff run; bench ``hbmpre`` (0.3, 0.6,
+       0.95 V floating, 1.2 V and the corner's supply held), recorded in the datasheet; the model
+       bench prints the model's second zap beside the transistors'.
+   * - R30
+     - No bench zaps the negative polarity; at -2 kV the landed clamp reached -3.56 V at ss_hot:
+       MPD's drain junction drags g down with the rail, so the BigFET's reverse channel is weak.
+     - high
+     - MGN, a gate-grounded hv NMOS on g in ``lois_drv``, holds g within a threshold of vss
+       (design note 32). Mcap's a - b stays within about 0.5 V.
+     - Rows ``hbm_neg_rail`` and ``hbm_neg_mcap`` (bench ``hbmneg``, every corner) in signoff
+       run.
+   * - R31
+     - A passive drain of the residual cannot meet the leakage (0.95 to 0.4 V in 100 us on
+       200 pF needs about 0.6 Mohm, 2 uA at 1.2 V).
+     - medium
+     - No drain: the arming comes from the slope, so the residual does not matter (the second
+       zap's peak is row ``hbm_twice``). MS, 200 um with its gate at vss in standby, and MK3 add
+       only subthreshold leakage.
+     - Rows ``leak_tt`` (schematic and extracted) and ``leak_ff_hot`` in signoff run and
+       ``signoff run signoff/lois_schematic.toml``.
+   * - R32
+     - A slope detector on a powered rail could fire on the specification's powered step
+       (0.05 V/ns), pulling the always-on rail down for the time-out.
+     - medium
+     - RS and CS give about 35 ns, so the step lifts s a fraction of MS's threshold; CS is MIM
+       and holds the full rail with no leakage.
+     - Row ``step_nofire`` (g at most 0.25 V through the step, every corner) beside
+       ``step_release``, bench ``step``, in signoff run.
+   * - R33
+     - The area budgets could not all hold: the core leaves drew 11,727 um2, more than the BigFET.
+     - medium
+     - RT, RS, RG, RF and RPD in rhigh (``scripts/extblock.py`` adds EXTBlock and nSD, which
+       Magic leaves out); MCB removed; the MIM drawn over MS, CT and RT in ``lois_fci``; the
+       driver and the keeper redrawn in one row each; ``lois_rc`` redrawn tighter with R still
+       rppd.
+     - ``signoff run signoff/lois_<cell>.toml`` for each leaf (area_um2, SIGNOFF PASS); the
+       README's area table. The macro's budget waits for the top cell (next round).
+   * - R34
+     - g's route was budgeted for capacitance only; the BigFET's gate bus was 8.4 ohm at 125 C
+       as first drawn.
+     - high
+     - The gate bus redrawn (design note 27); ``layout/lois_bigfet.tcl`` prints the bus and an
+       estimated route to the driver (Metal2, 10 by 100 um) from geometry, 1.671 ohm together
+       against 2 ohm, and ``rstrap_g`` puts it in series on g in the HBM decks.
+     - ``tests/test_strap_res.py`` (known answers, and the printed line tied to ``rstrap_g``);
+       ``hbm`` at every corner in signoff run. The drawn route of the top cell is the next
+       round's: the estimate stands in until then.
+   * - R35
+     - Committed model cards go stale when a leaf changes.
+     - medium
+     - Not built in this round: no model card is committed yet. The cards and their
+       ``[[rebuilt]]`` entries come with the top cell and its views (next round). The model bench
+       already prints the model's second-zap peak beside the transistors'.
+     - The next round's ``signoff run`` (rebuilt item); now, bench ``model`` in signoff run.

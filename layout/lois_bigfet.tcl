@@ -11,10 +11,12 @@
 # S D S D S D S from the bottom. Each bar is stacked Metal3 to TopMetal1 with full via arrays.
 # The drain bars run left into a TopMetal1 + TopMetal2 spine (port d), the source bars right
 # into another (port s). Gates: Metal1 bars over the poly contacts at both ends of every row,
-# joined by Metal2 strips at both row ends and a Metal2 bar over the bottom ring (port g).
+# each under a Metal2 lane along the row with Via1 all along; the lanes run left into a Metal2
+# column under the drain spine (port g, at its middle).
 #
 # Run by scripts/layout.tcl (Magic in batch from the project's root); prints the ESD path's
-# metal resistance at 125 C from the geometry drawn here (model in layout/strap_res.tcl).
+# metal resistance at 125 C, and the resistance from port g to the gate fingers with an estimate
+# of g's route in the top cell, from the geometry drawn here (model in layout/strap_res.tcl).
 
 source layout/strap_res.tcl
 
@@ -78,27 +80,6 @@ set yring0 [expr {[rowy 0] - 0.8}]
 set yring1 [expr {[rowy $rows] - 0.3}]
 ptap_v [expr {$xr0 + 0.25}] $yring0 $yring1
 ptap_v [expr {$xr1 - 0.25}] $yring0 $yring1
-
-# ---- Gate bus (g). Metal1 bars over every row's bottom and top poly contacts, out to a
-# 0.6 um Metal2 strip at each row end (0.7 um clear of the outer diffusion strips), and a
-# Metal2 bar over the bottom ring joining both strips.
-set xg0 -1.3                                ;# left gate strip x -1.3..-0.7
-set xg1 [expr {$wrow + 0.7}]                ;# right gate strip x 84.0..84.6
-for {set k 0} {$k < $rows} {incr k} {
-    set y [rowy $k]
-    foreach {b0 b1 p0 p1} {0.045 0.255 -0.1 0.4 10.485 10.695 10.34 10.84} {
-        rect m1 $xg0 [expr {$y + $b0}] [expr {$xg1 + 0.6}] [expr {$y + $b1}]
-        foreach xs [list $xg0 $xg1] {
-            rect m1 $xs [expr {$y + $p0}] [expr {$xs + 0.6}] [expr {$y + $p1}]
-            rect via1 [expr {$xs + 0.1}] [expr {$y + $p0 + 0.05}] \
-                [expr {$xs + 0.5}] [expr {$y + $p1 - 0.05}]
-        }
-    }
-}
-set ygtop [expr {[rowy [expr {$rows - 1}]] + 10.84}]
-rect m2 $xg0 $yring0 [expr {$xg0 + 0.6}] $ygtop
-rect m2 $xg1 $yring0 [expr {$xg1 + 0.6}] $ygtop
-rect m2 $xg0 $yring0 [expr {$xg1 + 0.6}] [expr {$yring0 + 0.5}]
 
 # ---- Drain and source bars. Bar b runs from the middle of row b-1 to the middle of row b
 # (bar 0 from the bottom ring, bar 6 to the top ring); even bars are s, odd bars d. 1.7 um
@@ -188,6 +169,63 @@ foreach n {d s} {
     set cut($n,topvia2) [strap_res::cuts topvia2 $spine_w [expr {$yring1 - $yring0}]]
 }
 
+# ---- Gate bus (g). The budget: port g to the gate fingers, with g's route in the top cell,
+# <= 2 ohm at 125 C (R34); Metal1 bars fed at the row ends from 0.6 um Metal2 strips and a
+# 0.5 um bar to a middle port made 8.4 ohm. Now lane k runs along the gap between rows k-1 and
+# k (k = 0: over the bottom ring, k = rows: under the top ring) from x = 0 to the last finger,
+# and all lanes run left into a Metal2 column under the drain spine, inside the cell's outline.
+# Heights from rowy(k): row k-1's strips end at -1.5 (Metal2) and its top poly contacts lie at
+# -1.355..-1.145 (Metal1), the ptap Metal1 at -0.75..-0.35, row k's strips start at 0.4
+# (Metal2) and 0.44 (Metal1) and its bottom poly contacts lie at 0.045..0.255.
+set xg0 -1.3                                ;# Metal1 bars' left end, 0.45 clear of the ring
+set xgb [expr {$wrow + 0.3}]                ;# Metal1 bars' right end
+set xc0 [lindex $sx(d) 0]                   ;# column: under the drain spine, 9.1 um wide
+set xc1 -0.7                                ;# (under 10 um: M2.f), 0.75 clear of the strips
+set xl1 [expr {$wrow + 0.2}]                ;# lanes' right end, past the last Via1
+# Metal1 bars 0.385 wide: 0.185 from the strips' ends, 0.23 from the 0.4 um ptap Metal1
+# (M1.e asks 0.22 beside Metal1 over 0.3 um wide).
+set mb_bot {-0.12 0.255}
+set mb_top {-1.355 -0.98}
+# Metal2 lanes 0.22 from the strips' ends. Beside the 0.4 um source-to-tie Metal2 of ptap rows
+# 2, 4 and the top ring (M2.e asks 0.24 there) a lane is a lower and an upper part.
+proc has_tie {k} { global rows; return [expr {$k % 2 == 0 && $k >= 2 && $k <= $rows}] }
+# Via1 rows 0.2 tall (cuts of 0.19 with Magic's 0.005 border), 0.045 inside every lane part and
+# at least 0.065 inside its bar.
+set v_bot {-0.06 0.14}
+set v_top {-1.24 -1.04}
+set yc0 $yring0                             ;# column: from the bottom lane to the top one
+set yc1 [expr {[rowy $rows] - 1.0}]
+set lanes {}                                ;# {Metal2 width, Metal1 bars} of each lane
+set nv1 0                                   ;# Via1 cuts of all lanes
+for {set k 0} {$k <= $rows} {incr k} {
+    set y [rowy $k]
+    if {$k == 0} {
+        set parts [list [list [expr {$yring0 - $y}] 0.18]]
+    } elseif {[has_tie $k] && $k == $rows} {
+        set parts {{-1.28 -1.0}}
+    } elseif {[has_tie $k]} {
+        set parts {{-1.28 -1.0} {-0.10 0.18}}
+    } else {
+        set parts {{-1.28 0.18}}
+    }
+    set w2 0.0
+    foreach part $parts {
+        lassign $part a b
+        rect m2 $xc0 [expr {$y + $a}] $xl1 [expr {$y + $b}]
+        set w2 [expr {$w2 + $b - $a}]
+    }
+    set nbars 0
+    foreach {there mb vb} [list [expr {$k > 0}] $mb_top $v_top [expr {$k < $rows}] $mb_bot $v_bot] {
+        if {!$there} continue
+        rect m1 $xg0 [expr {$y + [lindex $mb 0]}] $xgb [expr {$y + [lindex $mb 1]}]
+        rect via1 0 [expr {$y + [lindex $vb 0]}] $wrow [expr {$y + [lindex $vb 1]}]
+        incr nv1 [strap_res::cuts via1 $wrow [expr {[lindex $vb 1] - [lindex $vb 0]}]]
+        incr nbars
+    }
+    lappend lanes [list $w2 $nbars]
+}
+rect m2 $xc0 $yc0 $xc1 $yc1
+
 # ---- Ports, on the top strap metal for d and s, on the gate bus's Metal2 for g.
 proc port_label {name layer x y idx} {
     box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -196,7 +234,7 @@ proc port_label {name layer x y idx} {
 }
 set ymid [expr {($yring0 + $yring1) / 2}]
 port_label d m7 [expr {[lindex $sx(d) 0] + $spine_w / 2}] $ymid 1
-port_label g m2 [expr {$wrow / 2}] [expr {$yring0 + 0.25}] 2
+port_label g m2 [expr {($xc0 + $xc1) / 2}] [expr {($yc0 + $yc1) / 2}] 2
 port_label s m7 [expr {[lindex $sx(s) 0] + $spine_w / 2}] $ymid 3
 
 # ---- ESD path metal resistance, from the finger contacts to the ports, per net:
@@ -240,6 +278,56 @@ foreach n {d s} {
     puts "lois_bigfet: $n cuts: Via2 $cut($n,via2), Via3 $cut($n,via3), Via4 $cut($n,via4),\
           TopVia1 $cut($n,topvia1), TopVia2 $cut($n,topvia2)"
 }
+
+# ---- Port g to the gate fingers, at 125 C (R34), from the geometry above, per piece:
+# column (Metal2, port at its middle, the lanes drawing the current along it at seven even
+# heights: 'centre'); lanes (each lane's Metal2 beside its Metal1 bars, joined by Via1 all
+# along, so in parallel: end-fed over the 0.7 um from the column to the first finger, then
+# 'spread' over the fingers; the lanes from the column 'shared' by their bars' contacts, 100 a
+# bar, since the fingers' gates are alike sinks); Via1 (all cuts of the lanes, sharing evenly);
+# the poly contacts (one at each end of each finger, 1,200 sharing evenly); the gate poly (each
+# finger fed at both ends: 0.22 um of poly from each contact's centre to the channel, 'end', the
+# two in parallel, and the 10 um over the channel, 'centre'; 600 in parallel). Pieces in series.
+# The fingers' poly also joins neighbouring lanes; that is left out, which overstates the lanes.
+# g's route in the top cell (not drawn yet), estimated: spice/lois_clamp.spice takes about 100 um
+# of wide metal beside the array at 0.2 pF; here Metal2, the layer of the driver's g trunk and of
+# this column, 10 um wide and 100 um long, end to end. Its plate capacitance to the substrate
+# (2.4 um of oxide below Metal2, sg13g2_typ.itf) is about 15 fF, with its edges some 25 fF:
+# inside the 0.2 pF that the deck keeps for it.
+set lane_rs {}
+set mb_w [expr {[lindex $mb_bot 1] - [lindex $mb_bot 0]}]
+foreach lane $lanes {
+    lassign $lane w2 nbars
+    set sheets [list [strap_res::strap m2 $wrow $w2 spread]]
+    set ends [list [strap_res::strap m2 [expr {0 - $xc1}] $w2 end]]
+    for {set b 0} {$b < $nbars} {incr b} {
+        lappend sheets [strap_res::strap m1 $wrow $mb_w spread]
+        lappend ends [strap_res::strap m1 [expr {0 - $xc1}] $mb_w end]
+    }
+    lappend lane_rs [expr {100 * $nbars}] \
+        [strap_res::series [strap_res::parallel {*}$ends] [strap_res::parallel {*}$sheets]]
+}
+set nfing [expr {$rows * $ndev}]
+set g_col   [strap_res::at_temp \
+                 [strap_res::strap m2 [expr {$yc1 - $yc0}] [expr {$xc1 - $xc0}] centre] 125]
+set g_lanes [strap_res::at_temp [strap_res::shared {*}$lane_rs] 125]
+set g_via1  [strap_res::at_temp [strap_res::vias via1 $nv1] 125]
+set g_cont  [strap_res::at_temp [strap_res::conts [expr {2 * $nfing}]] 125 poly]
+set g_poly  [strap_res::at_temp [expr {([strap_res::poly 0.22 0.45 end] / 2.0 \
+                                          + [strap_res::poly 10 0.45 centre]) / $nfing}] 125 poly]
+set g_bus   [strap_res::series $g_col $g_lanes $g_via1 $g_cont $g_poly]
+set g_route [strap_res::at_temp [strap_res::strap m2 100 10 end] 125]
+# the total as the deck takes it: the sum of the two printed figures
+set g_bus4   [format %.4f $g_bus]
+set g_route4 [format %.4f $g_route]
+set g_total  [format %.4f [expr {$g_bus4 + $g_route4}]]
+puts [format "lois_bigfet: gate bus resistance at 125 C: %s ohm (Metal2 column %.4f, lanes %.4f,\
+ Via1 %.4f (%d cuts), poly contacts %.4f, gate poly %.4f)" \
+          $g_bus4 $g_col $g_lanes $g_via1 $nv1 $g_cont $g_poly]
+puts "lois_bigfet: g route estimate at 125 C: $g_route4 ohm (Metal2, 10 um wide, 100 um long,\
+ end to end; the top cell is not drawn)"
+puts "lois_bigfet: g route and gate bus at 125 C: total $g_total ohm, budget 2 ohm:\
+ [expr {$g_total <= 2.0 ? "within" : "OVER"}]"
 
 gds write build/gds/lois_bigfet.gds
 quit -noprompt

@@ -1,13 +1,20 @@
-# lois_keep: the disable keeper (ports g trig en_n vss), IHP SG13G2, Magic batch script.
+# lois_keep: the disable keeper (ports g trig s en_n vss), IHP SG13G2, Magic batch script.
 #
-# RPD  rppd 0.5 x 400 um, dis to vss: 16 straight segments of 25 um, joined in Metal1.
-# RF   rppd 0.5 x 40 um, en_n to dis: 2 segments of 20 um beside them (LVS merges each chain).
-# CF, MNG, MK1, MK2: sg13_hv_nmos in a row, each in its own p+ ring (vss), inside the
-#      thick-oxide marker that the generator draws; the resistors stay 2.7 um clear of it.
-#      MK1 (100 um) is 10 fingers of 10 um, as the schematic's ng = 10.
-# Routing: Metal1 for vss (a rail under the row, rings and sources dropped onto it),
-#      Metal2 stubs up from gates and drains, Metal3 lines for dis (over the row), g (across
-#      MK1's drains) and trig.
+# Floorplan (22.4 x 18.62 um): CF and MK1 side by side on top, their thick-oxide markers
+# abutting and their p+ rings (vss) bridged in Metal1; under them the rhigh resistors and, under
+# MK1, one small hv NMOS that holds MNG, MK2 and MK3.
+#   RF   rhigh 0.5 x 6.2 um, en_n to dis: 2 segments of 3.1 um.
+#   RPD  rhigh 0.5 x 63 um, dis to vss: 12 segments of 5.25 um, beside RF (LVS merges each
+#        series chain back into one resistor). All 14 at a 1.2 um pitch, joined in Metal1 at
+#        alternate ends; their pSD stays 0.37 um from the rings' pSD (EXTB.c asks 0.31).
+#   CF   10 x 10 um, one finger; MK1 10 fingers of 10 um (the schematic's ng = 10).
+#   MNG, MK2, MK3: one 4-finger device of 2 um fingers. Strips, left to right: dis, vss, s, vss,
+#        trig; gates: g (MNG), then dis (MK3, MK3, MK2). MK3's two fingers share s, so LVS
+#        merges them into its 4 um. MNG's drain must be an end strip, which fixes the order.
+# Routing: Metal1 for vss (rings bridged, outer strips filled to their rings, RPD's end) and
+#      for joining gate pads; Metal2 for dis, a line between the two rows that takes RF-RPD's
+#      joint, CF's and MK1's gates and the small device's dis gates and drain; Metal3 bars
+#      across MK1 for g (its drains, down to MNG's gate) and vss (its sources).
 #
 # Coordinates in um. Run from the project's root by scripts/layout.tcl.
 
@@ -24,7 +31,7 @@ proc place {name cx cy} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box $x0 $y0 $x1 $y1
+    box [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
     paint $layer
 }
 
@@ -37,136 +44,133 @@ proc via {type lo hi x y} {
     rect $type $x0 $y0 $x1 $y1
 }
 
+# The least via (0.2 um square, one cut) at (x, y), on a 0.2 um strip or a 0.21 um bar; the
+# metal around it that the rules ask beyond that is drawn by the caller.
+proc cut {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 proc draw {} {
     load lois_keep -silent
 
-    # ---- resistors: 18 segments at a 1.2 um pitch, bottoms at y = 0.
-    # Segment i's Metal1 heads: x = centre +-0.23, bottom y 0.07..0.23, top y l + 0.63..0.79.
+    # ---- resistors: 14 segments at a 1.2 um pitch, pSD bottoms at y = 0.
+    # Segment i's Metal1 heads: x = centre +-0.23, bottom y 0.25..0.41, top y l + 0.81..0.97.
     set pitch 1.2
-    for {set i 0} {$i < 18} {incr i} {
-        set cx($i) [expr {0.25 + $i * $pitch}]
-        set l [expr {$i < 16 ? 25 : 20}]
+    for {set i 0} {$i < 14} {incr i} {
+        set cx($i) [expr {0.45 + $i * $pitch}]
+        set l($i) [expr {$i < 2 ? 3.1 : 5.25}]
         # generate each away from the others (gencell over a twin instance adds none)
         box $cx($i) 100 $cx($i) 100
-        magic::gencell sg13g2::rppd r$i w 0.5 l $l bar 0 guard 0 vias 0
-        place r$i $cx($i) [expr {($l + 0.86) / 2.0}]
-        set top($i) [expr {$l + 0.63}]
+        magic::gencell sg13g2::rhigh r$i w 0.5 l $l($i) bar 0 guard 0 vias 0
+        place r$i $cx($i) [expr {($l($i) + 1.22) / 2.0}]
     }
-    # RPD joins: top (0,1) (2,3) .. (14,15), bottom (1,2) .. (13,14); (15,16) at the bottom
-    # is dis; RF's two segments join at their top; segment 17's bottom is en_n.
-    for {set i 0} {$i < 17} {incr i} {
+    # Joins: (i, i+1) at the top for even i, at the bottom for odd i. (1,2) at the bottom is
+    # dis, segment 0's bottom is en_n, segment 13's bottom is vss.
+    for {set i 0} {$i < 13} {incr i} {
         set x0 [expr {$cx($i) - 0.23}]
         set x1 [expr {$cx([expr {$i + 1}]) + 0.23}]
         if {$i % 2 == 0} {
-            rect metal1 $x0 $top($i) $x1 [expr {$top($i) + 0.16}]
+            set yt [expr {$l($i) + 0.89}]
+            rect metal1 $x0 [expr {$yt - 0.08}] $x1 [expr {$yt + 0.08}]
         } else {
-            rect metal1 $x0 0.07 $x1 0.23
+            rect metal1 $x0 0.25 $x1 0.41
         }
     }
 
-    # ---- transistors: ring bottoms level (p+ ring Activ at y 0.5), rings 1 um apart
-    set yc10 6.24   ;# w = 10 um devices: ring +-5.74
-    set yc2  2.24   ;# w = 2 um devices: ring +-1.74
-    set xcf  29.92  ;# CF's marker edge 2.7 um from RF's pSD
-    set xng  37.845
-    set xk1  44.73  ;# 10 fingers: ring +-4.81 in x
-    set xk2  51.615
-    foreach {name w l nf x y} [list cf 10 10 1 $xcf $yc10  mng 2 0.45 1 $xng $yc2 \
-                                    mk1 10 0.45 10 $xk1 $yc10  mk2 2 0.45 1 $xk2 $yc2] {
-        box $x 200 $x 200
-        magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf $nf guard 1
-        place $name $x $y
+    # ---- transistors
+    set y0  6.6                   ;# thick-oxide edge between the rows
+    set ytop [expr {$y0 + 6.01}]  ;# CF and MK1 centres (marker +-6.01)
+    set xcf  6.12                 ;# CF's marker 0..12.24
+    set xk1  17.32                ;# MK1's marker 12.24..22.4
+    set xs   19.81                ;# the small device's marker 17.22..22.4
+    set ys   [expr {$y0 - 2.01}]
+    box $xcf 200 $xcf 200
+    magic::gencell sg13g2::sg13_hv_nmos cf w 10 l 10 nf 1 guard 1
+    place cf $xcf $ytop
+    box $xk1 200 $xk1 200
+    magic::gencell sg13g2::sg13_hv_nmos mk1 w 10 l 0.45 nf 10 guard 1 viagate 0
+    place mk1 $xk1 $ytop
+    box $xs 300 $xs 300
+    magic::gencell sg13g2::sg13_hv_nmos mks w 2 l 0.45 nf 4 guard 1 viagate 0
+    place mks $xs $ys
+
+    # ---- vss in Metal1: the outer strips of CF (both) and of MK1 filled to their rings, the
+    # rings bridged, and RPD's end led to the small device's ring.
+    foreach s {-1 1} {
+        rect metal1 [expr {$xcf + $s * 5.04}] [expr {$ytop - 4.93}] [expr {$xcf + $s * 5.66}] [expr {$ytop + 4.93}]
+        rect metal1 [expr {$xk1 + $s * 4.0}] [expr {$ytop - 4.93}] [expr {$xk1 + $s * 4.62}] [expr {$ytop + 4.93}]
     }
+    rect metal1 11.8 [expr {$ytop - 4.0}] 12.7 [expr {$ytop + 4.0}]
+    rect metal1 21.6 [expr {$ys + 1.51}] 22.0 [expr {$ytop - 5.51}]
+    rect metal1 [expr {$cx(13) - 0.23}] 0.13 17.9 0.53
+    rect metal1 17.5 0.13 17.9 [expr {$ys - 1.51}]
 
-    # ---- the generator's Metal2 gate pads (0.23 x 0.29 um) are under Metal2's least area
-    # (0.144 um2): lengthen each unused one to 0.725 um, away from the strips, over its ring.
-    foreach {x y0 y1} [list $xng [expr {$yc2 - 1.8}] [expr {$yc2 - 1.075}] \
-                            $xk2 [expr {$yc2 - 1.8}] [expr {$yc2 - 1.075}]] {
-        rect metal2 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
+    # ---- MK1: strips k = 0..10 at x = xk1 - 4.15 + 0.83 k; even k vss, odd k g.
+    # Metal3 bars with a Via2 on each strip: g 2.5 um under the centre, vss 2.5 um over it.
+    set yg [expr {$ytop - 2.5}]
+    rect metal3 [expr {$xk1 - 3.52}] [expr {$yg - 0.2}] [expr {$xk1 + 3.52}] [expr {$yg + 0.2}]
+    rect metal3 [expr {$xk1 - 4.35}] [expr {$ytop + 2.3}] [expr {$xk1 + 4.35}] [expr {$ytop + 2.7}]
+    for {set k 0} {$k <= 10} {incr k} {
+        set x [expr {$xk1 - 4.15 + 0.83 * $k}]
+        cut via2 $x [expr {$k % 2 ? $yg : $ytop + 2.5}]
     }
-    foreach dx {-3.735 -2.905 -2.075 -1.245 -0.415 0.415 1.245 2.075 2.905 3.735} {
-        set x [expr {$xk1 + $dx}]
-        rect metal2 [expr {$x - 0.115}] [expr {$yc10 - 5.8}] [expr {$x + 0.115}] [expr {$yc10 - 5.075}]
-        rect metal2 [expr {$x - 0.115}] [expr {$yc10 + 5.075}] [expr {$x + 0.115}] [expr {$yc10 + 5.8}]
+    # its ten bottom gate pads joined in Metal1 (0.185 um from the strips' ends and from the
+    # ring), and a Via1 at gate 2 down to the dis line
+    # (the top pads joined too: alone each is under Metal1's least area)
+    foreach s {-1 1} {
+        rect metal1 [expr {$xk1 - 3.94}] [expr {$ytop + $s * 5.325}] [expr {$xk1 + 3.94}] [expr {$ytop + $s * 5.115}]
     }
+    set xg2 [expr {$xk1 - 3.735 + 2 * 0.83}]
+    cut via1 $xg2 [expr {$ytop - 5.22}]
 
-    # ---- vss: Metal1 rail under the row; RPD's end, each ring and each source dropped on it
-    set xend 53.0
-    rect metal1 0.02 -3.4 $xend -2.8
-    rect metal1 0.02 -3.4 0.48 0.23
-    foreach x [list $xcf $xng $xk1 $xk2] {
-        # ring's bottom side (Metal1 0.57..0.73), 0.185 um short of the lower gate contact
-        rect metal1 [expr {$x - 0.3}] -3.4 [expr {$x + 0.3}] 0.73
+    # ---- the small device: strips k = 0..4 at x = xs - 1.66 + 0.83 k (dis vss s vss trig),
+    # gates G0 (g) .. G3 at xs - 1.245 + 0.83 j.
+    # G1..G3's pads joined in Metal1 (top and bottom), a Via1 at G2 up to the dis line; G0's
+    # two pads widened over the strips' ends to Metal1's least area.
+    foreach s {-1 1} {
+        rect metal1 [expr {$xs - 0.62}] [expr {$ys + $s * 1.115}] [expr {$xs + 1.45}] [expr {$ys + $s * 1.325}]
+        rect metal1 [expr {$xs - 1.6}] [expr {$ys + $s * 1.115}] [expr {$xs - 0.82}] [expr {$ys + $s * 1.325}]
     }
-    # Sources (and CF's drain) leave their rings in Metal2, 0.285 um clear of the lower gate
-    # pad, and meet the rail through Via1.
-    foreach x [list [expr {$xcf - 5.3}] [expr {$xcf + 5.3}] [expr {$xng + 0.5}] \
-                   [expr {$xk2 + 0.5}]] {
-        rect metal2 [expr {$x - 0.1}] -3.1 [expr {$x + 0.1}] 1.6
-        via via1 metal1 metal2 $x -3.1
-    }
+    cut via1 [expr {$xs + 0.415}] [expr {$ys + 1.22}]
+    # its vss strips (k 1, 3): a Metal3 bar out to a Via2-Via1 stack on the ring's right side
+    rect metal3 [expr {$xs - 1.03}] [expr {$ys - 0.2}] [expr {$xs + 2.45}] [expr {$ys + 0.2}]
+    cut via2 [expr {$xs - 0.83}] $ys
+    cut via2 [expr {$xs + 0.83}] $ys
+    rect metal2 [expr {$xs + 2.05}] [expr {$ys - 0.6}] [expr {$xs + 2.45}] [expr {$ys + 0.2}]
+    rect metal1 [expr {$xs + 2.05}] [expr {$ys - 0.6}] [expr {$xs + 2.45}] [expr {$ys - 0.1}]
+    cut via2 [expr {$xs + 2.25}] $ys
+    cut via1 [expr {$xs + 2.25}] [expr {$ys - 0.35}]
 
-    # ---- en_n: segment 17's bottom head down to a Metal1 pad
-    rect metal1 [expr {$cx(17) - 0.23}] -0.7 [expr {$cx(17) + 0.23}] 0.23
+    # ---- dis: a Metal2 line between the rows. The RF-RPD joint rises to it through Via1 (and
+    # on to CF's gate pad); MK1's gate stub drops to it; the small device's G2 stub and its
+    # dis strip (k 0) rise to it.
+    set xj [expr {($cx(1) + $cx(2)) / 2.0}]
+    rect metal1 [expr {$xj - 0.15}] 0.2 [expr {$xj + 0.15}] 0.46
+    cut via1 $xj 0.33
+    rect metal2 [expr {$xj - 0.15}] 0.18 [expr {$xj + 0.15}] [expr {$ytop - 5.075}]
+    rect metal2 [expr {$xj - 0.15}] [expr {$y0 - 0.25}] [expr {$xs + 0.53}] [expr {$y0 + 0.15}]
+    rect metal2 [expr {$xg2 - 0.115}] [expr {$y0 - 0.25}] [expr {$xg2 + 0.115}] [expr {$ytop - 5.075}]
+    rect metal2 [expr {$xs + 0.3}] [expr {$ys + 1.075}] [expr {$xs + 0.53}] [expr {$y0 + 0.15}]
+    rect metal2 [expr {$xs - 1.76}] [expr {$ys + 0.9}] [expr {$xs - 1.56}] [expr {$y0 + 0.15}]
 
-    # ---- dis: from the RPD-RF joint down, Metal2 under en_n's pad, up a riser beside the
-    # marker to a Metal3 line over the row, which takes CF's, MK1's and MK2's gates and MNG's drain.
-    rect metal1 [expr {$cx(16) - 0.23}] -1.55 [expr {$cx(16) + 0.23}] 0.23
-    via via1 metal1 metal2 $cx(16) -1.35
-    rect metal2 $cx(16) -1.55 22.7 -1.15
-    rect metal2 22.3 -1.55 22.7 12.85
-    via via2 metal2 metal3 22.5 12.65
-    rect metal3 22.3 12.4 [expr {$xk2 + 0.3}] 12.9
+    # ---- g: MNG's gate (G0's bottom pad) through Via1 down past the ring, along Metal2 to a
+    # Via2 left of the device, and up in Metal3 to MK1's g bar.
+    set xg0 [expr {$xs - 1.245}]
+    cut via1 $xg0 [expr {$ys - 1.22}]
+    rect metal2 [expr {$xg0 - 0.115}] 2.0 [expr {$xg0 + 0.115}] [expr {$ys - 1.075}]
+    rect metal2 16.65 2.0 [expr {$xg0 + 0.115}] 2.3
+    cut via2 16.85 2.15
+    rect metal3 16.65 1.95 17.05 [expr {$yg + 0.2}]
 
-    # Stubs (Metal2): a gate's straight up from its top pad (0.23 wide); a drain's 0.25 wide,
-    # overlapping its strip's outer 0.05 um, so that its via pad stays 0.33 um from the gate's stub.
-    # CF's gate pad is 9.8 um wide: its stub is 0.4.
-    rect metal2 [expr {$xcf - 0.2}] 11.4 [expr {$xcf + 0.2}] 12.85
-    via via2 metal2 metal3 $xcf 12.65
-    rect metal2 [expr {$xk2 - 0.115}] 3.4 [expr {$xk2 + 0.115}] 12.85
-    via via2 metal2 metal3 $xk2 12.65
-    # MK1: its ten gate pads joined in Metal1 (0.185 um above the strips' ends, 0.185 under the
-    # ring), and one stub from the pad right of centre
-    rect metal1 [expr {$xk1 - 3.95}] 11.355 [expr {$xk1 + 3.95}] 11.565
-    rect metal2 [expr {$xk1 + 0.3}] 11.4 [expr {$xk1 + 0.53}] 12.85
-    via via2 metal2 metal3 [expr {$xk1 + 0.415}] 12.65
-    # MNG's drain (dis)
-    rect metal2 [expr {$xng - 0.715}] 2.5 [expr {$xng - 0.465}] 12.85
-    via via2 metal2 metal3 [expr {$xng - 0.65}] 12.65
-
-    # ---- g: a 1.3 um Metal3 bar straight across MK1's six drain strips (a Via2 on each), the
-    # keeper's current path from g, reaching left to MNG's gate stub.
-    set yg 6.24
-    rect metal3 [expr {$xng - 0.3}] [expr {$yg - 0.65}] [expr {$xk1 + 4.35}] [expr {$yg + 0.65}]
-    foreach dx {-4.15 -2.49 -0.83 0.83 2.49 4.15} {
-        via via2 metal2 metal3 [expr {$xk1 + $dx}] $yg
-    }
-    rect metal2 [expr {$xng - 0.115}] 3.4 [expr {$xng + 0.115}] [expr {$yg + 0.2}]
-    via via2 metal2 metal3 $xng $yg
-
-    # ---- MK1's five sources: a Metal3 bar (Via2 on each strip), out past the ring to a Metal2
-    # drop between MK1 and MK2, onto the vss rail through Via1.
-    set ys 3.25
-    set xd [expr {$xk1 + 5.31}]
-    rect metal3 [expr {$xk1 - 3.55}] [expr {$ys - 0.35}] [expr {$xd + 0.2}] [expr {$ys + 0.35}]
-    foreach dx {-3.32 -1.66 0 1.66 3.32} {
-        via via2 metal2 metal3 [expr {$xk1 + $dx}] $ys
-    }
-    rect metal2 [expr {$xd - 0.2}] -3.1 [expr {$xd + 0.2}] $ys
-    via via2 metal2 metal3 $xd $ys
-    via via1 metal1 metal2 $xd -3.1
-
-    # ---- trig: MK2's drain up to its own Metal3 line
-    set yt 15.35
-    rect metal2 [expr {$xk2 - 0.715}] 2.5 [expr {$xk2 - 0.465}] [expr {$yt + 0.2}]
-    via via2 metal2 metal3 [expr {$xk2 - 0.65}] $yt
-    rect metal3 [expr {$xk2 - 1.0}] [expr {$yt - 0.25}] [expr {$xk2 + 0.3}] [expr {$yt + 0.25}]
-
-    # ---- ports, on metal, in the schematic's order
+    # ---- ports, on metal, in the schematic's order (trig and s on their strips' Metal2)
+    rect metal2 [expr {$xs + 1.56}] [expr {$ys + 0.4}] [expr {$xs + 1.76}] [expr {$ys + 0.8}]
+    rect metal2 [expr {$xs - 0.1}] [expr {$ys + 0.4}] [expr {$xs + 0.1}] [expr {$ys + 0.8}]
+    rect metal1 [expr {$cx(0) - 0.23}] 0.01 [expr {$cx(0) + 0.23}] 0.41
     set i 1
-    foreach {name layer x y} [list g metal3 [expr {$xng + 1.5}] $yg \
-                                  trig metal3 [expr {$xk2 - 0.2}] $yt \
-                                  en_n metal1 $cx(17) -0.5  vss metal1 10.0 -3.1] {
+    foreach {name layer x y} [list g metal3 $xk1 $yg \
+                                  trig metal2 [expr {$xs + 1.66}] [expr {$ys + 0.6}] \
+                                  s metal2 $xs [expr {$ys + 0.6}] \
+                                  en_n metal1 $cx(0) 0.33  vss metal1 16.8 0.33] {
         box $x $y $x $y
         label $name c $layer
         port make $i

@@ -8,10 +8,13 @@ SIGNOFF_DIR (this run's folder) and SIGNOFF_TEMP. Steps, each in its own folder 
   1. the block benches benches/model_{rc,fci,fcicap,drv,bigfet}.sp through the header and netlist;
   2. the fit (model/fit.py) of every parameter from their tables -> lois_clamp_params.inc;
   3. the model's 2 and 3 kV zaps (benches/model_hbm.sp, build/model/lois_clamp.osdi from `make`);
-  4. the transistors' 2 kV zap: benches/hbm.sp itself, through the same header and netlist.
+  4. the transistors' 2 kV zap: benches/hbm.sp itself, through the same header and netlist;
+  5. two 2 kV zaps 100 us apart on the model (benches/model_hbm2.sp) and on the transistors
+     (benches/hbm2.sp itself): the second zap from where the first left the rail.
 Prints "name = value" lines: hbm_err_pct (model against transistors, 2 kV peak, percent of the
 transistors'), hbm3kv_peak_v, both peaks, the errors on the spike (first 5 ns) and on the plateau
-(5 to 40 ns), and each fit's worst error. Exits non-zero when a simulation, a table or a fit fails.
+(5 to 40 ns), the second zap's peak and the rail before it on the model and on the transistors,
+and each fit's worst error. Exits non-zero when a simulation, a table or a fit fails.
 Nothing is kept between runs: every table is made in this run's folder.
 """
 
@@ -32,11 +35,13 @@ OSDI = ROOT / "build" / "model" / "lois_clamp.osdi"
 BLOCKS = ["model_rc", "model_fci", "model_fcicap", "model_drv", "model_bigfet"]
 
 # Device widths in um, from the leaves (xschem/lois_fci.sch, lois_drv.sch, lois_keep.sch); the
-# model's defaults carry the same numbers. Every device is 0.45 um long.
-W = dict(pa=10.0, na=3.0, pf=4.0, nf=10.0, pd=800.0, nd=100.0, ng=2.0, k1=100.0, k2=2.0)
-# rppd lengths in um (all 0.5 um wide): R 800, RG 600, RF 40, RPD 400. RF and RPD are not drawn
-# alone in any block bench: they take R's resistance per length.
-L_R, L_RF, L_RPD = 800.0, 40.0, 400.0
+# model's defaults carry the same numbers. Every device is 0.45 um long but MPF, 4 um at 0.9 um,
+# which is taken as 2 um of the 0.45 um fit (the current at a given overdrive goes as W / L).
+W = dict(pa=10.0, na=3.0, pf=4.0 * 0.45 / 0.9, nf=10.0, ms=200.0, pd=800.0, nd=50.0, gn=200.0,
+         ng=2.0, k1=100.0, k2=2.0, k3=4.0)
+# rhigh lengths in um (all 0.5 um wide): RG 94, RF 6.2, RPD 63. RF and RPD are not drawn alone in
+# any block bench: they take RG's resistance per length (R is rppd, 800 um).
+L_RG, L_RF, L_RPD = 94.0, 6.2, 63.0
 # CF, the keeper's filter capacitor: an hv NMOS 10 x 10 um, taken at the BigFET's gate
 # capacitance per gate area at full inversion.
 CF_AREA_UM2 = 100.0
@@ -45,7 +50,7 @@ DIAG_WEIGHT = 10.0
 
 # Fits whose worst error passes these bounds fail the run (the model would not be this corner's).
 LIMITS = dict(bigfet_iv=0.5, bigfet_diag=0.05, driver_p=0.5, driver_n=0.5, mcap_cv=0.08, b_cv=0.08, b_vdd_cv=0.08, bigfet_cg=0.08,
-              bigfet_cj=0.08, bigfet_cgd=0.08, trip_v=0.1)
+              bigfet_cj=0.08, bigfet_cgd=0.08, trip_v=0.1, trig_cv=0.08)
 
 
 def env(name):
@@ -98,10 +103,10 @@ def printed(log, name):
 
 
 def wire_loads():
-    """The estimated wire loads of spice/lois_clamp.spice (a, trig, b, g), in farads."""
+    """The estimated wire loads of spice/lois_clamp.spice (a, trig, b, s, g), in farads."""
     text = (ROOT / "spice" / "lois_clamp.spice").read_text()
     loads = {}
-    for node in ("a", "trig", "b", "g"):
+    for node in ("a", "trig", "b", "s", "g"):
         m = re.search(rf"(?m)^xc\w*\s+{node}\s+vss\s+cparasitic\s+C=([\d.]+)([fp])", text)
         if not m:
             raise F.FitError(f"spice/lois_clamp.spice: no wire load on {node}")
@@ -112,7 +117,7 @@ def wire_loads():
 def strap_resistances():
     text = (ROOT / "spice" / "lois_clamp.spice").read_text()
     out = {}
-    for key in ("rstrap_d", "rstrap_s"):
+    for key in ("rstrap_d", "rstrap_s", "rstrap_g"):
         m = re.search(rf"(?m)^{key}\s+\S+\s+\S+\s+([\d.]+)\s*$", text)
         if not m:
             raise F.FitError(f"spice/lois_clamp.spice: no {key}")
@@ -139,11 +144,11 @@ def fit_all(blocks, logs, temp_c):
     mc, err["mcap_cv"] = F.fit_csteps(cv[:, 0], cv[:, 1], steps=2)
     p.update(m_c0=mc["c0"] + wl["a"], m_ci=mc["c1"], m_vi=mc["v1"], m_si=mc["s1"],
              m_cc=mc["c2"], m_vc=mc["v2"], m_sc=mc["s2"])
-    per_um = p["r_det"] / L_R
-    p["r_f"], p["r_pd"] = per_um * L_RF, per_um * L_RPD
 
-    # driver: hv PMOS and NMOS per um of width, with RG
+    # driver: hv PMOS and NMOS per um of width, with RG; RF and RPD by RG's rhigh per length
     p["r_g"] = printed(logs["model_drv"], "r_g_ohm")
+    per_um = p["r_g"] / L_RG
+    p["r_f"], p["r_pd"] = per_um * L_RF, per_um * L_RPD
     # each curve carries the other device's off current too: fit the PMOS on the pull-up curves,
     # the NMOS on the pull-down curves less the PMOS's off current, then the PMOS again less the
     # NMOS's off current
@@ -168,7 +173,8 @@ def fit_all(blocks, logs, temp_c):
         rail, vg, iout = up.T
         ip = iout + vg / p["r_g"]
         if nm is not None:
-            ip = ip + W["nd"] * F.mos_current(nm, 0.0, vg, ut)
+            # MND and MGN, both with their gates at 0 V on these curves
+            ip = ip + (W["nd"] + W["gn"]) * F.mos_current(nm, 0.0, vg, ut)
         vsg, vsd = np.r_[rail, ptr[:, 0]], np.r_[rail - vg, ptr[:, 1]]
         ip = np.r_[ip, ptr[:, 2]]
         pm, err["driver_p"] = F.fit_mos(vsg, vsd, ip / W["pd"], ut)
@@ -180,24 +186,32 @@ def fit_all(blocks, logs, temp_c):
     for k in F.MOS_NAMES:
         p["p_" + k], p["n_" + k] = pm[k], nm[k]
 
-    # INV_A's trip against the rail, RT
+    # INV_A's trip against the rail, RT; RS
     p["r_t"] = printed(logs["model_fci"], "r_t_ohm")
+    p["r_s"] = printed(logs["model_fci"], "r_s_ohm")
     trip = F.read_table(blocks["model_fci"] / "fci_trip.dat", 2, 5)
     p["ka"], err["trip_v"] = F.fit_trip(trip[:, 0], trip[:, 1], nm, pm, W["pa"], W["na"], p["r_t"], ut)
 
-    # node capacitances of trig, b and g (block couplings, wire loads of spice/lois_clamp.spice)
+    # node capacitances of trig, b, s and g (block couplings, wire loads of spice/lois_clamp.spice)
     lf, ld = logs["model_fcicap"], logs["model_drv"]
     c_trig_vdd = printed(lf, "c_trig_vdd_f")
-    p["c_trig"] = printed(lf, "c_trig_f") - c_trig_vdd + wl["trig"]
+    # trig's C-V (CT inverts once trig is high) less its coupling to the rail, which stays apart
+    ct = F.read_table(blocks["model_fcicap"] / "fci_ctrig.dat", 2, 20)
+    tc, err["trig_cv"] = F.fit_csteps(ct[:, 0], ct[:, 1], steps=1)
+    p.update(c_trig=tc["c0"] - c_trig_vdd + wl["trig"], c_trig1=tc["c1"], c_vt1=tc["v1"],
+             c_st1=tc["s1"])
     p["c_trig_vdd"] = c_trig_vdd
+    p["c_s_vdd"] = printed(lf, "c_s_vdd_f")
+    p["c_s"] = printed(lf, "c_s_f") + wl["s"]
     c_bg = printed(ld, "c_bg_f")
     # b to the rail: the driver's coupling against V(vdd, b) plus INV_FB's (one bias); b to vss:
-    # MCB's C-V from the cell, plus the driver's input less its couplings to the rail and to g
+    # the cell's C-V on b, plus the driver's input less its couplings to the rail and to g
     c_b_vdd_fci = printed(lf, "c_b_vdd_f")
     extra_b = printed(ld, "c_bdrv_f") - printed(ld, "c_bdrv_vdd_f") - c_bg - c_b_vdd_fci + wl["b"]
     cb = F.read_table(blocks["model_fcicap"] / "fci_cb.dat", 2, 20)
-    bc, err["b_cv"] = F.fit_csteps(cb[:, 0], cb[:, 1] + extra_b, steps=1)
-    p.update(c_b0=bc["c0"], c_b1=bc["c1"], c_vb1=bc["v1"], c_sb1=bc["s1"])
+    bc, err["b_cv"] = F.fit_csteps(cb[:, 0], cb[:, 1] + extra_b, steps=2)
+    p.update(c_b0=bc["c0"], c_b1=bc["c1"], c_vb1=bc["v1"], c_sb1=bc["s1"],
+             c_b2=bc["c2"], c_vb2=bc["v2"], c_sb2=bc["s2"])
     cbv = F.read_table(blocks["model_drv"] / "drv_cbv.dat", 2, 10)
     bv, err["b_vdd_cv"] = F.fit_csteps(cbv[:, 0], cbv[:, 1] + c_b_vdd_fci, steps=1)
     p.update(c_bv0=bv["c0"], c_bv1=bv["c1"], c_vbv1=bv["v1"], c_sbv1=bv["s1"])
@@ -235,7 +249,8 @@ def fit_all(blocks, logs, temp_c):
     p["c_dis"] = (gc["c0"] + gc["c1"] + gd["cj0"]) / BIGFET_GATE_UM2 * CF_AREA_UM2
 
     p.update({"w_" + k: v for k, v in W.items()})
-    p.update({"rs_d": strap_resistances()["rstrap_d"], "rs_s": strap_resistances()["rstrap_s"]})
+    straps = strap_resistances()
+    p.update({"rs_d": straps["rstrap_d"], "rs_s": straps["rstrap_s"], "rs_g": straps["rstrap_g"]})
     for name, worst in err.items():
         if not worst <= LIMITS[name]:
             raise F.FitError(f"fit {name}: worst error {worst:.3g} past {LIMITS[name]}")
@@ -284,6 +299,15 @@ def main():
     log_t = ngspice(tr, "hbm", compose(ROOT / "benches" / "hbm.sp", header, netlist))
     vt2 = printed(log_t, "peak_v")
 
+    # two zaps 100 us apart, on the model and on the transistors
+    zap2 = run_dir / "model_hbm2"
+    zap2.mkdir(parents=True, exist_ok=True)
+    (zap2 / "lois_clamp_params.inc").write_text(model_card(p))
+    log_m2 = ngspice(zap2, "model_hbm2",
+                     with_osdi(compose(ROOT / "benches" / "model_hbm2.sp", header, netlist)))
+    tr2 = run_dir / "hbm2"
+    log_t2 = ngspice(tr2, "hbm2", compose(ROOT / "benches" / "hbm2.sp", header, netlist))
+
     sm, pm_ = peaks(zap / "model_hbm_2kv.dat")
     st, pt = peaks(tr / "hbm.dat")
     figures = dict(
@@ -293,6 +317,10 @@ def main():
         hbm_transistor_peak_v=vt2,
         spike_err_pct=abs(sm - st) / st * 100.0,
         plateau_err_pct=abs(pm_ - pt) / pt * 100.0,
+        hbm2_model_rail_pre_v=printed(log_m2, "rail_pre_v"),
+        hbm2_model_peak2_v=printed(log_m2, "peak2_v"),
+        hbm2_transistor_rail_pre_v=printed(log_t2, "rail_pre_v"),
+        hbm2_transistor_peak2_v=printed(log_t2, "peak2_v"),
     )
     for name, worst in err.items():
         figures[f"fit_{name}_err"] = worst

@@ -1,21 +1,20 @@
-#!/usr/bin/env tclsh
 # `make por-sweep`: the power-on ramp (benches/por.sp) swept in rise time at all five corners, no
 # mismatch, recorded in doc/por_sweep.md and doc/records/por_transistors.csv, failures too.
 # Runs `signoff sim signoff/lois.toml por --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0
-# --at ramp_us=100,10,1 -j 4`, then the same at one faster ramp a call (0.5, 0.2, 0.1, 0.05 ... us,
-# a 1-2-5 series down to 1 ns) until at least one corner's BigFET current (id_peak_ua) passes
-# 100 uA, the por_peak limit. Where a corner passes it already at 10 or 1 us, the 1-2-5 ramps
-# between (5 and 2 us, or 50 and 20 us) run too. The fastest safe rise time is the shortest ramp of the sweep at which
-# every corner stays at or below 100 uA, every slower ramp of the sweep too. The view is what
-# signoff/lois.toml simulates: the extracted netlist of every leaf that has a layout there.
-# A run that prints no figures is written down as failed and makes the target fail.
+# --at ramp_us=100,10,5,2,1,0.5,0.2,0.1 -j 4`: every corner down to 100 ns, whatever it reads. Then
+# one faster ramp a call (0.05, 0.02, 0.01 ... us, a 1-2-5 series down to 1 ns) until every corner's
+# BigFET current (id_peak_ua) has passed 100 uA, the por_peak limit, at some ramp. A corner's
+# fastest safe rise time is the shortest ramp of the sweep at which its BigFET current stays at or
+# below 100 uA, at every slower ramp of the sweep too; the clamp's is the slowest of the five. The
+# view is what signoff/lois.toml simulates: the extracted netlist of every leaf that has a layout
+# there. A run that prints no figures is written down as failed and makes the target fail.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 set corners {tt ss_hot ss_cold ff_hot ff_cold}
 set limit_ua 100
-set slow {100 10 1}
-set fast {0.5 0.2 0.1 0.05 0.02 0.01 0.005 0.002 0.001}
+set main {100 10 5 2 1 0.5 0.2 0.1}
+set fast {0.05 0.02 0.01 0.005 0.002 0.001}
 set names {id_peak_ua iclamp_peak_ua g_peak_v trig_peak_v}
 
 # Runs the por bench at every corner for the ramps given (us); returns its output. Each call has its
@@ -47,98 +46,106 @@ proc collect {out ramps} {
     }
 }
 
-# 1 when every figure of every corner is there for the ramp
-proc complete {ramp} {
-    global corners names fig
-    foreach c $corners {
-        if {![info exists fig($c,$ramp)]} { return 0 }
-        foreach n $names {
-            if {![dict exists $fig($c,$ramp) $n] || ![string is double -strict [dict get $fig($c,$ramp) $n]]} {
-                return 0
-            }
+# 1 when every figure of the corner is there for the ramp
+proc complete {c ramp} {
+    global names fig
+    if {![info exists fig($c,$ramp)]} { return 0 }
+    foreach n $names {
+        if {![dict exists $fig($c,$ramp) $n] || ![string is double -strict [dict get $fig($c,$ramp) $n]]} {
+            return 0
         }
     }
     return 1
 }
 
-# 1 when some corner's BigFET current passes the limit at the ramp
-proc over {ramp} {
-    global corners fig limit_ua
-    foreach c $corners {
-        if {[dict get $fig($c,$ramp) id_peak_ua] > $limit_ua} { return 1 }
+# 1 when the corner's BigFET current passes the limit at the ramp
+proc over {c ramp} {
+    global fig limit_ua
+    return [expr {[dict get $fig($c,$ramp) id_peak_ua] > $limit_ua}]
+}
+
+# The corner's fastest safe ramp over the ramps run so far (slowest first), the first ramp at which
+# it passes the limit ("" while none), and whether a run of it failed.
+proc corner_safe {c} {
+    global ramps
+    set safe ""; set bad ""
+    foreach r [lsort -real -decreasing $ramps] {
+        if {![complete $c $r]} { return [list $safe $r 1] }
+        if {[over $c $r]} { set bad $r; break }
+        set safe $r
     }
-    return 0
+    return [list $safe $bad 0]
 }
 
 set cmds {}
 set ramps {}
 set failed 0
 set stop_reason ""
-lassign [sweep $slow] cmd out
+lassign [sweep $main] cmd out
 lappend cmds $cmd
-collect $out $slow
-set ramps $slow
-# where a corner passes the limit already at 10 or 1 us, the 1-2-5 ramps between the last safe one
-# and it (5 and 2 us, or 50 and 20 us) in one more call, so that the safe rise time is known closer
-set last_safe ""
-foreach r $slow {
-    if {![complete $r]} {
-        set failed 1
-        set stop_reason "the run at $r us gave no figures at some corner"
-        break
-    }
-    if {[over $r]} {
-        if {$last_safe ne ""} {
-            set mid {}
-            foreach v {50 20 5 2} {
-                if {$v < $last_safe && $v > $r} { lappend mid $v }
-            }
-            lassign [sweep $mid] cmd out
-            lappend cmds $cmd
-            collect $out $mid
-            lappend ramps {*}$mid
+collect $out $main
+set ramps $main
+foreach c $corners {
+    foreach r $main {
+        if {![complete $c $r]} {
+            set failed 1
+            set stop_reason "the run at $r us gave no figures at $c"
         }
-        break
     }
-    set last_safe $r
 }
 if {!$failed} {
     foreach r $fast {
+        set open 0
+        foreach c $corners {
+            if {[lindex [corner_safe $c] 1] eq ""} { set open 1 }
+        }
+        if {!$open} {
+            set stop_reason "every corner's BigFET current has passed $limit_ua uA at some ramp"
+            break
+        }
         lassign [sweep [list $r]] cmd out
         lappend cmds $cmd
         collect $out [list $r]
         lappend ramps $r
-        if {![complete $r]} {
-            set failed 1
-            set stop_reason "the run at $r us gave no figures at some corner"
-            break
+        foreach c $corners {
+            if {![complete $c $r]} {
+                set failed 1
+                set stop_reason "the run at $r us gave no figures at $c"
+            }
         }
-        if {[over $r]} {
-            set stop_reason "at $r us a corner's BigFET current passes $limit_ua uA"
-            break
-        }
+        if {$failed} break
     }
 }
 if {$stop_reason eq ""} {
-    set stop_reason "the series ends at [lindex $fast end] us with every corner at or below $limit_ua uA"
+    set stop_reason "the series ends at [lindex $fast end] us"
 }
 set ramps [lsort -real -decreasing $ramps]
 
-# the fastest safe rise time: the ramp before the first that is over the limit or failed
-set safe ""
-set first_bad ""
-foreach r $ramps {
-    if {![complete $r] || [over $r]} { set first_bad $r; break }
-    set safe $r
+# each corner's fastest safe rise time, and the clamp's: the slowest of them
+set safe_rows {}
+set clamp_safe ""
+set clamp_open 0
+foreach c $corners {
+    lassign [corner_safe $c] safe bad bad_run
+    if {$bad_run} {
+        set text "not known: the run at $bad us gave no figures"
+        set clamp_open 1
+    } elseif {$safe eq ""} {
+        set text "none: already at $bad us the BigFET passes $limit_ua uA"
+        set clamp_open 1
+    } elseif {$bad eq ""} {
+        set text "$safe us or faster (the sweep ends there at or below $limit_ua uA)"
+        if {$clamp_safe eq "" || $safe > $clamp_safe} { set clamp_safe $safe }
+    } else {
+        set text "$safe us (at $bad us it passes $limit_ua uA)"
+        if {$clamp_safe eq "" || $safe > $clamp_safe} { set clamp_safe $safe }
+    }
+    lappend safe_rows $c $text
 }
-if {$failed} {
-    set safe_text "not known: $stop_reason"
-} elseif {$safe eq ""} {
-    set safe_text "none: already at $first_bad us a corner's BigFET current passes $limit_ua uA"
-} elseif {$first_bad eq ""} {
-    set safe_text "$safe us or faster: the sweep ends there with every corner at or below $limit_ua uA"
+if {$failed || $clamp_open} {
+    set safe_text "not known at every corner (see the table below)"
 } else {
-    set safe_text "$safe us (at $first_bad us a corner passes $limit_ua uA)"
+    set safe_text "$clamp_safe us, the slowest of the five corners' below"
 }
 
 # four significant digits, without an exponent
@@ -179,13 +186,16 @@ puts $f "(signoff/lois.toml simulates build/merged/lois_<cell>.spice for every l
 puts $f ""
 foreach cmd $cmds { puts $f "- `[join $cmd { }]`" }
 puts $f ""
-puts $f "The sweep runs 100, 10 and 1 us (and the 1-2-5 ramps between the last of them that is safe and"
-puts $f "the first that is not), then goes down from 1 us in a 1-2-5 series and stops at the first ramp at"
-puts $f "which a corner's BigFET current passes $limit_ua uA (the por_peak limit):"
-puts $f "$stop_reason."
+puts $f "The sweep runs 100 and 10 us and a 1-2-5 series from 5 us down to 100 ns at every corner, then"
+puts $f "goes on below 100 ns, one ramp a call, until every corner's BigFET current has passed $limit_ua uA"
+puts $f "(the por_peak limit) at some ramp: $stop_reason."
 puts $f ""
-puts $f "**Fastest safe rise time** (every corner's BigFET current at or below $limit_ua uA, at that ramp"
-puts $f "and every slower one of the sweep): $safe_text."
+puts $f "**Fastest safe rise time** (the BigFET's current at or below $limit_ua uA at that ramp and at"
+puts $f "every slower one of the sweep) of the clamp: $safe_text."
+puts $f ""
+puts $f "| corner | fastest safe rise time |"
+puts $f "|---|---|"
+foreach {c text} $safe_rows { puts $f "| $c | $text |" }
 puts $f ""
 puts $f "id_peak_ua is the BigFET's drain current, iclamp_peak_ua the whole clamp's current drawn from vdd"
 puts $f "(the BigFET's drain and the trigger's supply terminal), g_peak_v and trig_peak_v the peaks of the"
@@ -222,4 +232,5 @@ foreach {n head} $heads {
 close $f
 puts "por_sweep.tcl: wrote doc/por_sweep.md and doc/records/por_transistors.csv"
 puts "por_sweep.tcl: ramps [join $ramps {, }] us; fastest safe rise time: $safe_text"
+foreach {c text} $safe_rows { puts "por_sweep.tcl: $c: $text" }
 if {$failed} { puts stderr "por_sweep.tcl: $stop_reason"; exit 1 }

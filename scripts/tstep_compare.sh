@@ -14,13 +14,14 @@ out=doc/tstep.md
 # bench: steps, finest first (each is compared with the one before it)
 steps_for() {
   case $1 in
-    hbm|hbmopen|hbminv) echo "0.1n 1n 10n" ;;
+    hbm|hbmopen|hbminv|hbmneg) echo "0.1n 1n 10n" ;;
+    hbm2|hbmpre)        echo "1n 10n" ;;
     step|latchon)       echo "1n 10n 100n" ;;
     leak)               echo "5n 50n 500n" ;;
     por|por1us|pupfire|enpup|enpuptied) echo "0.5n 5n 50n" ;;
   esac
 }
-benches="hbm hbmopen hbminv step latchon leak por por1us pupfire enpup enpuptied"
+benches="hbm hbmopen hbminv hbmneg hbm2 hbmpre step latchon leak por por1us pupfire enpup enpuptied"
 run_one() {  # bench step
   local d=$work/$1_$2
   git clone -q "$root" "$d"

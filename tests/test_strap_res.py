@@ -5,6 +5,11 @@ TopMetal2 0.011 ohm/sq, TopVia2 1.1 ohm a cut, TC1 0.00353 /K about 27 C. So the
 125 C is 1 + 0.00353 * 98 = 1.34594 and at -40 C it is 1 - 0.00353 * 67 = 0.76349. Each
 answer is checked to 1e-6 relative: a factor of 2, a lost third of a spread strap or a
 coefficient with the wrong sign (0.65406 at 125 C) is far outside that.
+
+Gate poly: GatPoly 7.0 ohm/sq and 15 ohm a Cont cut (the ITF), tc1 = 3100e-6 /K and
+tc2 = 0.3e-6 /K^2 about 27 C (the kit's rsil): 1 + 98 * (0.0031 + 98 * 0.3e-6) = 1.3066812 at
+125 C and 1 - 67 * (0.0031 - 67 * 0.3e-6) = 0.7936467 at -40 C. The metal's factor (1.34594), a
+lost tc2 (1.3038) and a wrong sign (0.6933) are all outside 1e-6.
 """
 import os
 import shutil
@@ -67,6 +72,40 @@ def test_parallel():
     assert value("strap_res::parallel 1 3") == pytest.approx(0.75, rel=1e-6)
 
 
+def test_gate_poly_and_temperature():
+    # One finger's channel, 10 um by 0.45 um of GatPoly: 7 * 10 / 0.45 = 155.55556 ohm end to
+    # end, fed at both ends with its current drawn evenly: / 12 = 12.962963 ohm.
+    assert value("strap_res::poly 10 0.45") == pytest.approx(155.555556, rel=1e-6)
+    assert value("strap_res::poly 10 0.45 centre") == pytest.approx(12.962963, rel=1e-6)
+    # At 125 C on poly's own coefficients: 12.962963 * 1.3066812 = 16.938460 ohm; at -40 C:
+    # 12.962963 * 0.7936467 = 10.288013 ohm.
+    assert value("strap_res::at_temp [strap_res::poly 10 0.45 centre] 125 poly") == \
+        pytest.approx(16.938460, rel=1e-6)
+    assert value("strap_res::at_temp [strap_res::poly 10 0.45 centre] -40 poly") == \
+        pytest.approx(10.288013, rel=1e-6)
+    # The default material stays the metal's.
+    assert value("strap_res::at_temp 1.0 125") == pytest.approx(1.34594, rel=1e-6)
+    assert value("strap_res::at_temp 1.0 125 metal") == pytest.approx(1.34594, rel=1e-6)
+
+
+def test_poly_contacts():
+    # 1,200 Cont cuts on GatPoly: 15 / 1200 = 0.0125 ohm at 27 C, 0.016333515 ohm at 125 C.
+    assert value("strap_res::conts 1200") == pytest.approx(0.0125, rel=1e-6)
+    assert value("strap_res::at_temp [strap_res::conts 1200] 125 poly") == \
+        pytest.approx(0.016333515, rel=1e-6)
+
+
+def test_shared_branches():
+    # Branches from one node, each feeding its fingers as like current sinks:
+    # sum(n^2 R) / (sum n)^2. Equal branches: R / k, as in parallel.
+    assert value("strap_res::shared 100 2.0 100 2.0") == pytest.approx(1.0, rel=1e-6)
+    # 100 fingers on 1 ohm and 300 on 1 ohm: (1e4 + 9e4) / 1.6e5 = 0.625 (parallel: 0.5).
+    assert value("strap_res::shared 100 1.0 300 1.0") == pytest.approx(0.625, rel=1e-6)
+    # Resistance going as 1 / n: the same as parallel. 100 on 3 ohm, 300 on 1 ohm:
+    # (3e4 + 9e4) / 1.6e5 = 0.75 = 1 / (1/3 + 1).
+    assert value("strap_res::shared 100 3.0 300 1.0") == pytest.approx(0.75, rel=1e-6)
+
+
 @pytest.mark.parametrize("layer, w, h, cuts", [
     # Via2 on a 0.2 um strip, 3.92 um long: one column, floor((3.92 - 0.01 + 0.22) / 0.41) = 10.
     ("via2", 0.2, 3.92, 10),
@@ -91,6 +130,18 @@ def test_cut_counts(layer, w, h, cuts):
     "strap_res::cuts metal2 1 1",            # a metal where a via layer belongs
     "strap_res::at_temp -0.5 125",           # negative resistance
     "strap_res::parallel",                   # nothing in parallel
+    "strap_res::poly 10 -0.45",              # negative poly width
+    "strap_res::poly -1 0.45",               # negative poly length
+    "strap_res::poly 10 0.45 ends",          # unknown spreading mode
+    "strap_res::poly 1O 0.45",               # not a number
+    "strap_res::conts 0",                    # no contacts
+    "strap_res::conts x12",                  # not a number
+    "strap_res::at_temp 1.0 125 copper",     # unknown material
+    "strap_res::at_temp 1.0 hot poly",       # temperature not a number
+    "strap_res::shared",                     # nothing shared
+    "strap_res::shared 100 1.0 200",         # a finger count without its resistance
+    "strap_res::shared 0 1.0 200 2.0",       # a branch with no fingers
+    "strap_res::shared 100 -1.0",            # negative branch resistance
 ])
 def test_garbled_input_fails(expr):
     code, out, err = tcl("puts [%s]" % expr)
@@ -117,3 +168,24 @@ def test_hbm_decks_use_the_layout_figures():
     assert rd and rs, "no rstrap_d or rstrap_s line in spice/lois_clamp.spice"
     assert float(rd.group(1)) == float(m.group(1))
     assert float(rs.group(1)) == float(m.group(2))
+
+
+def test_hbm_decks_use_the_gate_figure():
+    # spice/lois_clamp.spice puts g's route and the gate bus in series on g (rstrap_g); its value
+    # must be the total that layout/lois_bigfet.tcl printed for the gate bus it drew and the route
+    # it estimates, and that total the sum of the two printed parts. No log: the test fails.
+    import re
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "build", "gds", "lois_bigfet.log")) as f:
+        log = f.read()
+    bus = re.search(r"lois_bigfet: gate bus resistance at 125 C: ([0-9.]+) ohm", log)
+    route = re.search(r"lois_bigfet: g route estimate at 125 C: ([0-9.]+) ohm", log)
+    total = re.search(r"lois_bigfet: g route and gate bus at 125 C: total ([0-9.]+) ohm", log)
+    assert bus and route and total, "no gate bus or g route line in build/gds/lois_bigfet.log"
+    assert float(total.group(1)) == pytest.approx(float(bus.group(1)) + float(route.group(1)),
+                                                  abs=1e-9)
+    with open(os.path.join(root, "spice", "lois_clamp.spice")) as f:
+        spice = f.read()
+    rg = re.search(r"^rstrap_g\s+\S+\s+\S+\s+([0-9.]+)\s*$", spice, re.M)
+    assert rg, "no rstrap_g line in spice/lois_clamp.spice"
+    assert float(rg.group(1)) == float(total.group(1))

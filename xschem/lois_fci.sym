@@ -15,16 +15,19 @@ L 4 -80 50 -80 -50 {}
 L 7 -100 -20 -80 -20 {}
 L 7 80 -20 100 -20 {}
 L 7 80 20 100 20 {}
+L 7 80 40 100 40 {}
 L 7 0 -70 0 -50 {}
 L 7 0 50 0 70 {}
 B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=a dir=in}
 B 5 97.5 -22.5 102.5 -17.5 {name=trig dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=b dir=out}
+B 5 97.5 37.5 102.5 42.5 {name=s dir=out}
 B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
 T {a} -75 -26 0 0 0.2 0.2 {}
 T {trig} 75 -26 0 1 0.2 0.2 {}
 T {b} 75 14 0 1 0.2 0.2 {}
+T {s} 75 34 0 1 0.2 0.2 {}
 T {vdd} 5 -46 0 0 0.2 0.2 {}
 T {vss} 5 32 0 0 0.2 0.2 {}
 T {@symname} -75 75 0 0 0.25 0.25 {}

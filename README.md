@@ -1,42 +1,54 @@
 # LOIS: power-rail ESD clamp for the 1.2 V core rail, IHP SG13G2
 
-LOIS holds a 2 kV human-body-model discharge into the unpowered 1.2 V core rail of an automotive
-chip to at most 3.3 V, with a multi-finger sg13_hv NMOS BigFET. Its detector is a feedback-control
-inverter: the MOS capacitor sits between two nodes that both settle to vdd in standby, so it holds
-no voltage and draws no gate current.
+LOIS holds a 2 kV human-body-model discharge into the 1.2 V core rail of an automotive chip to at
+most 3.3 V, with a multi-finger sg13_hv NMOS BigFET, whether the rail is unpowered, left charged by
+an earlier zap or powered. Its detector is a feedback-control inverter: the MOS capacitor sits
+between two nodes that both settle to vdd in standby, so it holds no voltage and draws no gate
+current. A slope detector beside it (a MIM capacitor from the rail into a small resistor) fires the
+latch on a zap's edge from any starting level of the rail, and stays off on a power-up of 100 ns or
+slower and on the specification's powered step.
 
 ## Block diagram
 
 ```
- vdd ──┬──────────────────┬───────────────────┬──────────────┬──────────────┐
-       R (rppd, 412 k)    │                   │              │              │ d
-       │          ┌── INV_A ──┐       ┌── INV_FB ──┐     ┌── DRV ──┐        │
-       a ─────────┤  a → trig ├─ trig ┤  trig → b  ├─ b ─┤  b → g  ├─ g ── BigFET
-       │          └───────────┘   │   └────────────┘  │  └─────────┘   │    │ sg13_hv NMOS,
-      Mcap: sg13_lv PMOS, gate on b, source, drain and n-well on a     │    │ 600 x 10 um
-                                  │          MCB (b's capacitor)       │    │
-                                  └── KEEP: trig → vss, g → vss ───────┘    │
-                                      gated by en_n through a filter        │ s
- vss ───────────────────────────────────────────────────────────────────────┘
+ vdd ──┬────────────────────────────────────────────────────────────┐
+       │                                                            │ d
+       R (rppd)    INV_A          INV_FB           DRV              │
+       │         ┌───────┐      ┌────────┐     ┌───────┐            │
+       a ────────┤ a→trig├─trig─┤ trig→b ├──b──┤  b→g  ├──g──── BigFET
+       │         └───────┘  │   └────────┘  │  └───────┘  │       sg13_hv NMOS
+      Mcap                  CT, RT          MS            MGN, RG  600 x 10 um
+  (sg13_lv PMOS:            to vss          b → vss,      to vss    │
+   gate b; S/D and                          gate sn                 │ s
+   n-well on a)             KEEP, gated by en_n through a filter:   │
+                            MK2 on trig, MK3 on sn, MK1 on g        │
+ vss ───────────────────────────────────────────────────────────────┘
+
+ slope detector:  vdd ── CS (MIM) ── sn ── RS (rhigh) ── vss;  sn drives MS's gate
 ```
+(sn is the slope detector's node, named `s` in the netlists.)
 
 | cell (xschem, `xschem/`; layout, `layout/`) | ports | job |
 |---|---|---|
 | `lois_rc` | vdd a b vss | R from vdd to a; Mcap between a and b |
-| `lois_fci` | vdd a trig b vss | INV_A and INV_FB, the feedback latch, skewed towards off; MCB makes b the heavy node; RT holds trig down |
-| `lois_drv` | vdd b g vss | the CMOS inverter (800 um PMOS) that drives the BigFET's gate; RG holds g down while every device is subthreshold |
-| `lois_keep` | g trig en_n vss | en_n (active low) through an RC filter to dis; dis gates the keepers; an NMOS gated by g holds dis low while the clamp fires |
+| `lois_fci` | vdd a trig b s vss | INV_A and INV_FB, the feedback latch, skewed towards off; CT on trig slows the latch's release so that the hold ends once the rail has collapsed; RT holds trig down; the slope detector CS, RS and MS pulls b down on a zap's edge |
+| `lois_drv` | vdd b g vss | the CMOS inverter (800 um PMOS) that drives the BigFET's gate; RG holds g down while every device is subthreshold; MGN holds g near vss on a negative zap |
+| `lois_keep` | g trig s en_n vss | en_n (active low) through an RC filter to dis; dis gates the keepers on g, trig and s; an NMOS gated by g holds dis low while the clamp fires |
 | `lois_bigfet` | d g s | the 6000 um BigFET: twelve devices of 50 fingers in six rows, ptap rows between them and a ptap ring |
 
 `spice/lois_clamp.spice` (hand-written) puts them together: `lois_trigger vdd g en_n vss`,
 `lois_bigfet_esd d g s` (the BigFET with its straps' resistance) and `lois_clamp vdd vss en_n`,
 with the estimated wire loads of the nets between leaves, which no layout draws (g's route 0.2 pF,
-budget 0.5 pF). On an unpowered rail a fast edge lifts trig while a and b are held low, b goes
-low, g follows the rail and the BigFET conducts; R then charges a through Mcap until INV_A trips
-and the latch lets go. On a powered rail INV_FB holds b at vdd and Mcap drags a along: the detector
-is blind by design, so LOIS protects an unpowered rail and does not fire on powered transients.
+budget 0.5 pF). On a zap's edge the rail climbs 1 to 2 V/ns: CS lifts s near the rail whatever
+level the rail starts from, MS pulls b low, g follows the rail and the BigFET conducts; a, dragged
+down with b through Mcap, lifts trig, and INV_FB then holds b low: the latch is set. R charges a
+through Mcap until INV_A trips, and the latch lets go about a microsecond later, after the zap's
+charge is spent. On a power-up of 100 ns or slower, and on the specification's powered step
+(0.05 V/ns), s stays a few hundred millivolts or less; INV_FB holds b at vdd, b carries no
+capacitor of its own and follows the rail, and Mcap drags a along, so the latch stays off.
 en_n is held low, tied or left open for an armed clamp; driven high from a source not fed by vdd,
-at least 1 us before vdd rises, it keeps the clamp off through a fast power-up.
+at least 1 us before vdd rises, it keeps the clamp off through a fast power-up (the keeper holds
+g, trig and s low).
 
 LOIS has no logic, so it has no logic bench, reset test or OpenROAD flow.
 

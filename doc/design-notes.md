@@ -114,7 +114,11 @@ RG at 300 um, 0.139 V, with the rail after release at 1.30 V against 1.32 V; the
 600 um, 0.176 V; MCB at 30 um, 0.103 V. With MCB at 30 um and RG at 200 um an earlier run met the
 budget (0.057 V) but released the hold at ss_cold at 0.96 us with the rail back at 2.77 V. The
 budget and the hold at ss_cold pull RG in opposite directions, and the rail after release is the
-hazard (R1): `por_g` is out of reach, printed with its best figure.
+hazard (R1): `por_g` was out of reach, printed with its best figure.
+Since the slope detector (note 28) b carries no capacitor and follows the ramp, so g stays low:
+`por_g` is met, 0.053 V at ff_hot on the extracted leaves (`signoff run signoff/lois.toml`, the run
+of the README's results table), and its three attempts are retired with the circuit they were
+made on.
 
 ## 13. en_n high did not stop a fast power-up at the hot corners once b was heavy
 Cause: with MCB at 40 um, INV_FB's 4 um PMOS needs tens of ns to lift b (and Mcap with it) after a
@@ -267,3 +271,123 @@ The hbm decks' 10n step was judged on the overall peak, which at tt is the plate
 `.tran 1n` against `.tran 10n` moved the transistors by at most 0.06 % (ss_cold 2.2010 against
 2.1997 V) and the model by 0.07 % (`signoff sim signoff/lois.toml model`, every corner, in a clone
 with both decks at 1n).
+
+## 27. The BigFET's gate bus: 8.4 ohm at 125 C against 2 ohm (R34)
+The gate bus as first drawn joined each row's two Metal1 bars (0.21 um) at the row ends, through
+one Via1 cut each, to 0.6 um Metal2 strips, and those to port g at the middle of a 0.5 um Metal2
+bar over the bottom ring. From that geometry, with `layout/strap_res.tcl`'s spreading models and
+the kit's poly figures, it was 8.4 ohm at 125 C: the bottom bar 3.8 and the two strips 1.7 ohm at
+27 C. The capacitance-only extraction could not see it.
+Fix: a Metal2 lane under each gap between rows (beside the source ties, where a ptap row has one,
+two narrow parts), Via1 all along each row's Metal1 bars (widened to 0.385 um), and all lanes run
+left into a 9.1 um Metal2 column under the drain spine, with port g at its middle; the cell's
+outline is unchanged (7,417 um2). `make layout` prints 0.4866 ohm for the bus and 1.1844 ohm for
+an estimated top-cell route (Metal2, 10 by 100 um), 1.6710 ohm in all, which `rstrap_g` puts in
+series on g. `signoff run signoff/lois_bigfet.toml` passes. The bus adds 0.29 pF of extracted
+wiring capacitance on g (g to s 0.64 to 0.87 pF, g to d 0.23 to 0.29 pF). At ss_cold the `hbm` peak
+went from 2.1997 to 2.2128 V with the new bus alone and to 2.2150 V with `rstrap_g` as well.
+
+## 28. The detector decided by level, not by slope (R28, R29)
+Found by review (`doc/design_review.rst`, R28 and R29), measured on the landed clamp: a 1 us
+power-up fired it at the hot corners (18.9 mA at ff_hot), because b, made heavy by MCB (7 pF) for
+the turn-on, lagged the rail and the 8:1 driver resolved the lag as on; and a second zap from the
+0.95 V that the first left at ss_cold reached 14.1 V, because INV_A's NMOS, its gate near 1 V,
+pulled trig back down and the latch never held.
+Fix: a slope detector in `lois_fci`: CS (MIM, vdd to s), RS (rhigh, s to vss, about 35 ns with
+CS and MS's gate) and MS (200 um, b to vss, gate s). A zap lifts s near the rail from any starting
+level, MS pulls b down, the driver fires and a, dragged down with b through Mcap, sets the latch;
+the RC time-out then ends the hold as before. MCB is gone, so b is light and follows a 1 us ramp.
+The keeper holds s low through MK3 when en_n is high. Figures in the README and datasheet, from the
+runs they name.
+
+## 29. Sizing the slope detector: what did not work
+All on the schematic view, with the decks of `benches/` and the corner headers that signoff writes,
+sizes changed in a scratch copy of the netlists:
+- MS 10 um with a 5 x 5 um hv MOS capacitor and no MCB: the unpowered 2 kV zap reached 4.8 V at tt
+  and 13.7 V at ss_hot. Cause: without MCB, b follows the rail through the driver PMOS's gate
+  (about 1.6 pF), and a 10 um MS cannot sink that; s also rose late (next item).
+- CS as an hv NMOS capacitor (gate on vdd) of 20 x 20 um: the first zap rose to 2.71 V at ss_cold
+  against 2.09 V with MIM. Cause: from 0 V the MOS capacitor is in depletion until the rail passes
+  its threshold, so s lags exactly when it is needed. Fix: CS is MIM (`cap_cmim`), linear from 0 V.
+- MIM 18 x 18 um with MS 200 um: a zap onto a rail left at 0.95 V reached 3.23 V at ss_hot. Cause:
+  MS's gate loads s, so the swing on s is CS's share. Fix: 25 x 25 um (2.83 V there).
+- RS 2 um (about 6 kOhm): the powered zap at ss_hot 2.98 V against 2.84 V at 8 um (the time
+  constant, about 9 against 35 ns, was too short to keep s up through the zap's edge). The powered
+  step leaves g at 7 mV worst at 8 um (bench `step`), so the longer one costs nothing there.
+
+## 30. The hold ended early at ss_hot once b and trig were light
+With MCB gone and RT moved from 2000 um of rppd to rhigh, the 2 kV zap at ss_hot let go at about
+0.7 us with the rail at 0.75 V and charge still coming, and the rail rose again to 3.85 V (RT
+490 um, which is RT's rppd value at ss_hot; schematic view). Cause: at the end of the hold trig falls
+as INV_A's PMOS weakens on the collapsing rail; the old cell slowed that fall with the rppd's own
+capacitance on trig (about 0.2 pF) and with MCB on b, and the new one did not: a 0.2 pF wire load
+on trig alone restored the hold. Fix, by design rather than by parasitics: CT, a 10 x 10 um hv
+MOS capacitor on trig (about 0.44 pF once trig is high), and MPF at 0.9 um, which slows b's rise
+when trig falls. Before a second zap at ss_hot the rail is then at 0.07 V (0.55 V with MPF at
+0.45 um, CT 12 um and the driver at 600 um; 1.35 V with RT 314 um, CT 8 um and MK1 at 20 um;
+bench `hbm2`).
+
+## 31. A fast power-up with en_n high fired through the slope detector
+With the slope detector in place, `enpup` (en_n high from its own source, then a 5 ns power-up)
+read 47 mA 50 ns after the edge at tt (limit 100 uA). Cause: MS pulled b down through the edge and
+the driver lifted g against MK1; a 10 um MK2 held trig but not b (44 mA). Fix: MK3 (4 um, gate
+dis) holds s at vss while en_n is high, so the slope detector cannot act; `lois_keep` and `lois_fci`
+gained the port s. enpup then reads 0.33 uA worst (ff_hot).
+
+## 32. A negative zap reached -3.56 V at ss_hot (R30)
+The landed clamp, zapped at -2 kV (bench `hbmneg`), reached -3.56 V at ss_hot against the row's
+-3.3 V. Cause: with the rail below vss, the BigFET conducts in reverse with vss as its drain, and
+its gate drive is g less the rail; MPD's drain junction (g to its n-well on the rail) drags g down
+with the rail, to -1.4 V. Fix: MGN, a 100 um gate-grounded hv NMOS from g to vss, whose channel
+turns on once g is a threshold below vss and holds it there: -3.23 V drawn as 10 fingers of 10 um
+(schematic view; as 2 fingers of 50 um -3.14 V, as one -3.11 V, 200 um in 10 fingers -3.10 V; the
+kit's hv model gives each instance a body network that grows with its finger count, which is the
+likely reason, not proven here). MK1's drain junction helps the same way: with MK1 at 20 um the
+rail reached -3.33 V. On the extracted leaves MGN at 100 um read -3.236 V at ss_hot, 64 mV from
+the row (`signoff run signoff/lois.toml`); MGN is 200 um in 20 fingers for the margin (schematic
+view -3.13 V).
+
+## 33. The model's fit of b failed once MCB was gone
+`model` stopped at tt with "fit b_cv: worst error 0.141 past 0.08": b's capacitance to vss was
+MCB's C-V, one upward step, and is now the junctions of MS and INV_FB, which fall with b's voltage.
+Fix: b's C-V in `model/lois_clamp.va` takes the same two-step form as Mcap's (a step up and a step
+down), fitted with `fit_csteps(steps=2)`.
+
+## 34. The driver's ntap ring drawn tighter: pSD.e, pSD.d1, Act.b and Gat.d
+To take the driver's row down to the height of MPD's ring, the ring's inner edges were first put
+0.2 um above MPD's diffusion and 0.13 um below its gate contacts. DRC refused the top side: Act.b
+(0.205 um to the diffusion), Gat.d on all 80 poly ends (0.025 um), and pSD.e with pSD.d1. Cause:
+the hv PMOS's pSD reaches 0.40 um past its diffusion (pSD.i1), so it lay over the ring's N+ and
+was read as an abutted tie. Fix: the ring's top inner edge 0.035 um above that pSD (pSD.d1 asks
+0.03); the bottom side passed as first drawn. The row is 14.33 um tall (14.9 with the old ring),
+the cell 1,365.8 um2 (`signoff run signoff/lois_drv.toml`); with MGN at 200 um (note 32) it is
+1,484.7 um2.
+
+## 35. The keeper redrawn: gate pads under Metal1's least area, and a Via1 on a bare pad
+`lois_keep` redrawn for rhigh and MK3 (417.1 um2, was 1,566): MK1 and the small device that holds
+MNG, MK2 and MK3 are generated with `viagate 0`, so that no Metal2 gate pad is left under Metal2's
+least area. DRC then refused 16 shapes on M1.d (Metal1 at least 0.09 um2) and one Via1 on V1.c and
+V1.c1. Cause: with no via the generator's gate pads are 0.41 x 0.16 um (0.066 um2), and MK1's top
+pads, the small device's unused pads and RF's bare foot (en_n) stood alone; MNG's gate Via1 sat on
+one such 0.16 um pad. Fix: every row of pads joined by a 0.21 um Metal1 bar (0.185 um from the
+strips' ends and from the ring), MNG's two pads widened to 0.78 x 0.21 um over the strips' ends,
+and en_n's foot lengthened to 0.41 um. `signoff run signoff/lois_keep.toml`: keep_pull 982.7 uA at
+ss_cold (2,623 at tt, 3,717 at ff_hot), SIGNOFF PASS.
+
+## 36. The RC's own n-well tap stood too close to Mcap's gate pads (M1.e)
+`lois_rc` redrawn with R in 13 segments of 61.54 um beside Mcap and Mcap without its guard ring,
+with one n+ tap strip on the side facing R (2,018.4 um2, was 2,702). DRC refused the strip on M1.e
+at two places along Mcap's gate pads. Cause: its Metal1 was drawn 0.44 um wide, 0.185 um from the
+30 um pads, and Metal1 wider than 0.3 um over a parallel run of more than 1 um asks 0.22 um. Fix:
+the strip's Metal1 0.29 um wide, as the generator's ring keeps its own. mcap_c0 2.12 to 2.37 pF
+over the three corners, SIGNOFF PASS, and the fault mcap_well_to_vdd still fails LVS.
+
+## 37. A planted fault on the slope detector could not be read
+Tried as a third circuit fault: MS's gate on vss, the same slip in `xschem/lois_fci.sch` and
+`layout/lois_fci.tcl`, to fail `hbm_twice`. LVS matched in the patched copy, but with nothing
+pulling b down the 2 kV zap is not clamped, the rail climbs past the kit's hv models' range and
+ngspice stops with "timestep too small" near 3 ns at every corner: the row gives no value, which
+signoff rightly counts as an error, not a catch. MS drawn with 4 of its 20 fingers (40 um) is still
+caught by nothing: the second zap reads 2.90 V at ss_cold (schematic view), under 3.3 V. The fault
+was left out; the slope detector is guarded by the rows `hbm_twice`, `hbm_peak` and `hbm_margin`
+on the circuit as drawn.
