@@ -18,7 +18,8 @@ steps_for() {
     hbm2|hbmpre)        echo "1n 10n" ;;
     step|latchon)       echo "1n 10n 100n" ;;
     leak)               echo "5n 50n 500n" ;;
-    por|por1us|pupfire|enpup|enpuptied) echo "0.5n 5n 50n" ;;
+    por)                echo "2n 20n" ;;     # the deck's own step at its 10 us ramp is 20n
+    por1us|pupfire|enpup|enpuptied) echo "0.5n 5n 50n" ;;
   esac
 }
 benches="hbm hbmopen hbminv hbmneg hbm2 hbmpre step latchon leak por por1us pupfire enpup enpuptied"
@@ -26,7 +27,8 @@ run_one() {  # bench step
   local d=$work/$1_$2
   git clone -q "$root" "$d"
   cp -r "$root/build" "$d/build"   # the netlists and extracted leaves as built (make extracted)
-  sed -i -E "s/^\.tran [^ ]+ /.tran $2 /" "$d/benches/$1.sp"
+  # the step is the first token of .tran, a number or a {brace expression} (por's ramp_us / 500)
+  sed -i -E "s/^\.tran (\{[^}]*\}|[^ ]+) /.tran $2 /" "$d/benches/$1.sp"
   grep -q "^\.tran $2 " "$d/benches/$1.sp" || { echo "$1: no .tran line" >&2; return 1; }
   local t0=$(date +%s.%N)
   (cd "$d" && signoff sim signoff/lois.toml "$1" --corner tt --samples 0 -j 1 > "$d/out.log" 2>&1) || true
