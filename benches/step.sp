@@ -14,7 +14,7 @@ Ren   en_n 0 10k
 xtrig vdd g en_n 0 lois_trigger
 xbf   vdd g 0 lois_bigfet
 
-.tran 100n 75u uic
+.tran 10n 75u uic
 
 .control
 set num_threads=1

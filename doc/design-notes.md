@@ -391,3 +391,9 @@ signoff rightly counts as an error, not a catch. MS drawn with 4 of its 20 finge
 caught by nothing: the second zap reads 2.90 V at ss_cold (schematic view), under 3.3 V. The fault
 was left out; the slope detector is guarded by the rows `hbm_twice`, `hbm_peak` and `hbm_margin`
 on the circuit as drawn.
+
+## 38. The step deck's time step, once g moved on the step
+`scripts/tstep_compare.sh` (doc/tstep.md) on the slope-detector circuit: at the deck's 100n step
+the step's g_max_v (5.33 mV at tt) moved by 1.23 % against 10n, over the 1 % rule, now that the
+slope detector answers the step's 10 ns edge. Fix: `benches/step.sp` runs at `.tran 10n`
+(0.04 % against 1n; 9.0 s against 6.6 s a run).

@@ -7,36 +7,42 @@ the run at the tenfold finer step. A deck keeps the coarsest step whose worst mo
 
 | bench | .tran step | wall s | worst move vs tenfold finer | figures |
 |---|---|---|---|---|
-| hbm | 0.1n | 76.9 | — | peak_v=2.0504, clamp_a=1.2916, vcap_max_v=0.41987, rail_edge_max_v=2.0468, t_rail_1v2=1.3723e-09, g_track_min_v=-1.0374, on_ns=1486.3, release_us=1.4878, pulses=1, peak_after_v=0.55063 |
-| hbm | 1n | 11.2 | 0.11 % (g_track_min_v) | peak_v=2.0506, clamp_a=1.2915, vcap_max_v=0.41985, rail_edge_max_v=2.0468, t_rail_1v2=1.3722e-09, g_track_min_v=-1.0363, on_ns=1486.3, release_us=1.4878, pulses=1, peak_after_v=0.5506 |
-| hbm | 10n | 7.2 | 0.25 % (t_rail_1v2) | peak_v=2.0505, clamp_a=1.2916, vcap_max_v=0.41982, rail_edge_max_v=2.0468, t_rail_1v2=1.3688e-09, g_track_min_v=-1.0366, on_ns=1484.5, release_us=1.486, pulses=1, peak_after_v=0.55012 |
-| hbmopen | 0.1n | 75.0 | — | peak_v=2.0504, clamp_a=1.2916, vcap_max_v=0.41987, enn_max_v=0.96632, on_ns=1486.3, release_us=1.4878, pulses=1, peak_after_v=0.55064 |
-| hbmopen | 1n | 11.3 | 0.10 % (enn_max_v) | peak_v=2.0505, clamp_a=1.2916, vcap_max_v=0.41985, enn_max_v=0.96532, on_ns=1486.3, release_us=1.4878, pulses=1, peak_after_v=0.55061 |
-| hbmopen | 10n | 7.0 | 0.11 % (on_ns) | peak_v=2.0505, clamp_a=1.2916, vcap_max_v=0.41983, enn_max_v=0.96568, on_ns=1484.6, release_us=1.4861, pulses=1, peak_after_v=0.55013 |
-| hbminv | 0.1n | 92.5 | — | peak_v=2.0503, clamp_a=1.2916, vcap_max_v=0.41986, enn_max_v=1.6982, on_ns=1486.1, release_us=1.4876, pulses=1, peak_after_v=0.55064 |
-| hbminv | 1n | 11.4 | 0.22 % (enn_max_v) | peak_v=2.0505, clamp_a=1.2914, vcap_max_v=0.41984, enn_max_v=1.6944, on_ns=1486.1, release_us=1.4876, pulses=1, peak_after_v=0.5506 |
-| hbminv | 10n | 7.2 | 0.16 % (enn_max_v) | peak_v=2.0505, clamp_a=1.2915, vcap_max_v=0.4198, enn_max_v=1.6971, on_ns=1484.4, release_us=1.4859, pulses=1, peak_after_v=0.55012 |
-| step | 1n | 69.5 | — | release_us=0, g_max_v=0.0027571 |
-| step | 10n | 12.5 | 0.14 % (g_max_v) | release_us=0, g_max_v=0.0027609 |
-| step | 100n | 6.4 | 0.24 % (g_max_v) | release_us=0, g_max_v=0.0027543 |
-| latchon | 1n | 46.6 | — | release_us=0.87416, g_max_v=0.85038 |
-| latchon | 10n | 16.6 | 0.09 % (release_us) | release_us=0.87333, g_max_v=0.85037 |
-| latchon | 100n | 12.0 | 0.27 % (release_us) | release_us=0.87094, g_max_v=0.85038 |
-| leak | 5n | 50.8 | — | i_avg=2.0046e-10, vcap_end=9.2415e-10, i_na=0.20046, vcap_mv=9.2415e-07 |
-| leak | 50n | 18.0 | 32.94 % (vcap_end) | i_avg=2.0057e-10, vcap_end=1.378e-09, i_na=0.20057, vcap_mv=1.378e-06 |
-| leak | 500n | 14.1 | 5.99 % (vcap_end) | i_avg=2.0057e-10, vcap_end=1.4658e-09, i_na=0.20057, vcap_mv=1.4658e-06 |
-| por | 0.5n | 55.0 | — | id_peak_ua=0.92779, trig_peak_v=0.0015734, g_peak_v=0.06681 |
-| por | 5n | 16.0 | 0.04 % (id_peak_ua) | id_peak_ua=0.92744, trig_peak_v=0.0015735, g_peak_v=0.066813 |
-| por | 50n | 15.1 | 0.59 % (id_peak_ua) | id_peak_ua=0.92196, trig_peak_v=0.0015735, g_peak_v=0.066766 |
-| por1us | 0.5n | 33.5 | — | id_peak_ua=17.2, trig_peak_v=0.018103, g_peak_v=0.25758 |
-| por1us | 5n | 15.3 | 0.23 % (id_peak_ua) | id_peak_ua=17.16, trig_peak_v=0.01809, g_peak_v=0.25724 |
-| por1us | 50n | 14.9 | 3.13 % (id_peak_ua) | id_peak_ua=16.623, trig_peak_v=0.017781, g_peak_v=0.25168 |
-| pupfire | 0.5n | 60.6 | — | id_pk=0.066772, id_aft=0.046946, id_peak_ma=66.772, id_after_ma=46.946, release_us=0.87627, g_max_v=0.89958 |
-| pupfire | 5n | 18.7 | 0.15 % (id_pk) | id_pk=0.06667, id_aft=0.046946, id_peak_ma=66.67, id_after_ma=46.946, release_us=0.87544, g_max_v=0.89943 |
-| pupfire | 50n | 13.7 | 0.28 % (release_us) | id_pk=0.06667, id_aft=0.046946, id_peak_ma=66.67, id_after_ma=46.946, release_us=0.873, g_max_v=0.89943 |
-| enpup | 0.5n | 46.9 | — | id_pk=0.00090334, id_aft=6.8737e-08, trig_peak_v=0.12002, g_peak_v=0.2779, id_peak_ua=903.34, id_after_ua=0.068737 |
-| enpup | 5n | 17.7 | 36.45 % (id_after_ua) | id_pk=0.00090345, id_aft=4.3682e-08, trig_peak_v=0.11994, g_peak_v=0.27867, id_peak_ua=903.45, id_after_ua=0.043682 |
-| enpup | 50n | 12.6 | 2.43 % (id_after_ua) | id_pk=0.00090356, id_aft=4.2619e-08, trig_peak_v=0.11987, g_peak_v=0.27876, id_peak_ua=903.56, id_after_ua=0.042619 |
-| enpuptied | 0.5n | 38.4 | — | id_pk=0.066678, id_aft=0.046931, trig_peak_v=1.0775, g_peak_v=0.89953, id_peak_ua=66678, id_after_ua=46931 |
-| enpuptied | 5n | 15.9 | 0.19 % (id_pk) | id_pk=0.066803, id_aft=0.046931, trig_peak_v=1.0785, g_peak_v=0.89969, id_peak_ua=66803, id_after_ua=46931 |
-| enpuptied | 50n | 10.7 | 0.01 % (id_pk) | id_pk=0.066799, id_aft=0.046931, trig_peak_v=1.0785, g_peak_v=0.89969, id_peak_ua=66799, id_after_ua=46931 |
+| hbm | 0.1n | 42.3 | — | peak_v=2.0519, clamp_a=1.2923, vcap_max_v=0.43353, rail_edge_max_v=2.0483, t_rail_1v2=1.3724e-09, g_track_min_v=-0.95988, on_ns=1526.9, release_us=1.5284, pulses=1, peak_after_v=0.51177 |
+| hbm | 1n | 8.8 | 0.23 % (g_track_min_v) | peak_v=2.052, clamp_a=1.2922, vcap_max_v=0.43351, rail_edge_max_v=2.0483, t_rail_1v2=1.3723e-09, g_track_min_v=-0.96206, on_ns=1526.9, release_us=1.5284, pulses=1, peak_after_v=0.51176 |
+| hbm | 10n | 6.8 | 0.25 % (t_rail_1v2) | peak_v=2.052, clamp_a=1.2922, vcap_max_v=0.43343, rail_edge_max_v=2.0483, t_rail_1v2=1.3689e-09, g_track_min_v=-0.96201, on_ns=1524.8, release_us=1.5263, pulses=1, peak_after_v=0.51173 |
+| hbmopen | 0.1n | 42.9 | — | peak_v=2.0519, clamp_a=1.2922, vcap_max_v=0.43353, enn_max_v=0.85665, on_ns=1527, release_us=1.5285, pulses=1, peak_after_v=0.51177 |
+| hbmopen | 1n | 9.4 | 0.02 % (peak_v) | peak_v=2.0515, clamp_a=1.2921, vcap_max_v=0.43351, enn_max_v=0.85676, on_ns=1526.9, release_us=1.5285, pulses=1, peak_after_v=0.51177 |
+| hbmopen | 10n | 6.7 | 0.14 % (release_us) | peak_v=2.0516, clamp_a=1.2919, vcap_max_v=0.43343, enn_max_v=0.85613, on_ns=1524.9, release_us=1.5264, pulses=1, peak_after_v=0.51174 |
+| hbminv | 0.1n | 44.5 | — | peak_v=2.0518, clamp_a=1.2922, vcap_max_v=0.43352, enn_max_v=1.6978, on_ns=1526.8, release_us=1.5283, pulses=1, peak_after_v=0.51177 |
+| hbminv | 1n | 10.2 | 0.01 % (clamp_a) | peak_v=2.0519, clamp_a=1.2921, vcap_max_v=0.43351, enn_max_v=1.6977, on_ns=1526.8, release_us=1.5283, pulses=1, peak_after_v=0.51177 |
+| hbminv | 10n | 7.2 | 0.14 % (on_ns) | peak_v=2.0516, clamp_a=1.2921, vcap_max_v=0.43342, enn_max_v=1.6976, on_ns=1524.7, release_us=1.5262, pulses=1, peak_after_v=0.51174 |
+| hbmneg | 0.1n | 41.4 | — | peak_neg_v=-2.6868, vcap_max_v=0.44261 |
+| hbmneg | 1n | 9.5 | 0.01 % (vcap_max_v) | peak_neg_v=-2.6868, vcap_max_v=0.44264 |
+| hbmneg | 10n | 6.5 | 0.02 % (vcap_max_v) | peak_neg_v=-2.6866, vcap_max_v=0.44255 |
+| hbm2 | 1n | 45.5 | — | peak1_v=2.052, rail_pre_v=0.12117, peak2_v=2.0516 |
+| hbm2 | 10n | 10.9 | 0.03 % (rail_pre_v) | peak1_v=2.0519, rail_pre_v=0.12121, peak2_v=2.0516 |
+| hbmpre | 1n | 131.4 | — | m_pre_0v3=0.29999, m_peak_0v3=2.0517, m_pre_0v6=0.59999, m_peak_0v6=2.286, m_pre_0v95=0.94999, m_peak_0v95=2.6315, m_pre_pwr=1.2, m_peak_pwr=2.6799, m_pre_vdd=1.2, m_peak_vdd=2.6799, pre_0v3=0.29999, peak_0v3=2.0517, pre_0v6=0.59999, peak_0v6=2.286, pre_0v95=0.94999, peak_0v95=2.6315, pre_pwr=1.2, peak_pwr=2.6799, pre_vdd=1.2, peak_vdd=2.6799 |
+| hbmpre | 10n | 19.0 | 0.02 % (m_peak_0v3) | m_pre_0v3=0.29999, m_peak_0v3=2.0521, m_pre_0v6=0.59999, m_peak_0v6=2.2861, m_pre_0v95=0.94999, m_peak_0v95=2.632, m_pre_pwr=1.2, m_peak_pwr=2.6798, m_pre_vdd=1.2, m_peak_vdd=2.6798, pre_0v3=0.29999, peak_0v3=2.0521, pre_0v6=0.59999, peak_0v6=2.2861, pre_0v95=0.94999, peak_0v95=2.632, pre_pwr=1.2, peak_pwr=2.6798, pre_vdd=1.2, peak_vdd=2.6798 |
+| step | 1n | 30.6 | — | g_max_v=0.0053924, release_us=0 |
+| step | 10n | 9.0 | 0.04 % (g_max_v) | g_max_v=0.0053943, release_us=0 |
+| step | 100n | 6.6 | 1.23 % (g_max_v) | g_max_v=0.005328, release_us=0 |
+| latchon | 1n | 19.0 | — | g_max_v=0.85036, t_last=9.5974e-07, release_us=0.94974 |
+| latchon | 10n | 6.5 | 0.10 % (release_us) | g_max_v=0.85036, t_last=9.5881e-07, release_us=0.94881 |
+| latchon | 100n | 5.4 | 0.05 % (release_us) | g_max_v=0.85036, t_last=9.5832e-07, release_us=0.94832 |
+| leak | 5n | 18.9 | — | i_avg=2.0601e-10, vcap_end=5.1892e-08, i_na=0.20601, vcap_mv=5.1892e-05 |
+| leak | 50n | 6.7 | 2.98 % (vcap_end) | i_avg=2.0618e-10, vcap_end=5.3487e-08, i_na=0.20618, vcap_mv=5.3487e-05 |
+| leak | 500n | 5.2 | 1.96 % (vcap_end) | i_avg=2.0601e-10, vcap_end=5.2437e-08, i_na=0.20601, vcap_mv=5.2437e-05 |
+| por | 2n | 9.4 | — | id_peak=6.6714e-07, iclamp_peak=9.0896e-07, trig_peak_v=0.002395, g_peak_v=0.058129, id_peak_ua=0.66714, iclamp_peak_ua=0.90896 |
+| por | 20n | 6.5 | 0.03 % (iclamp_peak_ua) | id_peak=6.6712e-07, iclamp_peak=9.0869e-07, trig_peak_v=0.0023951, g_peak_v=0.058126, id_peak_ua=0.66712, iclamp_peak_ua=0.90869 |
+| por1us | 0.5n | 13.4 | — | id_peak=1.0137e-05, trig_peak_v=0.018845, g_peak_v=0.14506, id_peak_ua=10.137 |
+| por1us | 5n | 7.2 | 0.35 % (id_peak) | id_peak=1.0102e-05, trig_peak_v=0.01884, g_peak_v=0.14496, id_peak_ua=10.102 |
+| por1us | 50n | 6.1 | 1.56 % (id_peak_ua) | id_peak=9.9444e-06, trig_peak_v=0.018768, g_peak_v=0.14302, id_peak_ua=9.9444 |
+| pupfire | 0.5n | 28.4 | — | id_pk=0.081242, id_aft=0.046946, id_peak_ma=81.242, id_after_ma=46.946, g_max_v=0.93043, t_last=9.5614e-07, release_us=0.95114 |
+| pupfire | 5n | 8.9 | 0.15 % (id_peak_ma) | id_pk=0.081123, id_aft=0.046946, id_peak_ma=81.123, id_after_ma=46.946, g_max_v=0.93058, t_last=9.5555e-07, release_us=0.95055 |
+| pupfire | 50n | 6.8 | 0.18 % (release_us) | id_pk=0.081123, id_aft=0.046946, id_peak_ma=81.123, id_after_ma=46.946, g_max_v=0.93058, t_last=9.5388e-07, release_us=0.94888 |
+| enpup | 0.5n | 23.4 | — | id_pk=0.00092188, id_aft=4.9278e-10, trig_peak_v=0.01181, g_peak_v=0.023173, ien_avg=5.5333e-06, id_peak_ua=921.88, id_after_ua=0.00049278, en_high_ua=5.5333 |
+| enpup | 5n | 7.7 | 51.52 % (id_aft) | id_pk=0.00092168, id_aft=2.3889e-10, trig_peak_v=0.011839, g_peak_v=0.023184, ien_avg=5.5333e-06, id_peak_ua=921.68, id_after_ua=0.00023889, en_high_ua=5.5333 |
+| enpup | 50n | 6.7 | 24.49 % (id_after_ua) | id_pk=0.00092223, id_aft=1.8039e-10, trig_peak_v=0.011787, g_peak_v=0.023197, ien_avg=5.5333e-06, id_peak_ua=922.23, id_after_ua=0.00018039, en_high_ua=5.5333 |
+| enpuptied | 0.5n | 23.1 | — | id_pk=0.081216, id_aft=0.046931, trig_peak_v=0.84649, g_peak_v=0.93056, id_peak_ua=81216, id_after_ua=46931 |
+| enpuptied | 5n | 8.3 | 0.05 % (id_peak_ua) | id_pk=0.081176, id_aft=0.046931, trig_peak_v=0.84674, g_peak_v=0.93055, id_peak_ua=81176, id_after_ua=46931 |
+| enpuptied | 50n | 6.4 | 0.04 % (id_pk) | id_pk=0.081205, id_aft=0.046931, trig_peak_v=0.84674, g_peak_v=0.93055, id_peak_ua=81205, id_after_ua=46931 |
