@@ -9,107 +9,119 @@ Rows judged at these corners are the project's configuration's, at the same limi
 
 ## Figures
 
-- `hbm` at `x_ss_cold_1v32`: peak_v=2.1997, clamp_a=1.2918, vcap_max_v=0.49226, rail_edge_max_v=2.1997, t_rail_1v2=1.3683e-09, g_track_min_v=-1.1311, on_ns=1471.3, release_us=1.4729, pulses=1, peak_after_v=0.95139
-- `step` at `x_ss_cold_1v32`: release_us=0, g_max_v=0.0024555
-- `leak` at `x_ss_cold_1v32`: i_avg=2.782e-13, vcap_end=1.0774e-11, i_na=0.0002782, vcap_mv=1.0774e-08
-- `por` at `x_ss_cold_1v32`: id_peak=1.0431e-06, trig_peak_v=0.001411, g_peak_v=0.060733, id_peak_ua=1.0431
-- `enpup` at `x_ss_cold_1v32`: id_pk=0.00091511, id_aft=2.1464e-08, trig_peak_v=0.062309, g_peak_v=0.16026, id_peak_ua=915.11, id_after_ua=0.021464
-- `mcapcv` at `x_ss_cold_1v32`: c_m0p2_pf=2.3555, c_0v_pf=2.1524, c_0p3_pf=2.0463, c_0p6_pf=10.147, c_1p2_pf=10.957, c_1p5_pf=10.874, c_ratio_0v=0.19794
-- `invtrip` at `x_ss_cold_1v32`: trip_0p8=0.10212, trip_1p0=0.29436, trip_1p2=0.48782, trip_1p5=0.7255, trip_2p0=0.94414, trip_2p5=1.1748, trip_3p3=1.5818, trip_frac_3p3=0.47933
+- `hbm` at `x_ss_cold_1v32`: peak_v=2.0962, clamp_a=1.2921, vcap_max_v=0.50981, rail_edge_max_v=2.0927, t_rail_1v2=1.3685e-09, g_track_min_v=-1.0287, on_ns=1805.5, release_us=1.807, pulses=1, peak_after_v=0.85688
+- `step` at `x_ss_cold_1v32`: g_max_v=0.0047498, release_us=0
+- `leak` at `x_ss_cold_1v32`: i_avg=2.8888e-13, vcap_end=2.5936e-11, i_na=0.00028888, vcap_mv=2.5936e-08
+- `por` at `x_ss_cold_1v32`: id_peak=7.1892e-07, iclamp_peak=9.8977e-07, trig_peak_v=0.0020904, g_peak_v=0.058174, id_peak_ua=0.71892, iclamp_peak_ua=0.98977
+- `enpup` at `x_ss_cold_1v32`: id_pk=0.00092837, id_aft=9.4205e-11, trig_peak_v=0.010499, g_peak_v=0.023681, ien_avg=6.2633e-06, id_peak_ua=928.37, id_after_ua=9.4205e-05, en_high_ua=6.2633
+- `mcapcv` at `x_ss_cold_1v32`: c_m0p2_pf=2.3341, c_0v_pf=2.1311, c_0p3_pf=2.0249, c_0p6_pf=10.125, c_1p2_pf=10.936, c_1p5_pf=10.853, c_ratio_0v=0.19636
+- `invtrip` at `x_ss_cold_1v32`: trip_0p8=0.10147, trip_1p0=0.29368, trip_1p2=0.48712, trip_1p5=0.72534, trip_2p0=0.94411, trip_2p5=1.1747, trip_3p3=1.5818, trip_frac_3p3=0.47932
 - `bigfetiv` at `x_ss_cold_1v32`: ioff_na_1p2=0.00026467, id_a_vg2p5_vd3p0=2.0116, vd_at_1p33a_vg2p5=0.41297
-- `hbm` at `x_ff_hot_1v08`: peak_v=2.0993, clamp_a=1.2914, vcap_max_v=0.3207, rail_edge_max_v=2.0952, t_rail_1v2=1.3714e-09, g_track_min_v=-0.90076, on_ns=915.35, release_us=0.9168, pulses=1, peak_after_v=0.49968
-- `step` at `x_ff_hot_1v08`: release_us=0, g_max_v=0.0043709
-- `leak` at `x_ff_hot_1v08`: i_avg=3.6168e-07, vcap_end=2.2464e-06, i_na=361.68, vcap_mv=0.0022464
-- `por` at `x_ff_hot_1v08`: id_peak=1.5407e-05, trig_peak_v=0.0039472, g_peak_v=0.22219, id_peak_ua=15.407
-- `enpup` at `x_ff_hot_1v08`: id_pk=0.0087119, id_aft=4.9222e-06, trig_peak_v=0.25038, g_peak_v=0.55867, id_peak_ua=8711.9, id_after_ua=4.9222
-- `mcapcv` at `x_ff_hot_1v08`: c_m0p2_pf=2.6453, c_0v_pf=2.4006, c_0p3_pf=8.0642, c_0p6_pf=10.77, c_1p2_pf=11.244, c_1p5_pf=11.161, c_ratio_0v=0.21509
-- `invtrip` at `x_ff_hot_1v08`: trip_0p5=0.18494, trip_0p6=0.2713, trip_0p8=0.4132, trip_1p0=0.51873, trip_1p2=0.61597, trip_1p5=0.76026, trip_2p0=1.0032, trip_2p5=1.2507, trip_3p3=1.6585, trip_frac_0p5=0.36989, trip_frac_3p3=0.50257
+- `hbm` at `x_ff_hot_1v08`: peak_v=2.1008, clamp_a=1.292, vcap_max_v=0.32861, rail_edge_max_v=2.0967, t_rail_1v2=1.3705e-09, g_track_min_v=-0.89812, on_ns=915.39, release_us=0.91687, pulses=1, peak_after_v=0.49975
+- `step` at `x_ff_hot_1v08`: g_max_v=0.0066512, release_us=0
+- `leak` at `x_ff_hot_1v08`: i_avg=3.718e-07, vcap_end=0.00011445, i_na=371.8, vcap_mv=0.11445
+- `por` at `x_ff_hot_1v08`: id_peak=1.0797e-06, iclamp_peak=1.3918e-06, trig_peak_v=0.0031274, g_peak_v=0.052797, id_peak_ua=1.0797, iclamp_peak_ua=1.3918
+- `enpup` at `x_ff_hot_1v08`: id_pk=0.00091782, id_aft=3.2655e-07, trig_peak_v=0.014085, g_peak_v=0.026352, ien_avg=5.5893e-06, id_peak_ua=917.82, id_after_ua=0.32655, en_high_ua=5.5893
+- `mcapcv` at `x_ff_hot_1v08`: c_m0p2_pf=2.6239, c_0v_pf=2.3792, c_0p3_pf=8.0428, c_0p6_pf=10.748, c_1p2_pf=11.222, c_1p5_pf=11.14, c_ratio_0v=0.21358
+- `invtrip` at `x_ff_hot_1v08`: trip_0p5=0.17852, trip_0p6=0.26559, trip_0p8=0.41109, trip_1p0=0.518, trip_1p2=0.61557, trip_1p5=0.76001, trip_2p0=1.003, trip_2p5=1.2506, trip_3p3=1.6583, trip_frac_0p5=0.35705, trip_frac_3p3=0.50253
 - `bigfetiv` at `x_ff_hot_1v08`: ioff_na_1p2=312.66, id_a_vg2p5_vd3p0=2.0331, vd_at_1p33a_vg2p5=0.65296
-- `hbm` at `x_ss_cold_rwcs`: peak_v=2.1992, clamp_a=1.2918, vcap_max_v=0.48529, rail_edge_max_v=2.1992, t_rail_1v2=1.3683e-09, g_track_min_v=-1.1311, on_ns=1947.4, release_us=1.9489, pulses=1, peak_after_v=0.78457
-- `step` at `x_ss_cold_rwcs`: release_us=0, g_max_v=0.0024525
-- `leak` at `x_ss_cold_rwcs`: i_avg=2.2357e-13, vcap_end=1.0591e-10, i_na=0.00022357, vcap_mv=1.0591e-07
-- `por` at `x_ss_cold_rwcs`: id_peak=1.1792e-06, trig_peak_v=0.0017125, g_peak_v=0.071747, id_peak_ua=1.1792
-- `enpup` at `x_ss_cold_rwcs`: id_pk=0.000915, id_aft=2.1363e-08, trig_peak_v=0.060986, g_peak_v=0.15224, id_peak_ua=915, id_after_ua=0.021363
-- `mcapcv` at `x_ss_cold_rwcs`: c_m0p2_pf=2.3555, c_0v_pf=2.1524, c_0p3_pf=2.0463, c_0p6_pf=10.147, c_1p2_pf=10.957, c_1p5_pf=10.874, c_ratio_0v=0.19794
-- `invtrip` at `x_ss_cold_rwcs`: trip_0p8=0.10926, trip_1p0=0.30177, trip_1p2=0.49547, trip_1p5=0.72711, trip_2p0=0.94448, trip_2p5=1.175, trip_3p3=1.582, trip_frac_3p3=0.47941
+- `hbm` at `x_ss_cold_rwcs`: peak_v=2.0962, clamp_a=1.2921, vcap_max_v=0.49519, rail_edge_max_v=2.0927, t_rail_1v2=1.3685e-09, g_track_min_v=-1.0233, on_ns=2198.9, release_us=2.2005, pulses=1, peak_after_v=0.68574
+- `step` at `x_ss_cold_rwcs`: g_max_v=0.0047503, release_us=0
+- `leak` at `x_ss_cold_rwcs`: i_avg=2.5291e-13, vcap_end=1.6505e-10, i_na=0.00025291, vcap_mv=1.6505e-07
+- `por` at `x_ss_cold_rwcs`: id_peak=8.8118e-07, iclamp_peak=1.1834e-06, trig_peak_v=0.0034374, g_peak_v=0.082623, id_peak_ua=0.88118, iclamp_peak_ua=1.1834
+- `enpup` at `x_ss_cold_rwcs`: id_pk=0.00092815, id_aft=6.3933e-11, trig_peak_v=0.010036, g_peak_v=0.022101, ien_avg=3.8697e-06, id_peak_ua=928.15, id_after_ua=6.3933e-05, en_high_ua=3.8697
+- `mcapcv` at `x_ss_cold_rwcs`: c_m0p2_pf=2.3341, c_0v_pf=2.1311, c_0p3_pf=2.0249, c_0p6_pf=10.125, c_1p2_pf=10.936, c_1p5_pf=10.853, c_ratio_0v=0.19636
+- `invtrip` at `x_ss_cold_rwcs`: trip_0p8=0.1193, trip_1p0=0.31213, trip_1p2=0.5061, trip_1p5=0.72894, trip_2p0=0.94488, trip_2p5=1.1753, trip_3p3=1.5823, trip_frac_3p3=0.47949
 - `bigfetiv` at `x_ss_cold_rwcs`: ioff_na_1p2=0.00026467, id_a_vg2p5_vd3p0=2.0116, vd_at_1p33a_vg2p5=0.41297
-- `hbm` at `x_ff_hot_rbcs`: peak_v=2.0993, clamp_a=1.2914, vcap_max_v=0.34256, rail_edge_max_v=2.0952, t_rail_1v2=1.3714e-09, g_track_min_v=-0.90089, on_ns=915.32, release_us=0.91677, pulses=1, peak_after_v=0.49954
-- `step` at `x_ff_hot_rbcs`: release_us=0, g_max_v=0.0043796
-- `leak` at `x_ff_hot_rbcs`: i_avg=3.9027e-07, vcap_end=1.8065e-06, i_na=390.27, vcap_mv=0.0018065
-- `por` at `x_ff_hot_rbcs`: id_peak=8.4614e-06, trig_peak_v=0.0029718, g_peak_v=0.19023, id_peak_ua=8.4614
-- `enpup` at `x_ff_hot_rbcs`: id_pk=0.0098525, id_aft=5.7626e-06, trig_peak_v=0.25478, g_peak_v=0.56912, id_peak_ua=9852.5, id_after_ua=5.7626
-- `mcapcv` at `x_ff_hot_rbcs`: c_m0p2_pf=2.6453, c_0v_pf=2.4006, c_0p3_pf=8.0642, c_0p6_pf=10.77, c_1p2_pf=11.244, c_1p5_pf=11.161, c_ratio_0v=0.21509
-- `invtrip` at `x_ff_hot_rbcs`: trip_0p5=0.17423, trip_0p6=0.26169, trip_0p8=0.40956, trip_1p0=0.51746, trip_1p2=0.61529, trip_1p5=0.75984, trip_2p0=1.0029, trip_2p5=1.2505, trip_3p3=1.6582, trip_frac_0p5=0.34846, trip_frac_3p3=0.50249
+- `hbm` at `x_ff_hot_rbcs`: peak_v=2.1003, clamp_a=1.2917, vcap_max_v=0.34955, rail_edge_max_v=2.0967, t_rail_1v2=1.3704e-09, g_track_min_v=-0.9055, on_ns=915.31, release_us=0.9168, pulses=1, peak_after_v=0.49992
+- `step` at `x_ff_hot_rbcs`: g_max_v=0.0066469, release_us=0
+- `leak` at `x_ff_hot_rbcs`: i_avg=4.0126e-07, vcap_end=9.0618e-05, i_na=401.26, vcap_mv=0.090618
+- `por` at `x_ff_hot_rbcs`: id_peak=9.6749e-07, iclamp_peak=1.2753e-06, trig_peak_v=0.0019048, g_peak_v=0.041163, id_peak_ua=0.96749, iclamp_peak_ua=1.2753
+- `enpup` at `x_ff_hot_rbcs`: id_pk=0.00091787, id_aft=3.2655e-07, trig_peak_v=0.014637, g_peak_v=0.027766, ien_avg=8.9719e-06, id_peak_ua=917.87, id_after_ua=0.32655, en_high_ua=8.9719
+- `mcapcv` at `x_ff_hot_rbcs`: c_m0p2_pf=2.6239, c_0v_pf=2.3792, c_0p3_pf=8.0428, c_0p6_pf=10.748, c_1p2_pf=11.222, c_1p5_pf=11.14, c_ratio_0v=0.21358
+- `invtrip` at `x_ff_hot_rbcs`: trip_0p5=0.15046, trip_0p6=0.23918, trip_0p8=0.39902, trip_1p0=0.51374, trip_1p2=0.61327, trip_1p5=0.75858, trip_2p0=1.002, trip_2p5=1.2497, trip_3p3=1.6575, trip_frac_0p5=0.30092, trip_frac_3p3=0.50226
 - `bigfetiv` at `x_ff_hot_rbcs`: ioff_na_1p2=312.66, id_a_vg2p5_vd3p0=2.0331, vd_at_1p33a_vg2p5=0.65296
 
 ## Rows
 
-- row main_tt, met: 1.291771 A (at least 1.2) at x_ss_cold_1v32
-- row main, met: 1.291771 A (at least 1.2) at x_ss_cold_1v32
-- row hbm_peak, met: 2.199689 V (at most 3.3) at x_ss_cold_1v32
-- row hbm_on, met: 1471.33 ns (at least 500) at x_ss_cold_1v32
+- row main_tt, met: 1.292133 A (at least 1.2) at x_ss_cold_1v32
+- row main, met: 1.292133 A (at least 1.2) at x_ss_cold_1v32
+- row hbm_peak, met: 2.096198 V (at most 3.3) at x_ss_cold_1v32
+- row hbm_on, met: 1805.49 ns (at least 500) at x_ss_cold_1v32
 - row step_release, met: 0 us (at most 10) at x_ss_cold_1v32
-- row leak_tt, met: 0.0002781954 nA (at most 50) at x_ss_cold_1v32
-- row leak_ff_hot, met: 0.0002781954 nA (at most 20000) at x_ss_cold_1v32
-- row cap_v, met: 1.077383e-08 mV (at most 50) at x_ss_cold_1v32
-- row por_peak, met: 1.043105 uA (at most 100) at x_ss_cold_1v32
-- row hbm_hold, met: 1.47288 us (at least 1) at x_ss_cold_1v32
-- row hbm_after, met: 0.951395 V (at most 1.32) at x_ss_cold_1v32
-- row turn_on_rail, met: 2.199689 V (at most 2.5) at x_ss_cold_1v32
-- row turn_on_track, missed: -1.131117 V (at least -0.3) at x_ss_cold_1v32 (pending in signoff/pending at the locked corners too)
-- row por_g, met: 0.06073298 V (at most 0.08) at x_ss_cold_1v32
+- row leak_tt, met: 0.0002888819 nA (at most 50) at x_ss_cold_1v32
+- row leak_ff_hot, met: 0.0002888819 nA (at most 20000) at x_ss_cold_1v32
+- row cap_v, met: 2.593614e-08 mV (at most 50) at x_ss_cold_1v32
+- row por_peak, met: 0.7189188 uA (at most 100) at x_ss_cold_1v32
+- row hbm_hold, met: 1.80703 us (at least 1) at x_ss_cold_1v32
+- row hbm_after, met: 0.856883 V (at most 1.32) at x_ss_cold_1v32
+- row turn_on_rail, met: 2.092741 V (at most 2.5) at x_ss_cold_1v32
+- row turn_on_track, missed: -1.028711 V (at least -0.3) at x_ss_cold_1v32 (pending in signoff/pending at the locked corners too)
+- row por_g, met: 0.05817409 V (at most 0.08) at x_ss_cold_1v32
 - row hbm_pulses, met: 1 (at most 1) at x_ss_cold_1v32
-- row mcap_esd, met: 0.4922641 V (at most 1.5) at x_ss_cold_1v32
-- row main_tt, met: 1.291371 A (at least 1.2) at x_ff_hot_1v08
-- row main, met: 1.291371 A (at least 1.2) at x_ff_hot_1v08
-- row hbm_peak, met: 2.099282 V (at most 3.3) at x_ff_hot_1v08
-- row hbm_on, met: 915.349 ns (at least 500) at x_ff_hot_1v08
+- row mcap_esd, met: 0.5098139 V (at most 1.5) at x_ss_cold_1v32
+- row en_high, met: 6.263284 uA (at most 10) at x_ss_cold_1v32
+- row hbm_margin, met: 2.096198 V (at most 2.9) at x_ss_cold_1v32
+- row step_nofire, met: 0.004749812 V (at most 0.25) at x_ss_cold_1v32
+- row main_tt, met: 1.291959 A (at least 1.2) at x_ff_hot_1v08
+- row main, met: 1.291959 A (at least 1.2) at x_ff_hot_1v08
+- row hbm_peak, met: 2.100837 V (at most 3.3) at x_ff_hot_1v08
+- row hbm_on, met: 915.39 ns (at least 500) at x_ff_hot_1v08
 - row step_release, met: 0 us (at most 10) at x_ff_hot_1v08
-- row leak_tt, missed: 361.6822 nA (at most 50) at x_ff_hot_1v08 (a row the configuration holds at one corner only, judged here at every crossing)
-- row leak_ff_hot, met: 361.6822 nA (at most 20000) at x_ff_hot_1v08
-- row cap_v, met: 0.002246354 mV (at most 50) at x_ff_hot_1v08
-- row por_peak, met: 15.40683 uA (at most 100) at x_ff_hot_1v08
-- row hbm_hold, missed: 0.916802 us (at least 1) at x_ff_hot_1v08 (pending in signoff/pending at the locked corners too)
-- row hbm_after, met: 0.499685 V (at most 1.32) at x_ff_hot_1v08
-- row turn_on_rail, met: 2.095199 V (at most 2.5) at x_ff_hot_1v08
-- row turn_on_track, missed: -0.900761 V (at least -0.3) at x_ff_hot_1v08 (pending in signoff/pending at the locked corners too)
-- row por_g, missed: 0.2221869 V (at most 0.08) at x_ff_hot_1v08 (pending in signoff/pending at the locked corners too)
+- row leak_tt, missed: 371.8041 nA (at most 50) at x_ff_hot_1v08 (a row the configuration holds at one corner only, judged here at every crossing)
+- row leak_ff_hot, met: 371.8041 nA (at most 20000) at x_ff_hot_1v08
+- row cap_v, met: 0.1144478 mV (at most 50) at x_ff_hot_1v08
+- row por_peak, met: 1.079727 uA (at most 100) at x_ff_hot_1v08
+- row hbm_hold, missed: 0.916875 us (at least 1) at x_ff_hot_1v08 (pending in signoff/pending at the locked corners too)
+- row hbm_after, met: 0.499747 V (at most 1.32) at x_ff_hot_1v08
+- row turn_on_rail, met: 2.096689 V (at most 2.5) at x_ff_hot_1v08
+- row turn_on_track, missed: -0.8981179 V (at least -0.3) at x_ff_hot_1v08 (pending in signoff/pending at the locked corners too)
+- row por_g, met: 0.05279747 V (at most 0.08) at x_ff_hot_1v08
 - row hbm_pulses, met: 1 (at most 1) at x_ff_hot_1v08
-- row mcap_esd, met: 0.3207011 V (at most 1.5) at x_ff_hot_1v08
-- row enpup_off, met: 4.922225 uA (at most 100) at x_ff_hot_1v08
-- row main_tt, met: 1.291786 A (at least 1.2) at x_ss_cold_rwcs
-- row main, met: 1.291786 A (at least 1.2) at x_ss_cold_rwcs
-- row hbm_peak, met: 2.199179 V (at most 3.3) at x_ss_cold_rwcs
-- row hbm_on, met: 1947.37 ns (at least 500) at x_ss_cold_rwcs
+- row mcap_esd, met: 0.3286068 V (at most 1.5) at x_ff_hot_1v08
+- row en_high, met: 5.589276 uA (at most 10) at x_ff_hot_1v08
+- row hbm_margin, met: 2.100837 V (at most 2.9) at x_ff_hot_1v08
+- row step_nofire, met: 0.006651231 V (at most 0.25) at x_ff_hot_1v08
+- row enpup_off, met: 0.3265508 uA (at most 100) at x_ff_hot_1v08
+- row main_tt, met: 1.292149 A (at least 1.2) at x_ss_cold_rwcs
+- row main, met: 1.292149 A (at least 1.2) at x_ss_cold_rwcs
+- row hbm_peak, met: 2.096183 V (at most 3.3) at x_ss_cold_rwcs
+- row hbm_on, met: 2198.92 ns (at least 500) at x_ss_cold_rwcs
 - row step_release, met: 0 us (at most 10) at x_ss_cold_rwcs
-- row leak_tt, met: 0.000223574 nA (at most 50) at x_ss_cold_rwcs
-- row leak_ff_hot, met: 0.000223574 nA (at most 20000) at x_ss_cold_rwcs
-- row cap_v, met: 1.05906e-07 mV (at most 50) at x_ss_cold_rwcs
-- row por_peak, met: 1.179169 uA (at most 100) at x_ss_cold_rwcs
-- row hbm_hold, met: 1.94891 us (at least 1) at x_ss_cold_rwcs
-- row hbm_after, met: 0.784571 V (at most 1.32) at x_ss_cold_rwcs
-- row turn_on_rail, met: 2.199179 V (at most 2.5) at x_ss_cold_rwcs
-- row turn_on_track, missed: -1.131055 V (at least -0.3) at x_ss_cold_rwcs (pending in signoff/pending at the locked corners too)
-- row por_g, met: 0.07174673 V (at most 0.08) at x_ss_cold_rwcs
+- row leak_tt, met: 0.0002529092 nA (at most 50) at x_ss_cold_rwcs
+- row leak_ff_hot, met: 0.0002529092 nA (at most 20000) at x_ss_cold_rwcs
+- row cap_v, met: 1.650529e-07 mV (at most 50) at x_ss_cold_rwcs
+- row por_peak, met: 0.8811837 uA (at most 100) at x_ss_cold_rwcs
+- row hbm_hold, met: 2.20046 us (at least 1) at x_ss_cold_rwcs
+- row hbm_after, met: 0.685738 V (at most 1.32) at x_ss_cold_rwcs
+- row turn_on_rail, met: 2.092723 V (at most 2.5) at x_ss_cold_rwcs
+- row turn_on_track, missed: -1.02328 V (at least -0.3) at x_ss_cold_rwcs (pending in signoff/pending at the locked corners too)
+- row por_g, missed: 0.08262266 V (at most 0.08) at x_ss_cold_rwcs (a row the configuration holds at one corner only, judged here at every crossing)
 - row hbm_pulses, met: 1 (at most 1) at x_ss_cold_rwcs
-- row mcap_esd, met: 0.4852935 V (at most 1.5) at x_ss_cold_rwcs
-- row main_tt, met: 1.291371 A (at least 1.2) at x_ff_hot_rbcs
-- row main, met: 1.291371 A (at least 1.2) at x_ff_hot_rbcs
-- row hbm_peak, met: 2.09929 V (at most 3.3) at x_ff_hot_rbcs
-- row hbm_on, met: 915.321 ns (at least 500) at x_ff_hot_rbcs
+- row mcap_esd, met: 0.4951871 V (at most 1.5) at x_ss_cold_rwcs
+- row en_high, met: 3.8697 uA (at most 10) at x_ss_cold_rwcs
+- row hbm_margin, met: 2.096183 V (at most 2.9) at x_ss_cold_rwcs
+- row step_nofire, met: 0.004750254 V (at most 0.25) at x_ss_cold_rwcs
+- row main_tt, met: 1.291746 A (at least 1.2) at x_ff_hot_rbcs
+- row main, met: 1.291746 A (at least 1.2) at x_ff_hot_rbcs
+- row hbm_peak, met: 2.100307 V (at most 3.3) at x_ff_hot_rbcs
+- row hbm_on, met: 915.308 ns (at least 500) at x_ff_hot_rbcs
 - row step_release, met: 0 us (at most 10) at x_ff_hot_rbcs
-- row leak_tt, missed: 390.2702 nA (at most 50) at x_ff_hot_rbcs (a row the configuration holds at one corner only, judged here at every crossing)
-- row leak_ff_hot, met: 390.2702 nA (at most 20000) at x_ff_hot_rbcs
-- row cap_v, met: 0.001806479 mV (at most 50) at x_ff_hot_rbcs
-- row por_peak, met: 8.461369 uA (at most 100) at x_ff_hot_rbcs
-- row hbm_hold, missed: 0.916774 us (at least 1) at x_ff_hot_rbcs (pending in signoff/pending at the locked corners too)
-- row hbm_after, met: 0.499542 V (at most 1.32) at x_ff_hot_rbcs
-- row turn_on_rail, met: 2.09521 V (at most 2.5) at x_ff_hot_rbcs
-- row turn_on_track, missed: -0.9008852 V (at least -0.3) at x_ff_hot_rbcs (pending in signoff/pending at the locked corners too)
-- row por_g, missed: 0.190227 V (at most 0.08) at x_ff_hot_rbcs (pending in signoff/pending at the locked corners too)
+- row leak_tt, missed: 401.2612 nA (at most 50) at x_ff_hot_rbcs (a row the configuration holds at one corner only, judged here at every crossing)
+- row leak_ff_hot, met: 401.2612 nA (at most 20000) at x_ff_hot_rbcs
+- row cap_v, met: 0.09061833 mV (at most 50) at x_ff_hot_rbcs
+- row por_peak, met: 0.9674945 uA (at most 100) at x_ff_hot_rbcs
+- row hbm_hold, missed: 0.916796 us (at least 1) at x_ff_hot_rbcs (pending in signoff/pending at the locked corners too)
+- row hbm_after, met: 0.499923 V (at most 1.32) at x_ff_hot_rbcs
+- row turn_on_rail, met: 2.096727 V (at most 2.5) at x_ff_hot_rbcs
+- row turn_on_track, missed: -0.9055034 V (at least -0.3) at x_ff_hot_rbcs (pending in signoff/pending at the locked corners too)
+- row por_g, met: 0.0411635 V (at most 0.08) at x_ff_hot_rbcs
 - row hbm_pulses, met: 1 (at most 1) at x_ff_hot_rbcs
-- row mcap_esd, met: 0.3425574 V (at most 1.5) at x_ff_hot_rbcs
-- row enpup_off, met: 5.762643 uA (at most 100) at x_ff_hot_rbcs
+- row mcap_esd, met: 0.3495525 V (at most 1.5) at x_ff_hot_rbcs
+- row en_high, met: 8.971941 uA (at most 10) at x_ff_hot_rbcs
+- row hbm_margin, met: 2.100307 V (at most 2.9) at x_ff_hot_rbcs
+- row step_nofire, met: 0.00664685 V (at most 0.25) at x_ff_hot_rbcs
+- row enpup_off, met: 0.326546 uA (at most 100) at x_ff_hot_rbcs
 
-Rows missed: 10, of which new at these corners: 0. leak_tt's 50 nA is the
+Rows missed: 9, of which new at these corners: 0. leak_tt's 50 nA is the
 specification's limit at 1.2 V, 27 C, typical; at 125 C the fast corner's limit is 20 uA.

@@ -10,23 +10,23 @@ doc/records/hbm_transistors.csv.
 
 | corner | kV | rail peak | 3.3 V | on-time | rail after release |
 |---|---|---|---|---|---|
-| tt | 0.5 | 1.666 V | at most 3.3 V | 1285 ns | 0.535 V |
-| tt | 2 | 2.050 V | at most 3.3 V | 1484 ns | 0.550 V |
-| tt | 3 | 2.518 V | at most 3.3 V | 1539 ns | 0.560 V |
-| tt | 4 | 2.976 V | at most 3.3 V | 1575 ns | 0.571 V |
-| ss_hot | 0.5 | 1.706 V | at most 3.3 V | 1135 ns | 0.503 V |
-| ss_hot | 2 | 2.377 V | at most 3.3 V | 1342 ns | 0.508 V |
-| ss_hot | 3 | 2.937 V | at most 3.3 V | 1400 ns | 0.515 V |
-| ss_hot | 4 | 3.480 V | **over 3.3 V** | 1437 ns | 0.526 V |
-| ss_cold | 0.5 | 1.823 V | at most 3.3 V | 1475 ns | 0.874 V |
-| ss_cold | 2 | 2.200 V | at most 3.3 V | 1471 ns | 0.951 V |
-| ss_cold | 3 | 2.586 V | at most 3.3 V | 1519 ns | 0.959 V |
-| ss_cold | 4 | 3.080 V | at most 3.3 V | 1571 ns | 0.953 V |
-| ff_hot | 0.5 | 1.444 V | at most 3.3 V | 706 ns | 0.500 V |
-| ff_hot | 2 | 2.099 V | at most 3.3 V | 915 ns | 0.500 V |
-| ff_hot | 3 | 2.578 V | at most 3.3 V | 976 ns | 0.500 V |
-| ff_hot | 4 | 3.033 V | at most 3.3 V | 1020 ns | 0.499 V |
-| ff_cold | 0.5 | 1.582 V | at most 3.3 V | 1238 ns | 0.544 V |
-| ff_cold | 2 | 1.916 V | at most 3.3 V | 1445 ns | 0.550 V |
-| ff_cold | 3 | 2.221 V | at most 3.3 V | 1505 ns | 0.552 V |
-| ff_cold | 4 | 2.621 V | at most 3.3 V | 1547 ns | 0.555 V |
+| tt | 0.5 | 1.489 V | at most 3.3 V | 1289 ns | 0.532 V |
+| tt | 2 | 2.052 V | at most 3.3 V | 1525 ns | 0.512 V |
+| tt | 3 | 2.519 V | at most 3.3 V | 1592 ns | 0.507 V |
+| tt | 4 | 2.978 V | at most 3.3 V | 1639 ns | 0.504 V |
+| ss_hot | 0.5 | 1.597 V | at most 3.3 V | 1130 ns | 0.512 V |
+| ss_hot | 2 | 2.379 V | at most 3.3 V | 1344 ns | 0.506 V |
+| ss_hot | 3 | 2.939 V | at most 3.3 V | 1407 ns | 0.505 V |
+| ss_hot | 4 | 3.484 V | **over 3.3 V** | 1450 ns | 0.504 V |
+| ss_cold | 0.5 | 1.591 V | at most 3.3 V | 1322 ns | 0.910 V |
+| ss_cold | 2 | 2.096 V | at most 3.3 V | 1806 ns | 0.857 V |
+| ss_cold | 3 | 2.588 V | at most 3.3 V | 1912 ns | 0.818 V |
+| ss_cold | 4 | 3.083 V | at most 3.3 V | 2006 ns | 0.769 V |
+| ff_hot | 0.5 | 1.370 V | at most 3.3 V | 706 ns | 0.500 V |
+| ff_hot | 2 | 2.101 V | at most 3.3 V | 915 ns | 0.500 V |
+| ff_hot | 3 | 2.579 V | at most 3.3 V | 976 ns | 0.500 V |
+| ff_hot | 4 | 3.036 V | at most 3.3 V | 1020 ns | 0.500 V |
+| ff_cold | 0.5 | 1.387 V | at most 3.3 V | 1258 ns | 0.522 V |
+| ff_cold | 2 | 1.816 V | at most 3.3 V | 1476 ns | 0.516 V |
+| ff_cold | 3 | 2.222 V | at most 3.3 V | 1542 ns | 0.512 V |
+| ff_cold | 4 | 2.624 V | at most 3.3 V | 1590 ns | 0.509 V |

@@ -11,11 +11,11 @@ extracted. Figures marked model are the model's; transistor figures are the extr
 
 | corner | hbm_err_pct |
 |---|---|
-| tt | 0.25 % |
-| ss_hot | 0.42 % |
-| ss_cold | 1.92 % |
-| ff_hot | 0.34 % |
-| ff_cold | 1.09 % |
+| tt | 0.26 % |
+| ss_hot | 0.43 % |
+| ss_cold | 0.09 % |
+| ff_hot | 0.38 % |
+| ff_cold | 0.53 % |
 
 ## HBM from 0.5 to 4 kV
 
@@ -23,46 +23,46 @@ Peak rail voltage (limit 3.3 V at 2 kV; the other charges are records, not rows)
 
 | corner | kV | model peak | transistor peak | model - transistor | model on-time |
 |---|---|---|---|---|---|
-| tt | 0.5 | 1.657 V | 1.666 V | -0.6 % | 1301 ns |
-| tt | 1.0 | 1.822 V |  |  | 1403 ns |
-| tt | 1.5 | 1.935 V |  |  | 1463 ns |
-| tt | 2.0 | 2.056 V | 2.050 V | +0.2 % | 1505 ns |
-| tt | 2.5 | 2.287 V |  |  | 1537 ns |
-| tt | 3.0 | 2.508 V | 2.518 V | -0.4 % | 1564 ns |
-| tt | 3.5 | 2.726 V |  |  | 1586 ns |
-| tt | 4.0 | 2.941 V | 2.976 V | -1.2 % | 1605 ns |
-| ss_hot | 0.5 | 1.712 V | 1.706 V | +0.4 % | 1136 ns |
-| ss_hot | 1.0 | 1.908 V |  |  | 1240 ns |
-| ss_hot | 1.5 | 2.091 V |  |  | 1301 ns |
-| ss_hot | 2.0 | 2.387 V | 2.377 V | +0.4 % | 1344 ns |
-| ss_hot | 2.5 | 2.665 V |  |  | 1378 ns |
-| ss_hot | 3.0 | 2.936 V | 2.937 V | -0.0 % | 1405 ns |
-| ss_hot | 3.5 | 3.199 V |  |  | 1427 ns |
-| ss_hot | 4.0 | 3.454 V **over 3.3 V** | 3.480 V | -0.8 % | 1447 ns |
-| ss_cold | 0.5 | 1.797 V | 1.823 V | -1.4 % | 1718 ns |
-| ss_cold | 1.0 | 1.961 V |  |  | 1806 ns |
-| ss_cold | 1.5 | 2.070 V |  |  | 1848 ns |
-| ss_cold | 2.0 | 2.158 V | 2.200 V | -1.9 % | 1881 ns |
-| ss_cold | 2.5 | 2.321 V |  |  | 1912 ns |
-| ss_cold | 3.0 | 2.549 V | 2.586 V | -1.5 % | 1942 ns |
-| ss_cold | 3.5 | 2.772 V |  |  | 1971 ns |
-| ss_cold | 4.0 | 2.997 V | 3.080 V | -2.7 % | 1998 ns |
-| ff_hot | 0.5 | 1.462 V | 1.444 V | +1.3 % | 720 ns |
-| ff_hot | 1.0 | 1.642 V |  |  | 825 ns |
-| ff_hot | 1.5 | 1.852 V |  |  | 886 ns |
-| ff_hot | 2.0 | 2.106 V | 2.099 V | +0.3 % | 929 ns |
-| ff_hot | 2.5 | 2.347 V |  |  | 963 ns |
-| ff_hot | 3.0 | 2.576 V | 2.578 V | -0.1 % | 991 ns |
-| ff_hot | 3.5 | 2.803 V |  |  | 1014 ns |
-| ff_hot | 4.0 | 3.019 V | 3.033 V | -0.5 % | 1034 ns |
-| ff_cold | 0.5 | 1.568 V | 1.582 V | -0.9 % | 1265 ns |
-| ff_cold | 1.0 | 1.715 V |  |  | 1369 ns |
-| ff_cold | 1.5 | 1.817 V |  |  | 1430 ns |
-| ff_cold | 2.0 | 1.895 V | 1.916 V | -1.1 % | 1474 ns |
-| ff_cold | 2.5 | 2.020 V |  |  | 1507 ns |
-| ff_cold | 3.0 | 2.208 V | 2.221 V | -0.6 % | 1535 ns |
-| ff_cold | 3.5 | 2.396 V |  |  | 1558 ns |
-| ff_cold | 4.0 | 2.580 V | 2.621 V | -1.6 % | 1578 ns |
+| tt | 0.5 | 1.493 V | 1.489 V | +0.3 % | 1303 ns |
+| tt | 1.0 | 1.631 V |  |  | 1413 ns |
+| tt | 1.5 | 1.817 V |  |  | 1479 ns |
+| tt | 2.0 | 2.057 V | 2.052 V | +0.3 % | 1525 ns |
+| tt | 2.5 | 2.287 V |  |  | 1562 ns |
+| tt | 3.0 | 2.512 V | 2.519 V | -0.3 % | 1591 ns |
+| tt | 3.5 | 2.730 V |  |  | 1616 ns |
+| tt | 4.0 | 2.946 V | 2.978 V | -1.1 % | 1638 ns |
+| ss_hot | 0.5 | 1.610 V | 1.597 V | +0.8 % | 1130 ns |
+| ss_hot | 1.0 | 1.777 V |  |  | 1237 ns |
+| ss_hot | 1.5 | 2.095 V |  |  | 1299 ns |
+| ss_hot | 2.0 | 2.389 V | 2.379 V | +0.4 % | 1343 ns |
+| ss_hot | 2.5 | 2.669 V |  |  | 1377 ns |
+| ss_hot | 3.0 | 2.936 V | 2.939 V | -0.1 % | 1405 ns |
+| ss_hot | 3.5 | 3.202 V |  |  | 1428 ns |
+| ss_hot | 4.0 | 3.457 V **over 3.3 V** | 3.484 V | -0.8 % | 1449 ns |
+| ss_cold | 0.5 | 1.591 V | 1.591 V | -0.0 % | 1623 ns |
+| ss_cold | 1.0 | 1.723 V |  |  | 1795 ns |
+| ss_cold | 1.5 | 1.857 V |  |  | 1883 ns |
+| ss_cold | 2.0 | 2.094 V | 2.096 V | -0.1 % | 1934 ns |
+| ss_cold | 2.5 | 2.326 V |  |  | 1969 ns |
+| ss_cold | 3.0 | 2.552 V | 2.588 V | -1.4 % | 1998 ns |
+| ss_cold | 3.5 | 2.775 V |  |  | 2024 ns |
+| ss_cold | 4.0 | 3.002 V | 3.083 V | -2.6 % | 2049 ns |
+| ff_hot | 0.5 | 1.383 V | 1.370 V | +0.9 % | 720 ns |
+| ff_hot | 1.0 | 1.567 V |  |  | 825 ns |
+| ff_hot | 1.5 | 1.851 V |  |  | 886 ns |
+| ff_hot | 2.0 | 2.109 V | 2.101 V | +0.4 % | 929 ns |
+| ff_hot | 2.5 | 2.350 V |  |  | 963 ns |
+| ff_hot | 3.0 | 2.582 V | 2.579 V | +0.1 % | 990 ns |
+| ff_hot | 3.5 | 2.805 V |  |  | 1014 ns |
+| ff_hot | 4.0 | 3.024 V | 3.036 V | -0.4 % | 1034 ns |
+| ff_cold | 0.5 | 1.385 V | 1.387 V | -0.2 % | 1292 ns |
+| ff_cold | 1.0 | 1.502 V |  |  | 1395 ns |
+| ff_cold | 1.5 | 1.621 V |  |  | 1455 ns |
+| ff_cold | 2.0 | 1.825 V | 1.816 V | +0.5 % | 1498 ns |
+| ff_cold | 2.5 | 2.021 V |  |  | 1532 ns |
+| ff_cold | 3.0 | 2.209 V | 2.222 V | -0.6 % | 1560 ns |
+| ff_cold | 3.5 | 2.399 V |  |  | 1583 ns |
+| ff_cold | 4.0 | 2.582 V | 2.624 V | -1.6 % | 1604 ns |
 
 ## Power-on ramps to 1.32 V from 1 us to 1 ms
 
@@ -71,71 +71,71 @@ within a factor of 2.0 at every corner.
 
 | corner | ramp (us) | model | transistors | model / transistors | |
 |---|---|---|---|---|---|
-| tt | 1 | 18.1 uA | 17.2 uA | 1.05 | matches |
-| tt | 10 | 0.991 uA | 0.927 uA | 1.07 | matches |
-| ss_hot | 1 | 624 uA | 1.13e+03 uA | 0.55 | matches |
-| ss_hot | 10 | 1.03 uA | 0.976 uA | 1.05 | matches |
-| ss_cold | 1 | 19.3 uA | 17.2 uA | 1.12 | matches |
-| ss_cold | 10 | 1.17 uA | 1.05 uA | 1.11 | matches |
-| ff_hot | 1 | 1.43e+04 uA | 1.89e+04 uA | 0.76 | matches |
-| ff_hot | 10 | 17.7 uA | 15.6 uA | 1.14 | matches |
-| ff_cold | 1 | 19.3 uA | 17.7 uA | 1.09 | matches |
-| ff_cold | 10 | 1.35 uA | 1.21 uA | 1.11 | matches |
+| tt | 1 | 10.9 uA | 10.1 uA | 1.07 | matches |
+| tt | 10 | 0.71 uA | 0.667 uA | 1.06 | matches |
+| ss_hot | 1 | 8.21 uA | 7.9 uA | 1.04 | matches |
+| ss_hot | 10 | 0.595 uA | 0.589 uA | 1.01 | matches |
+| ss_cold | 1 | 13.7 uA | 12.3 uA | 1.11 | matches |
+| ss_cold | 10 | 0.796 uA | 0.719 uA | 1.11 | matches |
+| ff_hot | 1 | 8.48 uA | 8.21 uA | 1.03 | matches |
+| ff_hot | 10 | 1.08 uA | 1.08 uA | 1.00 | matches |
+| ff_cold | 1 | 13.3 uA | 11.6 uA | 1.14 | matches |
+| ff_cold | 10 | 0.922 uA | 0.794 uA | 1.16 | matches |
 
 Peak BigFET drain current (limit 100 uA for the 10 us ramp; the others are records).
 
 | corner | ramp (us) | model | transistors | model / transistors | model g peak |
 |---|---|---|---|---|---|
-| tt | 1 | 18.1 uA | 17.2 uA | 1.05 | 0.268 V |
-| tt | 2.15 | 7.31 uA |  |  | 0.182 V |
-| tt | 4.64 | 2.82 uA |  |  | 0.126 V |
-| tt | 10 | 0.991 uA | 0.927 uA | 1.07 | 0.077 V |
-| tt | 21.5 | 0.339 uA |  |  | 0.041 V |
-| tt | 46.4 | 0.128 uA |  |  | 0.020 V |
-| tt | 100 | 0.0531 uA | 0.0532 uA | 1.00 | 0.010 V |
-| tt | 215 | 0.0234 uA |  |  | 0.005 V |
-| tt | 464 | 0.0108 uA |  |  | 0.003 V |
-| tt | 1000 | 0.00505 uA |  |  | 0.001 V |
-| ss_hot | 1 | 624 uA **over 100 uA** | 1.13e+03 uA | 0.55 | 0.546 V |
-| ss_hot | 2.15 | 8.49 uA |  |  | 0.309 V |
-| ss_hot | 4.64 | 2.92 uA |  |  | 0.191 V |
-| ss_hot | 10 | 1.03 uA | 0.976 uA | 1.05 | 0.123 V |
-| ss_hot | 21.5 | 0.385 uA |  |  | 0.079 V |
-| ss_hot | 46.4 | 0.158 uA |  |  | 0.052 V |
-| ss_hot | 100 | 0.0727 uA | 0.0788 uA | 0.92 | 0.035 V |
-| ss_hot | 215 | 0.0388 uA |  |  | 0.023 V |
-| ss_hot | 464 | 0.0242 uA |  |  | 0.016 V |
-| ss_hot | 1000 | 0.019 uA |  |  | 0.011 V |
-| ss_cold | 1 | 19.3 uA | 17.2 uA | 1.12 | 0.243 V |
-| ss_cold | 2.15 | 8.74 uA |  |  | 0.187 V |
-| ss_cold | 4.64 | 3.45 uA |  |  | 0.127 V |
-| ss_cold | 10 | 1.17 uA | 1.05 uA | 1.11 | 0.072 V |
-| ss_cold | 21.5 | 0.389 uA |  |  | 0.035 V |
-| ss_cold | 46.4 | 0.142 uA |  |  | 0.017 V |
-| ss_cold | 100 | 0.0568 uA | 0.0556 uA | 1.02 | 0.008 V |
-| ss_cold | 215 | 0.0242 uA |  |  | 0.004 V |
-| ss_cold | 464 | 0.0108 uA |  |  | 0.002 V |
-| ss_cold | 1000 | 0.00504 uA |  |  | 0.001 V |
-| ff_hot | 1 | 1.43e+04 uA **over 100 uA** | 1.89e+04 uA | 0.76 | 0.621 V |
-| ff_hot | 2.15 | 2.37e+03 uA **over 100 uA** |  |  | 0.486 V |
-| ff_hot | 4.64 | 141 uA **over 100 uA** |  |  | 0.328 V |
-| ff_hot | 10 | 17.7 uA | 15.6 uA | 1.14 | 0.224 V |
-| ff_hot | 21.5 | 4.84 uA |  |  | 0.160 V |
-| ff_hot | 46.4 | 2.02 uA |  |  | 0.119 V |
-| ff_hot | 100 | 1.06 uA | 1.22 uA | 0.87 | 0.089 V |
-| ff_hot | 215 | 0.653 uA |  |  | 0.067 V |
-| ff_hot | 464 | 0.453 uA |  |  | 0.051 V |
-| ff_hot | 1000 | 0.345 uA |  |  | 0.039 V |
-| ff_cold | 1 | 19.3 uA | 17.7 uA | 1.09 | 0.228 V |
-| ff_cold | 2.15 | 8.89 uA |  |  | 0.177 V |
-| ff_cold | 4.64 | 3.71 uA |  |  | 0.131 V |
-| ff_cold | 10 | 1.35 uA | 1.21 uA | 1.11 | 0.084 V |
-| ff_cold | 21.5 | 0.433 uA |  |  | 0.044 V |
-| ff_cold | 46.4 | 0.148 uA |  |  | 0.021 V |
-| ff_cold | 100 | 0.0575 uA | 0.0572 uA | 1.01 | 0.010 V |
-| ff_cold | 215 | 0.0242 uA |  |  | 0.005 V |
-| ff_cold | 464 | 0.0106 uA |  |  | 0.002 V |
-| ff_cold | 1000 | 0.00495 uA |  |  | 0.001 V |
+| tt | 1 | 10.9 uA | 10.1 uA | 1.07 | 0.165 V |
+| tt | 2.15 | 4.66 uA |  |  | 0.135 V |
+| tt | 4.64 | 1.87 uA |  |  | 0.102 V |
+| tt | 10 | 0.71 uA | 0.667 uA | 1.06 | 0.068 V |
+| tt | 21.5 | 0.273 uA |  |  | 0.038 V |
+| tt | 46.4 | 0.113 uA |  |  | 0.019 V |
+| tt | 100 | 0.0502 uA | 0.0502 uA | 1.00 | 0.009 V |
+| tt | 215 | 0.0235 uA |  |  | 0.004 V |
+| tt | 464 | 0.011 uA |  |  | 0.002 V |
+| tt | 1000 | 0.00512 uA |  |  | 0.001 V |
+| ss_hot | 1 | 8.21 uA | 7.9 uA | 1.04 | 0.135 V |
+| ss_hot | 2.15 | 3.49 uA |  |  | 0.104 V |
+| ss_hot | 4.64 | 1.43 uA |  |  | 0.073 V |
+| ss_hot | 10 | 0.595 uA | 0.589 uA | 1.01 | 0.045 V |
+| ss_hot | 21.5 | 0.261 uA |  |  | 0.024 V |
+| ss_hot | 46.4 | 0.122 uA |  |  | 0.013 V |
+| ss_hot | 100 | 0.0611 uA | 0.0659 uA | 0.93 | 0.007 V |
+| ss_hot | 215 | 0.0357 uA |  |  | 0.004 V |
+| ss_hot | 464 | 0.0243 uA |  |  | 0.003 V |
+| ss_hot | 1000 | 0.0191 uA |  |  | 0.002 V |
+| ss_cold | 1 | 13.7 uA | 12.3 uA | 1.11 | 0.197 V |
+| ss_cold | 2.15 | 5.89 uA |  |  | 0.159 V |
+| ss_cold | 4.64 | 2.28 uA |  |  | 0.114 V |
+| ss_cold | 10 | 0.796 uA | 0.719 uA | 1.11 | 0.068 V |
+| ss_cold | 21.5 | 0.284 uA |  |  | 0.035 V |
+| ss_cold | 46.4 | 0.114 uA |  |  | 0.017 V |
+| ss_cold | 100 | 0.0504 uA | 0.0504 uA | 1.00 | 0.008 V |
+| ss_cold | 215 | 0.0236 uA |  |  | 0.004 V |
+| ss_cold | 464 | 0.011 uA |  |  | 0.002 V |
+| ss_cold | 1000 | 0.0051 uA |  |  | 0.001 V |
+| ff_hot | 1 | 8.48 uA | 8.21 uA | 1.03 | 0.119 V |
+| ff_hot | 2.15 | 3.97 uA |  |  | 0.098 V |
+| ff_hot | 4.64 | 1.96 uA |  |  | 0.078 V |
+| ff_hot | 10 | 1.08 uA | 1.08 uA | 1.00 | 0.060 V |
+| ff_hot | 21.5 | 0.645 uA |  |  | 0.045 V |
+| ff_hot | 46.4 | 0.433 uA |  |  | 0.035 V |
+| ff_hot | 100 | 0.341 uA | 0.451 uA | 0.75 | 0.029 V |
+| ff_hot | 215 | 0.322 uA |  |  | 0.031 V |
+| ff_hot | 464 | 0.378 uA |  |  | 0.041 V |
+| ff_hot | 1000 | 0.606 uA |  |  | 0.065 V |
+| ff_cold | 1 | 13.3 uA | 11.6 uA | 1.14 | 0.176 V |
+| ff_cold | 2.15 | 5.88 uA |  |  | 0.150 V |
+| ff_cold | 4.64 | 2.43 uA |  |  | 0.121 V |
+| ff_cold | 10 | 0.922 uA | 0.794 uA | 1.16 | 0.088 V |
+| ff_cold | 21.5 | 0.329 uA |  |  | 0.055 V |
+| ff_cold | 46.4 | 0.123 uA |  |  | 0.028 V |
+| ff_cold | 100 | 0.0514 uA | 0.0503 uA | 1.02 | 0.014 V |
+| ff_cold | 215 | 0.0231 uA |  |  | 0.006 V |
+| ff_cold | 464 | 0.0108 uA |  |  | 0.003 V |
+| ff_cold | 1000 | 0.00501 uA |  |  | 0.001 V |
 
 ## Failures
 
