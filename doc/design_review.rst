@@ -286,8 +286,8 @@ figures are in the README's results table, with the run that made them.
      - medium
      - RT, RS, RG, RF and RPD in rhigh (``scripts/extblock.py`` adds EXTBlock and nSD, which
        Magic leaves out); MCB removed; the MIM drawn over MS, CT and RT in ``lois_fci``; the
-       driver and the keeper redrawn in one row each; ``lois_rc`` redrawn tighter with R still
-       rppd.
+       driver redrawn in one row and the keeper in two; ``lois_rc`` redrawn tighter with R still
+       rppd. The four core leaves: 4,988 um2 (rc 2,018, fci 1,068, drv 1,485, keep 417).
      - ``signoff run signoff/lois_<cell>.toml`` for each leaf (area_um2, SIGNOFF PASS); the
        README's area table. The macro's budget waits for the top cell (next round).
    * - R34

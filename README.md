@@ -56,53 +56,74 @@ LOIS has no logic, so it has no logic bench, reset test or OpenROAD flow.
 
 Every locked row of the specification, from `signoff run signoff/lois.toml` as `make test` runs
 it, on the extracted layout of all five leaves (Magic's capacitance extraction, fingers merged by
-`make extracted`, the ESD path's strap resistance in series in the HBM decks), unless the view
-says otherwise. The run: the fresh-clone `.ci/run` of commit 1a0f63f (`make test`, 147 s wall on
-8 cores, an empty HOME); the worst corner is named.
+`make extracted`, the ESD path's strap resistance and g's route in series in the HBM decks), unless
+the view says otherwise. The run: `make test` on commit 74b3537 (8 cores); the fresh-clone
+`.ci/run` of the commit that carries this text gave the same figures. The worst corner is named.
 
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
 | `main_tt` | BigFET peak drain current >= 1.2 A under 2 kV HBM | 1.292 A | extracted | tt | `signoff run`, bench hbm |
-| `main` | the same at every corner | 1.291 A | extracted | ff_hot | `signoff run`, bench hbm |
-| `hbm_peak` | peak rail <= 3.3 V under 2 kV HBM | 2.377 V | extracted | ss_hot | `signoff run`, bench hbm |
+| `main` | the same at every corner | 1.292 A | extracted | ff_hot | `signoff run`, bench hbm |
+| `hbm_peak` | peak rail <= 3.3 V under 2 kV HBM | 2.379 V | extracted | ss_hot | `signoff run`, bench hbm |
 | `hbm_on` | on-time (g > 0.5 V) >= 500 ns | 915 ns | extracted | ff_hot | `signoff run`, bench hbm |
 | `step_release` | g below 0.1 V within 10 us of a 0.5 V step at 1.32 V | 0 us (g never reaches 0.1 V) | extracted | all | `signoff run`, bench step |
-| `leak_tt` | standby current <= 50 nA, tt, 1.2 V | 0.201 nA; 0.200 nA on the schematic | extracted; schematic | tt | `signoff run`; `signoff run signoff/lois_schematic.toml` |
-| `leak_ff_hot` | standby current <= 20 uA, ff, 1.32 V, 125 C | 390 nA | extracted | ff_hot | `signoff run`, bench leak |
-| `cap_v` | standby voltage across Mcap <= 50 mV | 0.0018 mV | extracted | ff_hot | `signoff run`, bench leak |
-| `por_peak` | BigFET current <= 100 uA, 10 us ramp to 1.32 V | 15.6 uA | extracted | ff_hot | `signoff run`, bench por |
-| `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold, ff_hot | 20.7 uA | extracted | ff_hot | `signoff run`, bench por |
-| `latch_off` | trig <= 0.3 V over the ramp and 10 us after, 30 samples at tt, ss_cold, ff_hot | 0.0042 V | extracted | ff_hot | `signoff run`, bench por |
-| `model_agree` | model's HBM peak within 10 % of the transistors' | 1.92 % | model against extracted | ss_cold | `signoff run`, bench model |
-| `por_1us` (stretch) | BigFET current <= 1 mA, 1 us ramp, tt | 17.2 uA | extracted | tt | `signoff run`, bench por1us |
-| `model_3kv` (stretch) | model's 3 kV HBM peak <= 3.3 V, tt | 2.508 V | model | tt | `signoff run`, bench model |
+| `leak_tt` | standby current <= 50 nA, tt, 1.2 V | 0.206 nA; 0.206 nA on the schematic | extracted; schematic | tt | `signoff run`; `signoff run signoff/lois_schematic.toml` |
+| `leak_ff_hot` | standby current <= 20 uA, ff, 1.32 V, 125 C | 401 nA | extracted | ff_hot | `signoff run`, bench leak |
+| `cap_v` | standby voltage across Mcap <= 50 mV | 0.091 mV | extracted | ff_hot | `signoff run`, bench leak |
+| `por_peak` | BigFET current <= 100 uA, 10 us ramp to 1.32 V | 1.08 uA | extracted | ff_hot | `signoff run`, bench por |
+| `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold, ff_hot | 1.11 uA | extracted | ff_hot | `signoff run`, bench por |
+| `latch_off` | trig <= 0.3 V over the ramp and 10 us after, 30 samples at tt, ss_cold, ff_hot | 0.0033 V | extracted | ff_hot | `signoff run`, bench por |
+| `model_agree` | model's HBM peak within 10 % of the transistors' | 0.53 % | model against extracted | ff_cold | `signoff run`, bench model |
+| `por_1us` (stretch) | BigFET current <= 1 mA, 1 us ramp, tt | 10.1 uA | extracted | tt | `signoff run`, bench por1us |
+| `model_3kv` (stretch) | model's 3 kV HBM peak <= 3.3 V, tt | 2.512 V | model | tt | `signoff run`, bench model |
+
+The project's rows for the detector's rise-time discrimination and the rail's starting level
+(`signoff/lois.toml`, same run, extracted leaves, worst corner):
+
+| row | limit | figure | corner | bench |
+|---|---|---|---|---|
+| `por_fast` | BigFET current on a 1 us ramp to 1.32 V <= 100 uA, every corner | 12.3 uA | ss_cold | por1us |
+| `por_fast_mc` | the same, 30 mismatch samples at ff_hot and ss_hot | 8.26 uA | ff_hot | por1us |
+| `hbm_twice` | two 2 kV zaps 100 us apart: the second's peak <= 3.3 V | 2.614 V (the rail at 0.85 V before it) | ss_cold | hbm2 |
+| `hbm_neg_rail` | -2 kV: the rail >= -3.3 V | -3.135 V | ss_hot | hbmneg |
+| `hbm_neg_mcap` | -2 kV: Mcap's a - b within 1.5 V | 0.498 V | ss_hot | hbmneg |
+| `step_nofire` | g <= 0.25 V through the powered step | 8.2 mV | ss_hot | step |
+| `hbm_margin` | the 2 kV peak <= 2.9 V, every corner | 2.379 V | ss_hot | hbm |
+| `por_g` | g <= 80 mV on the 10 us ramp at ff_hot | 0.053 V | ff_hot | por |
 
 Start-up: the feedback latch (INV_A, INV_FB and Mcap) is the only self-biased block, and LOIS has
 no feedback amplifier, so no stability row applies. Its start-up is shown by `latch_off` and
 `por_peak_mc` above: from 0 V on a 10 us ramp, 90 mismatch samples, the latch resolves off.
 
-The extracted view against the schematic, bench hbm, no mismatch: 2.051 V against 2.093 V at tt,
-2.377 V against 2.376 V at ss_hot (`signoff sim signoff/lois.toml hbm --corner tt,ss_hot
---samples 0`, with and without `--schematic`). The merged extraction read 0.40 % above Magic's
-per-finger one at tt (`doc/design-notes.md`, note 17).
+The extracted view against the schematic, bench hbm, no mismatch: 2.052 V against 2.053 V at tt
+(`signoff sim signoff/lois.toml hbm --corner tt --samples 0`, with and without `--schematic`). The
+merged extraction read 0.09 % above signoff's per-finger one at tt (2.0520 against 2.0502 V,
+`doc/design-notes.md`, note 39).
 
-The project's own rows (`signoff/lois.toml`, all on the extracted leaves, worst corner): HBM under
+The project's other rows (`signoff/lois.toml`, all on the extracted leaves, worst corner): HBM under
 mismatch, 30 samples at each of the five corners (`hbm_mc`, 2.382 V); the rail after the clamp lets
-go (`hbm_after`, 0.95 V at ss_cold, limit 1.32 V); one pulse (`hbm_pulses`); Mcap under the zap
-(`mcap_esd`, 0.49 V); the turn-on budget on the rail (`turn_on_rail`, 2.372 V at ss_hot, budget
-2.5 V); HBM with en_n open and with en_n driven by an inverter on the zapped rail (2.377 V, 915 ns);
-the latch forced on, timing out (`latch_timeout`, 2.23 us); the armed clamp firing on a 5 ns
-power-up (`pup_fires`, 40 mA) and en_n stopping it (`enpup_off`, 4.9 uA at ff_hot); en_n's current
-when driven high (`en_high`, 6.2 uA at ss_cold); the model's spike and plateau (`model_spike`,
-2.1 %; `model_plateau`, 0.6 %). Three budgets
-are out of reach after three recorded attempts each and stand in `signoff/pending` with their best
-figures: `hbm_hold` (0.917 us at ff_hot), `turn_on_track` (-1.13 V at ss_cold) and `por_g`
-(0.223 V at ff_hot). Records beyond CI: `doc/hbm_kv.md` and `doc/records/hbm_transistors.csv`
-(0.5, 2, 3 and 4 kV at all five corners: 2.937 V worst at 3 kV, 3.480 V at 4 kV at ss_hot, over
-3.3 V; `make hbm-kv`), `doc/por_sweep.md` and `doc/records/por_transistors.csv` (the power-on ramp
-from 100 us down: the fastest safe rise time, every corner's BigFET current at or below 100 uA, is
-10 us; at 5 us ff_hot reads 107 uA, at 1 us 18.9 mA; `make por-sweep`), `doc/crossings.md`
-(corners outside the lock: no new miss), `doc/tstep.md` (time steps).
+go (`hbm_after`, 0.86 V at ss_cold, limit 1.32 V); one pulse (`hbm_pulses`); Mcap under the zap
+(`mcap_esd`, 0.51 V); the turn-on budget on the rail (`turn_on_rail`, 2.373 V at ss_hot, budget
+2.5 V); HBM with en_n open and with en_n driven by an inverter on the zapped rail (2.379 V, 915 ns);
+the latch forced on, timing out (`latch_timeout`, 2.30 us); the armed clamp firing on a 5 ns
+power-up (`pup_fires`, 40 mA) and en_n stopping it (`enpup_off`, 0.33 uA at ff_hot); en_n's current
+when driven high (`en_high`, 9.0 uA at ss_hot); the model's spike and plateau (`model_spike`,
+1.4 %; `model_plateau`, 0.5 %). Two budgets are out of reach after three recorded attempts each
+on this circuit and stand in `signoff/pending` with their best figures: `hbm_hold` (0.917 us at
+ff_hot) and `turn_on_track` (-1.03 V at ss_hot; best attempt -0.95 V).
+
+Records beyond CI, all on the extracted leaves:
+- `doc/por_sweep.md` (`make por-sweep`): the power-on ramp from 100 us down to 100 ns at every
+  corner and on until each corner passes 100 uA. **Fastest safe rise time: 100 ns at every
+  corner** (tt, ss_hot, ss_cold, ff_hot and ff_cold each pass 100 uA only at 50 ns); at 1 us the
+  BigFET draws 12.3 uA at worst.
+- `doc/hbm_pre.md` (`make hbm-pre`): 2 kV onto a rail left floating at 0.3, 0.6 and 0.95 V, or held
+  at 1.2 V and at the corner's supply through 10 ohm. The arming level is 0.95 V or higher (every
+  precharge tried stays under 3.3 V; 2.784 V worst, from 0.95 V at ss_hot); the zap on the rail
+  powered at 1.2 V reaches 2.785 V at ss_hot.
+- `doc/hbm_kv.md` (`make hbm-kv`): 0.5, 2, 3 and 4 kV at all five corners: 2.939 V worst at 3 kV,
+  3.484 V at 4 kV at ss_hot, over 3.3 V.
+- `doc/crossings.md` (corners outside the lock: no new miss), `doc/tstep.md` (time steps).
 
 ![2 kV HBM: rail and BigFET gate at tt and ss_hot, the first 20 ns and the whole run](doc/plots/hbm_waves.png)
 
@@ -112,41 +133,48 @@ The waveforms are from transistors with the leaves extracted: `signoff sim signo
 ## Model
 
 `model/lois_clamp.va` is the clamp for system simulation: ports `vdd vss en_n`, continuous time,
-no events, compiled by OpenVAF (`make model`). It keeps the circuit's nodes (a, trig, b, g, dis):
-R and Mcap's C-V, EKV currents for every transistor that fade below threshold, RT, RG, the
-BigFET's current, gate charge and capacitances, and the straps. The command bench `model` of
-`signoff/lois.toml` (`model/run.py`) runs the block benches `benches/model_*.sp` on the extracted
-leaves at the corner, fits every parameter (`model/fit.py`, tested in `tests/test_model_fit.py`),
-and runs the model's and the transistors' 2 kV zap: 0.2 to 1.9 % apart over the five corners, the
-spike 2.1 % and the plateau 0.6 % worst (model against the extracted leaves, the run of the results
-table). `make records` sweeps HBM from 0.5 to 4 kV and power-on from 1 us to 1 ms on the model
-beside the transistor points (`doc/records.md`, which names its runs). The datasheet is
-`doc/datasheet.md`.
+no events, compiled by OpenVAF (`make model`). It keeps the circuit's nodes (a, trig, b, s, g,
+dis): R and Mcap's C-V, EKV currents for every transistor that fade below threshold, RT and trig's
+C-V with CT, the slope detector (CS, RS, MS), RG and MGN, the BigFET's current, gate charge and
+capacitances, and the straps and g's route. The command bench `model` of `signoff/lois.toml`
+(`model/run.py`) runs the block benches `benches/model_*.sp` on the extracted leaves at the
+corner, fits every parameter (`model/fit.py`, tested in `tests/test_model_fit.py`), and runs the
+model's and the transistors' 2 kV zap: 0.09 to 0.53 % apart over the five corners, the spike
+1.4 % and the plateau 0.5 % worst (model against the extracted leaves, the run of the results
+table). It also runs two zaps 100 us apart on both: the second zap's peak on the model against
+the transistors is printed at every corner (`hbm2_model_peak2_v`, `hbm2_transistor_peak2_v`).
+`make records` sweeps HBM from 0.5 to 4 kV and power-on from 1 us to 1 ms on the model beside the
+transistor points (`doc/records.md`, which names its runs: at 1 and 10 us the model reads 1.00 to
+1.11 times the transistors' current). The datasheet is `doc/datasheet.md`.
 
 ## Layout
 
 | cell | area (um2) | block row (its own configuration, extracted) |
 |---|---|---|
-| `lois_rc` | 2702.3 | Mcap's capacitance at 0 V (`signoff/lois_rc.toml`) |
-| `lois_fci` | 4485.6 | INV_A's trip against the rail (`signoff/lois_fci.toml`) |
-| `lois_drv` | 2972.9 | g's rise into the BigFET's gate (`signoff/lois_drv.toml`) |
-| `lois_keep` | 1566.2 | the keeper's pull-down current (`signoff/lois_keep.toml`) |
-| `lois_bigfet` | 7417 | drain current at Vgs = Vds = 3 V (`signoff/lois_bigfet.toml`) |
-| the five leaves | 19144 | |
+| `lois_rc` | 2018.4 | Mcap's capacitance at 0 V (`signoff/lois_rc.toml`) |
+| `lois_fci` | 1067.6 | INV_A's trip against the rail (`signoff/lois_fci.toml`) |
+| `lois_drv` | 1484.7 | g's rise into the BigFET's gate (`signoff/lois_drv.toml`) |
+| `lois_keep` | 417.1 | the keeper's pull-down current (`signoff/lois_keep.toml`) |
+| `lois_bigfet` | 7417.0 | drain current at Vgs = Vds = 3 V (`signoff/lois_bigfet.toml`) |
+| the four core leaves | 4987.8 | budget 6,000 um2 |
+| the five leaves | 12404.8 | |
 
 Areas are signoff's `area_um2` of each leaf (`signoff run signoff/lois_<cell>.toml`, every one
-SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, extraction and its row). The
-core leaves are 11727 um2 against the architecture's 4,000 um2 budget: R, RT, RPD and MCB dominate
-(R10 asked the share from the drawn cells). The ESD path's metal inside the BigFET is 0.0524 ohm
-(drain) and 0.0522 ohm (source) at 125 C (budget 0.15 ohm together), printed by
-`layout/lois_bigfet.tcl` from its own geometry. Measured on the GDS by `scripts/layout_rules.py`
-(`make test`): LU.b, the farthest N+ from a substrate tie, 10.44 um worst (in `lois_fci`; limit
-20 um); the least space beside wide metal, 1.70 um on Metal3 to Metal5 (in `lois_bigfet`; limit
-0.6 um), with no wide line on Metal1, Metal2 or TopMetal2 that has a neighbour within 20 um.
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, extraction and its row; the
+run of the results table). RT, RS, RG, RF and RPD are rhigh (`scripts/extblock.py` adds the
+EXTBlock and nSD that Magic leaves out); R stays rppd; CS, the 25 x 25 um MIM, lies over MS, CT
+and RT in `lois_fci`. The ESD path's metal inside the BigFET is 0.0524 ohm (drain) and 0.0522 ohm
+(source) at 125 C (budget 0.15 ohm together), and g's gate bus 0.4866 ohm, with an estimated route
+from the driver of 1.1844 ohm (Metal2, 10 by 100 um): 1.671 ohm against the 2 ohm budget, all
+printed by `layout/lois_bigfet.tcl` from its own geometry and put in series in the HBM decks.
+Measured on the GDS by `scripts/layout_rules.py` (`make test`): LU.b, the farthest N+ from a
+substrate tie, 5.67 um worst (in `lois_bigfet`; limit 20 um); the least space beside wide metal,
+1.70 um on Metal3 to Metal5 (in `lois_bigfet`; limit 0.6 um), with no wide line on Metal1, Metal2
+or TopMetal2 that has a neighbour within 20 um.
 
 ![BigFET](doc/plots/lois_bigfet.png)
 
-![The four core leaves side by side (rc, fci, drv, keep), each as drawn; no top cell is drawn](doc/plots/lois_core.png)
+![The four core leaves side by side (rc, fci, drv, keep), each as drawn; no top cell is drawn yet](doc/plots/lois_core.png)
 
 The pictures are drawn by `scripts/layout_png.py` from `make layout`'s GDS.
 
@@ -165,7 +193,7 @@ row of the project's own (a budget in `signoff/pending`) is printed. Other targe
 blocks` (Mcap's C-V, INV_A's trip, the BigFET's I-V at every corner, and `doc/plots/mcap_cv.png`,
 `doc/plots/inva_trip.png`), `make model` (`build/model/lois_clamp.osdi`), `make records` (the
 transistor points, then `make records-model`: `doc/records.md` and its two plots), `make hbm-kv`
-(`doc/hbm_kv.md`), `make por-sweep`
+(`doc/hbm_kv.md`), `make hbm-pre` (`doc/hbm_pre.md`), `make por-sweep`
 (`doc/por_sweep.md`), `make plots-hbm` (`doc/plots/hbm_waves.png`), `make crossings`
 (`doc/crossings.md`). CI runs `.ci/run`, which installs what it uses and calls `make test`.
 

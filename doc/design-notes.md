@@ -397,3 +397,9 @@ on the circuit as drawn.
 the step's g_max_v (5.33 mV at tt) moved by 1.23 % against 10n, over the 1 % rule, now that the
 slope detector answers the step's 10 ns edge. Fix: `benches/step.sp` runs at `.tran 10n`
 (0.04 % against 1n; 9.0 s against 6.6 s a run).
+
+## 39. The merged extraction against signoff's per-finger one, rerun on the redrawn leaves
+`signoff sim signoff/lois.toml hbm --corner tt --samples 0` on the merged netlists (as signed off):
+2.0520 V; the same in a copy of the tree whose signoff/lois.toml drops the `extracted` lines, so
+that signoff extracts every leaf itself, one device a finger (663 hv NMOS instances): 2.0502 V.
+The merged view reads 0.09 % above, within the 1 % of R12; 4.9 s against 13.3 s a run.
