@@ -158,9 +158,13 @@ def fit_mos(vgs, vds, ids, ut, i_floor=None, guess_vt=0.6, weights=None):
 
 
 def fit_csteps(v, c, steps=1):
-    """C(v) as a constant plus one upward step (steps=1) or an upward and a downward step (2).
+    """C(v) as a constant plus one upward step (steps=1), an upward and a downward step (2), or one
+    downward step alone (steps="down": the falling junctions of a node with no MOS capacitor; c1
+    is then 0, so a fit with no upward step in its data has no ill-set term to wander).
     Returns (dict c0 c1 v1 s1 [c2 v2 s2], worst error relative to the largest C)."""
     v, c = np.asarray(v, dtype=float), np.asarray(c, dtype=float)
+    if steps == "down":
+        return fit_cdown(v, c)
     if len(v) < 3 * steps + 3:
         raise FitError(f"fit_csteps: {len(v)} points")
     if np.any(c <= 0):
@@ -184,6 +188,31 @@ def fit_csteps(v, c, steps=1):
     r = least_squares(resid, x0, bounds=(lo, hi), max_nfev=4000)
     names = ["c0", "c1", "v1", "s1", "c2", "v2", "s2"][:len(x0)]
     return dict(zip(names, r.x)), float(np.abs(resid(r.x)).max())
+
+
+def fit_cdown(v, c):
+    """C(v) = c0 + c2 / (1 + exp(-(v2 - v) / s2)): a constant and one downward step. Returns the
+    same dict as fit_csteps(steps=2) with c1 = 0 (v1 = 0, s1 = 1), and the worst error relative to
+    the largest C."""
+    v, c = np.asarray(v, dtype=float), np.asarray(c, dtype=float)
+    if len(v) < 6:
+        raise FitError(f"fit_cdown: {len(v)} points")
+    if np.any(c <= 0):
+        raise FitError("fit_cdown: a capacitance is not positive")
+    cmin, cmax = c.min(), c.max()
+    x0 = [cmin, cmax - cmin, v[np.argmin(np.gradient(c, v))], 0.5]
+    lo = [0.0, 0.0, v.min() - 5.0, 0.005]
+    hi = [2 * cmax, 4 * cmax, v.max() + 5.0, 5.0]
+
+    def model(x):
+        return csteps(v, x[0], 0.0, 0.0, 1.0, x[1], x[2], x[3])
+
+    def resid(x):
+        return (model(x) - c) / cmax
+
+    r = least_squares(resid, x0, bounds=(lo, hi), max_nfev=4000)
+    p = dict(c0=r.x[0], c1=0.0, v1=0.0, s1=1.0, c2=r.x[1], v2=r.x[2], s2=r.x[3])
+    return p, float(np.abs(resid(r.x)).max())
 
 
 def fit_cjunc(v, c):

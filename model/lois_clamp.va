@@ -75,8 +75,9 @@ module lois_clamp(vdd, vss, en_n);
     // s: CS from the rail, and s's own capacitance to vss (MS's gate, RS, MK3's drain)
     parameter real c_s_vdd = 0.94e-12, c_s = 0.4e-12;
     // b to vss: C(v) = c_b0 + c_b1 step up at c_vb1 + c_b2 step down past c_vb2 (the junctions on
-    // b, MS's drain the largest, fall with their reverse voltage)
-    parameter real c_b0 = 1e-12, c_b1 = 0.1e-12, c_vb1 = 0.6, c_sb1 = 0.1;
+    // b, MS's drain the largest, fall with their reverse voltage; with no MOS capacitor on b the
+    // fit sets c_b1 to 0)
+    parameter real c_b0 = 1e-12, c_b1 = 0.0, c_vb1 = 0.6, c_sb1 = 0.1;
     parameter real c_b2 = 0.05e-12, c_vb2 = 1.0, c_sb2 = 0.5;
     // b's coupling to the rail against V(vdd, b): the driver PMOS's gate over its channel once it
     // inverts, overlap and INV_FB's PMOS drain junction before

@@ -209,7 +209,8 @@ def fit_all(blocks, logs, temp_c):
     c_b_vdd_fci = printed(lf, "c_b_vdd_f")
     extra_b = printed(ld, "c_bdrv_f") - printed(ld, "c_bdrv_vdd_f") - c_bg - c_b_vdd_fci + wl["b"]
     cb = F.read_table(blocks["model_fcicap"] / "fci_cb.dat", 2, 20)
-    bc, err["b_cv"] = F.fit_csteps(cb[:, 0], cb[:, 1] + extra_b, steps=2)
+    # b carries no MOS capacitor: its C-V falls with v(b) (the drain junctions, MS's the largest)
+    bc, err["b_cv"] = F.fit_csteps(cb[:, 0], cb[:, 1] + extra_b, steps="down")
     p.update(c_b0=bc["c0"], c_b1=bc["c1"], c_vb1=bc["v1"], c_sb1=bc["s1"],
              c_b2=bc["c2"], c_vb2=bc["v2"], c_sb2=bc["s2"])
     cbv = F.read_table(blocks["model_drv"] / "drv_cbv.dat", 2, 10)

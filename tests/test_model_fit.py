@@ -101,6 +101,28 @@ def test_fit_csteps_one_and_two_steps():
         F.fit_csteps(v, -c, steps=2)
 
 
+def test_fit_csteps_downward_step_alone():
+    # b's C-V with no MOS capacitor: 70 fF plus a 40 fF step that falls past 0.8 V over 0.6 V, the
+    # shape of a junction's fall; the fit must find it with no upward term, and so must refuse a
+    # negative table and a short one.
+    v = np.linspace(0.0, 3.5, 36)
+    c = F.csteps(v, 70e-15, 0.0, 0.0, 1.0, 40e-15, 0.8, 0.6)
+    p, worst = F.fit_csteps(v, c, steps="down")
+    assert worst < 1e-3
+    assert p["c1"] == 0.0
+    assert p["c0"] == pytest.approx(70e-15, rel=0.03)
+    assert p["c2"] == pytest.approx(40e-15, rel=0.05)
+    assert p["v2"] == pytest.approx(0.8, abs=0.05)
+    # the falling side is the low-voltage one: the same table read backwards is a rising step,
+    # which a downward step cannot follow
+    _, worst_up = F.fit_csteps(v, c[::-1], steps="down")
+    assert worst_up > 0.05
+    with pytest.raises(F.FitError):
+        F.fit_csteps(v, -c, steps="down")
+    with pytest.raises(F.FitError):
+        F.fit_csteps(v[:4], c[:4], steps="down")
+
+
 def test_fit_cjunc():
     v = np.linspace(0.0, 4.0, 21)
     p, worst = F.fit_cjunc(v, F.cjunc(v, 2.2e-12, 0.7, 0.35))

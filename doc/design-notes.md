@@ -403,3 +403,12 @@ slope detector answers the step's 10 ns edge. Fix: `benches/step.sp` runs at `.t
 2.0520 V; the same in a copy of the tree whose signoff/lois.toml drops the `extracted` lines, so
 that signoff extracts every leaf itself, one device a finger (663 hv NMOS instances): 2.0502 V.
 The merged view reads 0.09 % above, within the 1 % of R12; 4.9 s against 13.3 s a run.
+
+## 40. The model's fit of b depended on the numeric library
+A fresh clone run with the machine's OpenBLAS settings left out read `model_agree` 0.61 % at
+ff_cold where `make test` had read 0.53 %: b's C-V, fitted with an upward and a downward step
+(note 33), has no upward step in its table, so the fit's upward term was ill set and landed
+elsewhere with another BLAS kernel (c_b1 2.3e-14 against 6.2e-16 F, the worst error 1.7 % against
+0.18 %). Fix: `fit_csteps(steps="down")` fits a constant and one downward step, c_b1 = 0
+(`tests/test_model_fit.py` has its known answer); the command bench `model` now gives the same
+figures to six digits with and without those settings (tt, ss_hot and ff_cold compared).
