@@ -57,8 +57,8 @@ LOIS has no logic, so it has no logic bench, reset test or OpenROAD flow.
 Every locked row of the specification, from `signoff run signoff/lois.toml` as `make test` runs
 it, on the extracted layout of all five leaves (Magic's capacitance extraction, fingers merged by
 `make extracted`, the ESD path's strap resistance and g's route in series in the HBM decks), unless
-the view says otherwise. The run: `make test` on commit 74b3537 (8 cores); the fresh-clone
-`.ci/run` of the commit that carries this text gave the same figures. The worst corner is named.
+the view says otherwise. The run: `make test` inside the fresh-clone `.ci/run` of the commit that
+carries this text (8 cores, an empty HOME); the worst corner is named.
 
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
@@ -139,13 +139,13 @@ C-V with CT, the slope detector (CS, RS, MS), RG and MGN, the BigFET's current, 
 capacitances, and the straps and g's route. The command bench `model` of `signoff/lois.toml`
 (`model/run.py`) runs the block benches `benches/model_*.sp` on the extracted leaves at the
 corner, fits every parameter (`model/fit.py`, tested in `tests/test_model_fit.py`), and runs the
-model's and the transistors' 2 kV zap: 0.09 to 0.53 % apart over the five corners, the spike
+model's and the transistors' 2 kV zap: 0.08 to 0.53 % apart over the five corners, the spike
 1.4 % and the plateau 0.5 % worst (model against the extracted leaves, the run of the results
 table). It also runs two zaps 100 us apart on both: the second zap's peak on the model against
 the transistors is printed at every corner (`hbm2_model_peak2_v`, `hbm2_transistor_peak2_v`).
 `make records` sweeps HBM from 0.5 to 4 kV and power-on from 1 us to 1 ms on the model beside the
 transistor points (`doc/records.md`, which names its runs: at 1 and 10 us the model reads 1.00 to
-1.11 times the transistors' current). The datasheet is `doc/datasheet.md`.
+1.16 times the transistors' current). The datasheet is `doc/datasheet.md`.
 
 ## Layout
 

@@ -146,8 +146,8 @@ HBM from 0.5 to 4 kV (`make records`; `doc/records.md`, `doc/hbm_kv.md`):
   sweep in 0.5 kV steps comes from `make records-model`.
 - At 4 kV, ss_hot reaches 3.484 V on the transistors, over 3.3 V. Every other corner stays at or
   under 3.083 V. 3 kV stays at or below 2.939 V.
-- The model lies within -2.6 % to +0.9 % of the transistors at every transistor point
-  (`doc/records.md`; the -2.6 % at 4 kV at ss_cold).
+- The model lies within -2.7 % to +0.9 % of the transistors at every transistor point
+  (`doc/records.md`; the -2.7 % at 4 kV at ss_cold).
 
 The rail and the BigFET's gate under 2 kV at tt and at the worst corner, ss_hot (extracted;
 `signoff sim signoff/lois.toml hbm --corner tt,ss_hot --samples 0`, `make plots-hbm`):
@@ -168,7 +168,7 @@ The peak has two parts:
   por-sweep`: every corner stays at or below 100 uA down to 100 ns, and passes it at 50 ns.
 - The model's sweep runs from 1 us to 1 ms, three points a decade, from `make records-model`.
 - Before the model's sweep was recorded, the model matched the transistors at 1 and 10 us at
-  every corner, within a factor of 1.00 to 1.11 (`doc/records.md`).
+  every corner, within a factor of 1.00 to 1.16 (`doc/records.md`).
 
 ## Area and layout
 
@@ -218,10 +218,10 @@ The model has the circuit's nodes a, trig, b, s, g and dis, and the following el
 Every parameter is fitted at the corner by `model/fit.py`, from the block benches
 `benches/model_*.sp` on the extracted leaves.
 
-The model agrees with the transistors on the 2 kV peak within 0.09 to 0.53 % over the five corners
+The model agrees with the transistors on the 2 kV peak within 0.08 to 0.53 % over the five corners
 (row `model_agree`, signoff run). On two zaps 100 us apart, the model's second peak against the
 transistors' (printed by the command bench `model`, signoff run): tt 2.058 / 2.052 V, ss_hot
-2.391 / 2.379 V, ss_cold 2.533 / 2.614 V, ff_hot 2.109 / 2.101 V, ff_cold 1.873 / 1.912 V.
+2.389 / 2.379 V, ss_cold 2.533 / 2.614 V, ff_hot 2.110 / 2.101 V, ff_cold 1.872 / 1.912 V.
 
 It has no snapback, no self-heating and no leakage from gate tunnelling. Use it for
 system-level HBM and power-on studies, not for standby leakage.

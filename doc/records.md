@@ -11,10 +11,10 @@ extracted. Figures marked model are the model's; transistor figures are the extr
 
 | corner | hbm_err_pct |
 |---|---|
-| tt | 0.26 % |
+| tt | 0.23 % |
 | ss_hot | 0.43 % |
-| ss_cold | 0.09 % |
-| ff_hot | 0.38 % |
+| ss_cold | 0.08 % |
+| ff_hot | 0.39 % |
 | ff_cold | 0.53 % |
 
 ## HBM from 0.5 to 4 kV
@@ -24,43 +24,43 @@ Peak rail voltage (limit 3.3 V at 2 kV; the other charges are records, not rows)
 | corner | kV | model peak | transistor peak | model - transistor | model on-time |
 |---|---|---|---|---|---|
 | tt | 0.5 | 1.493 V | 1.489 V | +0.3 % | 1303 ns |
-| tt | 1.0 | 1.631 V |  |  | 1413 ns |
+| tt | 1.0 | 1.628 V |  |  | 1413 ns |
 | tt | 1.5 | 1.817 V |  |  | 1479 ns |
-| tt | 2.0 | 2.057 V | 2.052 V | +0.3 % | 1525 ns |
-| tt | 2.5 | 2.287 V |  |  | 1562 ns |
+| tt | 2.0 | 2.057 V | 2.052 V | +0.2 % | 1525 ns |
+| tt | 2.5 | 2.288 V |  |  | 1562 ns |
 | tt | 3.0 | 2.512 V | 2.519 V | -0.3 % | 1591 ns |
-| tt | 3.5 | 2.730 V |  |  | 1616 ns |
-| tt | 4.0 | 2.946 V | 2.978 V | -1.1 % | 1638 ns |
+| tt | 3.5 | 2.728 V |  |  | 1616 ns |
+| tt | 4.0 | 2.943 V | 2.978 V | -1.2 % | 1638 ns |
 | ss_hot | 0.5 | 1.610 V | 1.597 V | +0.8 % | 1130 ns |
-| ss_hot | 1.0 | 1.777 V |  |  | 1237 ns |
+| ss_hot | 1.0 | 1.775 V |  |  | 1237 ns |
 | ss_hot | 1.5 | 2.095 V |  |  | 1299 ns |
 | ss_hot | 2.0 | 2.389 V | 2.379 V | +0.4 % | 1343 ns |
-| ss_hot | 2.5 | 2.669 V |  |  | 1377 ns |
+| ss_hot | 2.5 | 2.667 V |  |  | 1377 ns |
 | ss_hot | 3.0 | 2.936 V | 2.939 V | -0.1 % | 1405 ns |
-| ss_hot | 3.5 | 3.202 V |  |  | 1428 ns |
-| ss_hot | 4.0 | 3.457 V **over 3.3 V** | 3.484 V | -0.8 % | 1449 ns |
-| ss_cold | 0.5 | 1.591 V | 1.591 V | -0.0 % | 1623 ns |
-| ss_cold | 1.0 | 1.723 V |  |  | 1795 ns |
+| ss_hot | 3.5 | 3.199 V |  |  | 1428 ns |
+| ss_hot | 4.0 | 3.456 V **over 3.3 V** | 3.484 V | -0.8 % | 1449 ns |
+| ss_cold | 0.5 | 1.591 V | 1.591 V | +0.0 % | 1622 ns |
+| ss_cold | 1.0 | 1.719 V |  |  | 1795 ns |
 | ss_cold | 1.5 | 1.857 V |  |  | 1883 ns |
-| ss_cold | 2.0 | 2.094 V | 2.096 V | -0.1 % | 1934 ns |
+| ss_cold | 2.0 | 2.094 V | 2.096 V | -0.1 % | 1933 ns |
 | ss_cold | 2.5 | 2.326 V |  |  | 1969 ns |
-| ss_cold | 3.0 | 2.552 V | 2.588 V | -1.4 % | 1998 ns |
+| ss_cold | 3.0 | 2.551 V | 2.588 V | -1.4 % | 1998 ns |
 | ss_cold | 3.5 | 2.775 V |  |  | 2024 ns |
-| ss_cold | 4.0 | 3.002 V | 3.083 V | -2.6 % | 2049 ns |
+| ss_cold | 4.0 | 3.000 V | 3.083 V | -2.7 % | 2049 ns |
 | ff_hot | 0.5 | 1.383 V | 1.370 V | +0.9 % | 720 ns |
-| ff_hot | 1.0 | 1.567 V |  |  | 825 ns |
-| ff_hot | 1.5 | 1.851 V |  |  | 886 ns |
+| ff_hot | 1.0 | 1.568 V |  |  | 825 ns |
+| ff_hot | 1.5 | 1.853 V |  |  | 886 ns |
 | ff_hot | 2.0 | 2.109 V | 2.101 V | +0.4 % | 929 ns |
-| ff_hot | 2.5 | 2.350 V |  |  | 963 ns |
-| ff_hot | 3.0 | 2.582 V | 2.579 V | +0.1 % | 990 ns |
-| ff_hot | 3.5 | 2.805 V |  |  | 1014 ns |
-| ff_hot | 4.0 | 3.024 V | 3.036 V | -0.4 % | 1034 ns |
-| ff_cold | 0.5 | 1.385 V | 1.387 V | -0.2 % | 1292 ns |
+| ff_hot | 2.5 | 2.349 V |  |  | 963 ns |
+| ff_hot | 3.0 | 2.579 V | 2.579 V | -0.0 % | 990 ns |
+| ff_hot | 3.5 | 2.802 V |  |  | 1014 ns |
+| ff_hot | 4.0 | 3.020 V | 3.036 V | -0.5 % | 1034 ns |
+| ff_cold | 0.5 | 1.384 V | 1.387 V | -0.2 % | 1292 ns |
 | ff_cold | 1.0 | 1.502 V |  |  | 1395 ns |
 | ff_cold | 1.5 | 1.621 V |  |  | 1455 ns |
 | ff_cold | 2.0 | 1.825 V | 1.816 V | +0.5 % | 1498 ns |
 | ff_cold | 2.5 | 2.021 V |  |  | 1532 ns |
-| ff_cold | 3.0 | 2.209 V | 2.222 V | -0.6 % | 1560 ns |
+| ff_cold | 3.0 | 2.210 V | 2.222 V | -0.6 % | 1560 ns |
 | ff_cold | 3.5 | 2.399 V |  |  | 1583 ns |
 | ff_cold | 4.0 | 2.582 V | 2.624 V | -1.6 % | 1604 ns |
 
@@ -73,10 +73,10 @@ within a factor of 2.0 at every corner.
 |---|---|---|---|---|---|
 | tt | 1 | 10.9 uA | 10.1 uA | 1.07 | matches |
 | tt | 10 | 0.71 uA | 0.667 uA | 1.06 | matches |
-| ss_hot | 1 | 8.21 uA | 7.9 uA | 1.04 | matches |
+| ss_hot | 1 | 8.22 uA | 7.9 uA | 1.04 | matches |
 | ss_hot | 10 | 0.595 uA | 0.589 uA | 1.01 | matches |
 | ss_cold | 1 | 13.7 uA | 12.3 uA | 1.11 | matches |
-| ss_cold | 10 | 0.796 uA | 0.719 uA | 1.11 | matches |
+| ss_cold | 10 | 0.795 uA | 0.719 uA | 1.11 | matches |
 | ff_hot | 1 | 8.48 uA | 8.21 uA | 1.03 | matches |
 | ff_hot | 10 | 1.08 uA | 1.08 uA | 1.00 | matches |
 | ff_cold | 1 | 13.3 uA | 11.6 uA | 1.14 | matches |
@@ -96,7 +96,7 @@ Peak BigFET drain current (limit 100 uA for the 10 us ramp; the others are recor
 | tt | 215 | 0.0235 uA |  |  | 0.004 V |
 | tt | 464 | 0.011 uA |  |  | 0.002 V |
 | tt | 1000 | 0.00512 uA |  |  | 0.001 V |
-| ss_hot | 1 | 8.21 uA | 7.9 uA | 1.04 | 0.135 V |
+| ss_hot | 1 | 8.22 uA | 7.9 uA | 1.04 | 0.135 V |
 | ss_hot | 2.15 | 3.49 uA |  |  | 0.104 V |
 | ss_hot | 4.64 | 1.43 uA |  |  | 0.073 V |
 | ss_hot | 10 | 0.595 uA | 0.589 uA | 1.01 | 0.045 V |
@@ -109,7 +109,7 @@ Peak BigFET drain current (limit 100 uA for the 10 us ramp; the others are recor
 | ss_cold | 1 | 13.7 uA | 12.3 uA | 1.11 | 0.197 V |
 | ss_cold | 2.15 | 5.89 uA |  |  | 0.159 V |
 | ss_cold | 4.64 | 2.28 uA |  |  | 0.114 V |
-| ss_cold | 10 | 0.796 uA | 0.719 uA | 1.11 | 0.068 V |
+| ss_cold | 10 | 0.795 uA | 0.719 uA | 1.11 | 0.068 V |
 | ss_cold | 21.5 | 0.284 uA |  |  | 0.035 V |
 | ss_cold | 46.4 | 0.114 uA |  |  | 0.017 V |
 | ss_cold | 100 | 0.0504 uA | 0.0504 uA | 1.00 | 0.008 V |
@@ -120,7 +120,7 @@ Peak BigFET drain current (limit 100 uA for the 10 us ramp; the others are recor
 | ff_hot | 2.15 | 3.97 uA |  |  | 0.098 V |
 | ff_hot | 4.64 | 1.96 uA |  |  | 0.078 V |
 | ff_hot | 10 | 1.08 uA | 1.08 uA | 1.00 | 0.060 V |
-| ff_hot | 21.5 | 0.645 uA |  |  | 0.045 V |
+| ff_hot | 21.5 | 0.646 uA |  |  | 0.045 V |
 | ff_hot | 46.4 | 0.433 uA |  |  | 0.035 V |
 | ff_hot | 100 | 0.341 uA | 0.451 uA | 0.75 | 0.029 V |
 | ff_hot | 215 | 0.322 uA |  |  | 0.031 V |
