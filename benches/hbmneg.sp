@@ -1,7 +1,8 @@
 * LOIS: a -2 kV HBM zap into the unpowered rail (hbmneg)
 * The hbm network at -2 kV: the source falls to -2 kV with a 10 ns edge behind 100 pF and
 * 1.5 kOhm, then 2 nH and 0.1 Ohm into the core node with 100 pF. The BigFET's drain junction and
-* every n+ and n-well on the rail conduct forward. Every IP node starts at 0 V (uic); the run lasts
+* every n+ and n-well on the rail conduct forward, and the BigFET's channel conducts in reverse
+* (vss its drain) as far as MGN holds g near vss. Every IP node starts at 0 V (uic); the run lasts
 * 10 us. peak_neg_v is the rail's lowest value over the whole run (at least -3.3 V);
 * vcap_max_v is the largest |a - b| across Mcap's lv oxide (at most 1.5 V).
 .include ../spice/lois_clamp.spice
