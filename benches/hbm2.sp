@@ -18,7 +18,7 @@ Cload vdd  0    100p
 Ren   en_n 0 10k
 
 xtrig vdd g en_n 0 lois_trigger
-* the BigFET with its ESD path's strap resistance in series (spice/lois_clamp.spice)
+* the BigFET with its ESD path's strap resistance and g's route in series (spice/lois_clamp.spice)
 xbf   vdd g 0 lois_bigfet_esd
 
 .tran 10n 110u uic

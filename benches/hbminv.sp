@@ -18,7 +18,7 @@ XMPI  en_n nin vdd vdd sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 m=1
 XMNI  en_n nin 0 0 sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 m=1
 
 xtrig vdd g en_n 0 lois_trigger
-* the BigFET with its ESD path's strap resistance in series (spice/lois_clamp.spice)
+* the BigFET with its ESD path's strap resistance and g's route in series (spice/lois_clamp.spice)
 xbf   vdd g 0 lois_bigfet_esd
 .probe i(xbf)
 

@@ -16,7 +16,7 @@ Cenv  en_n vdd 0.3p
 Cens  en_n 0   0.3p
 
 xtrig vdd g en_n 0 lois_trigger
-* the BigFET with its ESD path's strap resistance in series (spice/lois_clamp.spice)
+* the BigFET with its ESD path's strap resistance and g's route in series (spice/lois_clamp.spice)
 xbf   vdd g 0 lois_bigfet_esd
 .probe i(xbf)
 

@@ -35,7 +35,7 @@ Ssw   nsw  vdd  nctl 0 swpre
 Ren   en_n 0 10k
 
 xtrig vdd g en_n 0 lois_trigger
-* the BigFET with its ESD path's metal in series (spice/lois_clamp.spice)
+* the BigFET with its ESD path's strap resistance and g's route in series (spice/lois_clamp.spice)
 xbf   vdd g 0 lois_bigfet_esd
 
 .tran 10n 70u uic

@@ -1,7 +1,8 @@
 * LOIS: 0.5 V, 10 ns step on a rail powered at 1.32 V (step)
 * The rail ramps from 0 V to 1.32 V in 10 us through 10 Ohm into 100 pF of core load, settles
 * for 30 us, then steps by +0.5 V with a 10 ns edge at 40 us and holds. The run lasts 35 us past
-* the step. The deck's release measure (the same lines in latchon and pupfire) takes the last time
+* the step. g_max_v is g's peak from the step to the run's end (the power-up before it is the por
+* benches' to judge). The deck's release measure (the same lines in latchon and pupfire) takes the last time
 * g >= 0.1 V, when ... fall=last, less the step's time (0 if never), so a release followed by a
 * re-fire still counts as on.
 .include ../spice/lois_clamp.spice

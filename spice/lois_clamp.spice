@@ -14,7 +14,7 @@ xkeep g trig s en_n vss lois_keep
 * cparasitic, which follows the cap corner). The wiring inside a drawn leaf is extracted.
 xca   a    vss cparasitic C=5f     $ a: R to INV_A's gates, short
 xct   trig vss cparasitic C=5f     $ trig: INV_A to INV_FB and the keeper, kept light
-xcb   b    vss cparasitic C=20f    $ b: INV_FB to Mcap's gate and the driver's 650 um of gate
+xcb   b    vss cparasitic C=20f    $ b: INV_FB to Mcap's gate, the driver's 850 um of gate and MS's drain
 xcs   s    vss cparasitic C=5f     $ s: the slope detector to the keeper's MK3, short
 * g's route from the driver to the BigFET's gate bus: at most 0.5 pF (the peak moves about
 * 0.16 V a pF); about 100 um of wide metal beside the array, estimated at 0.2 pF. It sits here,

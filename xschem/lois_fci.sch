@@ -135,7 +135,7 @@ b=0
 m=1}
 T {MPA: 10 um INV_A pull-up: trig rises with the rail on a
 fast edge while a is held low; 30 um (with MNF 30 um)
-let g lag the rail more, -1.19 V at ss_cold
+left g's lag behind the rail at -1.03 V at ss_cold
 (doc/attempts/turn_on_track_3.txt)} 220 70 0 0 0.25 0.25 {}
 T {MNA: 3 um INV_A pull-down: weak, so the trip stays low
 (0.59 V at a 1.2 V rail at tt, bench model_fci) and the
@@ -149,7 +149,7 @@ at the end of the hold (with the driver at 600 um and CT
 0.9 um 0.08 V, bench hbm2)} 1060 70 0 0 0.25 0.25 {}
 T {MNF: 10 um INV_FB pull-down: pulls b to 0 against
 MPF once trig passes threshold, latches on; 30 um
-(with MPA 30 um) let g lag more (turn_on_track_3.txt)} 1480 70 0 0 0.25 0.25 {}
+(with MPA 30 um) gained no turn-on (turn_on_track_3.txt)} 1480 70 0 0 0.25 0.25 {}
 T {MS: 200 um slope detector output: pulls b to vss while
 s is up on a fast edge, from any level of the rail, so
 the driver fires and a, dragged down through Mcap, sets

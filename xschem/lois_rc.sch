@@ -39,10 +39,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {R: ~412 kOhm: with Mcap sets the hold under HBM (past
-1.3 us at ss_cold, where the rail would rise again after
-an early release; 1000 um moved ff_hot's 0.92 us by 0.1 ns)} 220 70 0 0 0.25 0.25 {}
+T {R: ~412 kOhm: with Mcap sets the hold under HBM (1.8 us
+at ss_cold, bench hbm, where the rail would rise again after
+an early release); 1000 um left ff_hot's 0.917 us within
+0.1 ns (doc/attempts/hbm_hold_1.txt)} 220 70 0 0 0.25 0.25 {}
 T {Mcap: 30 x 30 um lv oxide, ~3x hv C/area: 11 pF inverted,
 2.2 pF at 0 V (bench model_rc, tt); own n-well on a; 0 V
-across it in standby (a = b = vdd); 40 um wide moved
-ff_hot's hold by 0.03 ns (doc/attempts/hbm_hold_2.txt)} 640 70 0 0 0.25 0.25 {}
+across it in standby (a = b = vdd); 40 um wide left
+ff_hot's hold within 0.1 ns (doc/attempts/hbm_hold_2.txt)} 640 70 0 0 0.25 0.25 {}

@@ -78,18 +78,18 @@ carries this text (8 cores, an empty HOME); the worst corner is named.
 | `model_3kv` (stretch) | model's 3 kV HBM peak <= 3.3 V, tt | 2.512 V | model | tt | `signoff run`, bench model |
 
 The project's rows for the detector's rise-time discrimination and the rail's starting level
-(`signoff/lois.toml`, same run, extracted leaves, worst corner):
+(`signoff/lois.toml`, the same run, worst corner):
 
-| row | limit | figure | corner | bench |
-|---|---|---|---|---|
-| `por_fast` | BigFET current on a 1 us ramp to 1.32 V <= 100 uA, every corner | 12.3 uA | ss_cold | por1us |
-| `por_fast_mc` | the same, 30 mismatch samples at ff_hot and ss_hot | 8.26 uA | ff_hot | por1us |
-| `hbm_twice` | two 2 kV zaps 100 us apart: the second's peak <= 3.3 V | 2.614 V (the rail at 0.85 V before it) | ss_cold | hbm2 |
-| `hbm_neg_rail` | -2 kV: the rail >= -3.3 V | -3.135 V | ss_hot | hbmneg |
-| `hbm_neg_mcap` | -2 kV: Mcap's a - b within 1.5 V | 0.498 V | ss_hot | hbmneg |
-| `step_nofire` | g <= 0.25 V through the powered step | 8.2 mV | ss_hot | step |
-| `hbm_margin` | the 2 kV peak <= 2.9 V, every corner | 2.379 V | ss_hot | hbm |
-| `por_g` | g <= 80 mV on the 10 us ramp at ff_hot | 0.053 V | ff_hot | por |
+| row | limit | figure | view | corner | run |
+|---|---|---|---|---|---|
+| `por_fast` | BigFET current on a 1 us ramp to 1.32 V <= 100 uA, every corner | 12.3 uA | extracted | ss_cold | `signoff run`, bench por1us |
+| `por_fast_mc` | the same, 30 mismatch samples at ff_hot and ss_hot | 8.26 uA | extracted | ff_hot | `signoff run`, bench por1us |
+| `hbm_twice` | two 2 kV zaps 100 us apart: the second's peak <= 3.3 V | 2.614 V (the rail at 0.85 V before it) | extracted | ss_cold | `signoff run`, bench hbm2 |
+| `hbm_neg_rail` | -2 kV: the rail >= -3.3 V | -3.135 V | extracted | ss_hot | `signoff run`, bench hbmneg |
+| `hbm_neg_mcap` | -2 kV: Mcap's a - b within 1.5 V | 0.498 V | extracted | ss_hot | `signoff run`, bench hbmneg |
+| `step_nofire` | g <= 0.25 V through the powered step | 8.2 mV | extracted | ss_hot | `signoff run`, bench step |
+| `hbm_margin` | the 2 kV peak <= 2.9 V, every corner | 2.379 V | extracted | ss_hot | `signoff run`, bench hbm |
+| `por_g` | g <= 80 mV on the 10 us ramp at ff_hot | 0.053 V | extracted | ff_hot | `signoff run`, bench por |
 
 Start-up: the feedback latch (INV_A, INV_FB and Mcap) is the only self-biased block, and LOIS has
 no feedback amplifier, so no stability row applies. Its start-up is shown by `latch_off` and
