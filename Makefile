@@ -13,17 +13,21 @@ MERGED   := $(CELLS:%=build/merged/lois_%.spice)
 all: netlists
 
 # --- netlists: xschem leaf cells -> build/lois_<cell>.spice ----------------
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lois_clamp.spice
 
 build/lois_%.spice: xschem/lois_%.sch xschem/lois_%.sym scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
 
+# the top cell's schematic for LVS: the leaves and spice/lois_clamp_drawn.spice
+build/lois_clamp.spice: $(NETLISTS) spice/lois_clamp_drawn.spice scripts/netlist_top.tcl
+	tclsh scripts/netlist_top.tcl
+
 clean-netlists:
-	rm -f $(NETLISTS)
+	rm -f $(NETLISTS) build/lois_clamp.spice
 
 # --- layout: Magic scripts -> build/gds/lois_<cell>.gds (EXTBlock added) --
 .PHONY: layout
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/gds/lois_clamp.gds
 
 build/gds/lois_%.gds: layout/lois_%.tcl scripts/layout.tcl scripts/extblock.py
 	tclsh scripts/layout.tcl $*
@@ -31,12 +35,20 @@ build/gds/lois_%.gds: layout/lois_%.tcl scripts/layout.tcl scripts/extblock.py
 # bigfet's script sources its strap-resistance model
 build/gds/lois_bigfet.gds: layout/strap_res.tcl
 
+# the top cell: the five leaves' GDS placed and wired; it also writes build/lef/lois_clamp.lef and
+# reads the BigFET's printed resistances from build/gds/lois_bigfet.log
+build/gds/lois_clamp.gds: $(LAYOUTS) layout/strap_res.tcl
+
 # --- extracted: LVS match, Magic's extraction, fingers merged -> build/merged/ --
 .PHONY: extracted
-extracted: $(MERGED)
+extracted: $(MERGED) build/extracted/lois_clamp.spice
 
 build/merged/lois_%.spice: build/gds/lois_%.gds build/lois_%.spice signoff/lois_%.toml scripts/extract.tcl scripts/merge_fingers.py
 	tclsh scripts/extract.tcl $*
+
+# the top cell: signoff's flat extraction (LVS against build/lois_clamp.spice first)
+build/extracted/lois_clamp.spice: build/gds/lois_clamp.gds build/lois_clamp.spice signoff/lois_clamp.toml scripts/extract.tcl
+	tclsh scripts/extract.tcl clamp
 
 # --- model: the Verilog-A clamp model compiled by OpenVAF ------------------
 .PHONY: model

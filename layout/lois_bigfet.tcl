@@ -15,8 +15,8 @@
 # column under the drain spine (port g, at its middle).
 #
 # Run by scripts/layout.tcl (Magic in batch from the project's root); prints the ESD path's
-# metal resistance at 125 C, and the resistance from port g to the gate fingers with an estimate
-# of g's route in the top cell, from the geometry drawn here (model in layout/strap_res.tcl).
+# metal resistance at 125 C and the resistance from port g to the gate fingers, from the geometry
+# drawn here (model in layout/strap_res.tcl); layout/lois_clamp.tcl adds g's route from the driver.
 
 source layout/strap_res.tcl
 
@@ -289,11 +289,8 @@ foreach n {d s} {
 # finger fed at both ends: 0.22 um of poly from each contact's centre to the channel, 'end', the
 # two in parallel, and the 10 um over the channel, 'centre'; 600 in parallel). Pieces in series.
 # The fingers' poly also joins neighbouring lanes; that is left out, which overstates the lanes.
-# g's route in the top cell (not drawn yet), estimated: spice/lois_clamp.spice takes about 100 um
-# of wide metal beside the array at 0.2 pF; here Metal2, the layer of the driver's g trunk and of
-# this column, 10 um wide and 100 um long, end to end. Its plate capacitance to the substrate
-# (2.4 um of oxide below Metal2, sg13g2_typ.itf) is about 15 fF, with its edges some 25 fF:
-# inside the 0.2 pF that the deck keeps for it.
+# g's route from the driver is drawn in the top cell, layout/lois_clamp.tcl, which prints it with
+# this bus (fed there at the column's top end).
 set lane_rs {}
 set mb_w [expr {[lindex $mb_bot 1] - [lindex $mb_bot 0]}]
 foreach lane $lanes {
@@ -316,18 +313,10 @@ set g_cont  [strap_res::at_temp [strap_res::conts [expr {2 * $nfing}]] 125 poly]
 set g_poly  [strap_res::at_temp [expr {([strap_res::poly 0.22 0.45 end] / 2.0 \
                                           + [strap_res::poly 10 0.45 centre]) / $nfing}] 125 poly]
 set g_bus   [strap_res::series $g_col $g_lanes $g_via1 $g_cont $g_poly]
-set g_route [strap_res::at_temp [strap_res::strap m2 100 10 end] 125]
-# the total as the deck takes it: the sum of the two printed figures
 set g_bus4   [format %.4f $g_bus]
-set g_route4 [format %.4f $g_route]
-set g_total  [format %.4f [expr {$g_bus4 + $g_route4}]]
 puts [format "lois_bigfet: gate bus resistance at 125 C: %s ohm (Metal2 column %.4f, lanes %.4f,\
  Via1 %.4f (%d cuts), poly contacts %.4f, gate poly %.4f)" \
           $g_bus4 $g_col $g_lanes $g_via1 $nv1 $g_cont $g_poly]
-puts "lois_bigfet: g route estimate at 125 C: $g_route4 ohm (Metal2, 10 um wide, 100 um long,\
- end to end; the top cell is not drawn)"
-puts "lois_bigfet: g route and gate bus at 125 C: total $g_total ohm, budget 2 ohm:\
- [expr {$g_total <= 2.0 ? "within" : "OVER"}]"
 
 gds write build/gds/lois_bigfet.gds
 quit -noprompt

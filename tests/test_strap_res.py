@@ -172,20 +172,63 @@ def test_hbm_decks_use_the_layout_figures():
 
 def test_hbm_decks_use_the_gate_figure():
     # spice/lois_clamp.spice puts g's route and the gate bus in series on g (rstrap_g); its value
-    # must be the total that layout/lois_bigfet.tcl printed for the gate bus it drew and the route
-    # it estimates, and that total the sum of the two printed parts. No log: the test fails.
+    # must be the total that layout/lois_clamp.tcl printed for the route it drew and the BigFET's
+    # gate bus, and that total the sum of the four printed parts. No log: the test fails.
     import re
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    with open(os.path.join(root, "build", "gds", "lois_bigfet.log")) as f:
+    with open(os.path.join(root, "build", "gds", "lois_clamp.log")) as f:
         log = f.read()
-    bus = re.search(r"lois_bigfet: gate bus resistance at 125 C: ([0-9.]+) ohm", log)
-    route = re.search(r"lois_bigfet: g route estimate at 125 C: ([0-9.]+) ohm", log)
-    total = re.search(r"lois_bigfet: g route and gate bus at 125 C: total ([0-9.]+) ohm", log)
-    assert bus and route and total, "no gate bus or g route line in build/gds/lois_bigfet.log"
-    assert float(total.group(1)) == pytest.approx(float(bus.group(1)) + float(route.group(1)),
-                                                  abs=1e-9)
+    parts = re.search(r"lois_clamp: g route at 125 C: driver trunk ([0-9.]+), bridge ([0-9.]+), "
+                      r"gate column fed at its top ([0-9.]+), rest of the gate bus ([0-9.]+) ohm", log)
+    total = re.search(r"lois_clamp: g route and gate bus at 125 C: total ([0-9.]+) ohm", log)
+    assert parts and total, "no g route line in build/gds/lois_clamp.log"
+    assert float(total.group(1)) == pytest.approx(sum(float(x) for x in parts.groups()), abs=2e-4)
     with open(os.path.join(root, "spice", "lois_clamp.spice")) as f:
         spice = f.read()
     rg = re.search(r"^rstrap_g\s+\S+\s+\S+\s+([0-9.]+)\s*$", spice, re.M)
     assert rg, "no rstrap_g line in spice/lois_clamp.spice"
     assert float(rg.group(1)) == float(total.group(1))
+
+
+def test_top_cell_route_known_answers():
+    # The parts of g's route that layout/lois_clamp.tcl prints, from its geometry and the kit's
+    # Metal2 (0.088 ohm/sq) at 125 C (x 1.34594):
+    #   trunk, 9.9 um by 4 um end to end: 0.088 * 9.9 / 4 * 1.34594 = 0.29315;
+    #   bridge, 72.6 - 71.11 = 1.49 um by 4 um: 0.088 * 1.49 / 4 * 1.34594 = 0.044120;
+    #   the BigFET's gate column, 70.84 by 9.1 um, fed at one end ('spread', a third):
+    #   0.088 * 70.84 / 9.1 / 3 * 1.34594 = 0.30735, against 0.076838 fed at its middle.
+    # A factor of 2, a lost third or a column still fed at its middle are far outside 2e-4.
+    import re
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "build", "gds", "lois_clamp.log")) as f:
+        log = f.read()
+    parts = re.search(r"driver trunk ([0-9.]+), bridge ([0-9.]+), gate column fed at its top "
+                      r"([0-9.]+), rest of the gate bus ([0-9.]+) ohm", log)
+    assert parts, "no g route line in build/gds/lois_clamp.log"
+    trunk, bridge, column, rest = (float(x) for x in parts.groups())
+    assert trunk == pytest.approx(0.29315, abs=2e-4)
+    assert bridge == pytest.approx(0.044120, abs=2e-4)
+    assert column == pytest.approx(0.30735, abs=2e-4)
+    assert value("strap_res::at_temp [strap_res::strap m2 70.84 9.1 centre] 125") == \
+        pytest.approx(0.076838, rel=1e-4)
+    # the rest is the BigFET's printed gate bus less its column
+    with open(os.path.join(root, "build", "gds", "lois_bigfet.log")) as f:
+        bf = f.read()
+    bus = re.search(r"gate bus resistance at 125 C: ([0-9.]+) ohm \(Metal2 column ([0-9.]+),", bf)
+    assert bus, "no gate bus line in build/gds/lois_bigfet.log"
+    assert rest == pytest.approx(float(bus.group(1)) - float(bus.group(2)), abs=2e-4)
+
+
+def test_top_cell_esd_path():
+    # layout/lois_clamp.tcl prints the ESD path's metal: the top's straps (none in series: the
+    # pins lie on the spines) and the BigFET's two figures, and their sum within 0.15 ohm.
+    import re
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "build", "gds", "lois_clamp.log")) as f:
+        log = f.read()
+    m = re.search(r"top vdd strap ([0-9.]+) ohm, top vss strap ([0-9.]+) ohm .*drain ([0-9.]+) "
+                  r"and source ([0-9.]+): total ([0-9.]+) ohm", log)
+    assert m, "no ESD path line in build/gds/lois_clamp.log"
+    td, ts, d, s, total = (float(x) for x in m.groups())
+    assert total == pytest.approx(td + ts + d + s, abs=2e-4)
+    assert total <= 0.15
