@@ -8,8 +8,9 @@ xschem netlists it in batch as scripts/netlist.tcl runs it (the kit's xschemrc, 
 first), with the project's xschem/ on XSCHEM_USER_LIBRARY_PATH, which the kit's xschemrc appends
 to its library path. The symbol's spice_sym_def puts `.include spice/lois_clamp.spice` in place of
 a .subckt of its own, so the instance must read `x1 vdd GND en_n lois_clamp`. Then ngspice runs
-the zap, and the peak rail must stay under 3.3 V and within 5 % of the hbm bench's tt figure: a
-clamp that does not fire leaves the rail tens of volts high.
+the zap, and the peak rail must stay under 3.3 V and within 5 % of the hbm bench's tt figure
+(2.0519 V against 2.052): the same netlist with the clamp held off (en_n driven to 1.2 V) peaked at
+14.3 V, and without the clamp at 1000 V.
 A missing xschem, ngspice, kit, leaf netlist or figure fails; nothing here skips.
 """
 import os
