@@ -89,6 +89,12 @@ por-sweep: netlists extracted
 plots-hbm: netlists extracted
 	tclsh scripts/plot_hbm.tcl
 
+.PHONY: tlp
+# The simulated TLP curve (100 ns, 10 ns edges, 50 ohm; 0.1 to 2.5 A) at every corner: the
+# on-resistance and the rail at 1.33 A, in doc/tlp.md, doc/records/tlp.csv and doc/plots/tlp.png.
+tlp: netlists extracted
+	tclsh scripts/tlp.tcl
+
 .PHONY: records-model records
 # The model's sweeps (HBM 0.5 to 4 kV, power-on 1 us to 1 ms, every corner) against the
 # transistor points that hbm-kv and por-sweep recorded, in doc/records.md and doc/records/.

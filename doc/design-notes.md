@@ -412,3 +412,19 @@ elsewhere with another BLAS kernel (c_b1 2.3e-14 against 6.2e-16 F, the worst er
 0.18 %). Fix: `fit_csteps(steps="down")` fits a constant and one downward step, c_b1 = 0
 (`tests/test_model_fit.py` has its known answer); the command bench `model` now gives the same
 figures to six digits with and without those settings (tt, ss_hot and ff_cold compared).
+
+## 41. The TLP sweep stopped before its first run, and the TLP deck's time step
+`make tlp` first ran all five corners in one `signoff sim ... tlp --corner tt,ss_hot,... --at
+tlp_v=...` and got no figure at all: signoff refuses to run one deck at corners of different vdd
+unless the deck uses {vdd} or a row gives the reason, and bench `tlp` has no row and no supply (the
+pulse alone sets the rail). Fix: `scripts/tlp.tcl` runs one corner a call, the levels two at once;
+the whole target takes about a minute. Each level that the failed run left without figures was
+written down as failed in the record, and the target failed, as it should.
+
+Time step, from `signoff sim signoff/lois.toml tlp --corner tt --at tlp_v=6,130 -j 1` with the deck's
+`.tran` step set to 10n, 1n and 0.1n (0.1 and 2.5 A): at 2.5 A v_avg_v 2.939 V, i_avg_a 2.5412 A
+and id_avg_a 2.5412 A at all three, peak_v 2.9588 V at 10n against 2.9589 V at 1n (0.003 %); at
+0.1 A the same to the five digits printed, but peak_v 1.1625 V at 1n against 1.1628 V at 0.1n
+(0.03 %). The deck keeps `.tran 10n 150n`: ngspice caps the step at a fiftieth of the run (3 ns)
+as well, and the solver's own control sets it below that (236 points at 10n, 316 at 1n, 1605 at
+0.1n). Each call of two runs took 8 to 10 s, most of it the call's set-up of the netlists.
