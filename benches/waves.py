@@ -138,13 +138,17 @@ def parse_args(argv):
     for s in sub.choices.values():
         s.add_argument("--file", help="table to read (default $SIGNOFF_DIR/MODE.dat)")
     args = p.parse_args(argv)
-    if args.file:
-        args.path = args.file
-    elif os.environ.get("SIGNOFF_DIR"):
-        args.path = os.path.join(os.environ["SIGNOFF_DIR"], args.mode + ".dat")
-    else:
-        p.error("no --file and SIGNOFF_DIR is not set")
+    args.path = table_path(p, args.file, args.mode + ".dat")
     return args
+
+
+def table_path(parser, given, name):
+    """The table a post reads: the one given, else NAME in $SIGNOFF_DIR (the run's folder)."""
+    if given:
+        return given
+    if os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], name)
+    parser.error("no --file and SIGNOFF_DIR is not set")
 
 
 def main(argv=None):

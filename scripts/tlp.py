@@ -31,7 +31,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from waves import WaveError, read_table  # noqa: E402  (the wrdata reader of the hbm benches)
+from waves import WaveError, read_table, table_path  # noqa: E402  (the wrdata reader of the hbm benches)
 from plot_records import COLOURS  # noqa: E402  (the records' colour of each corner)
 
 WINDOW = (0.7, 0.9)           # share of the pulse, from its rising half-height crossing
@@ -341,12 +341,7 @@ def parse_args(argv):
     r.add_argument("--png", required=True)
     args = p.parse_args(argv)
     if args.mode == "window":
-        if args.file:
-            args.path = args.file
-        elif os.environ.get("SIGNOFF_DIR"):
-            args.path = os.path.join(os.environ["SIGNOFF_DIR"], "tlp.dat")
-        else:
-            p.error("no --file and SIGNOFF_DIR is not set")
+        args.path = table_path(p, args.file, "tlp.dat")
     return args
 
 

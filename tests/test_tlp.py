@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from test_waves import printed  # the `name = number` reader of the posts' tests
+
 ROOT = Path(__file__).resolve().parent.parent
 TLP = ROOT / "scripts" / "tlp.py"
 CORNERS = ["tt", "ss_hot"]
@@ -22,14 +24,7 @@ def run(*args, env=None):
 
 
 def figures(*args):
-    p = run(*args)
-    assert p.returncode == 0, p.stderr
-    out = {}
-    for line in p.stdout.splitlines():
-        name, eq, value = line.partition(" = ")
-        assert eq, "not a 'name = number' line: %r" % line
-        out[name] = float(value)
-    return out
+    return printed(run(*args))
 
 
 def fails(*args, words=()):

@@ -27,7 +27,11 @@ def run(*args, env=None):
 
 def figures(*args, env=None):
     """Run waves.py, require success, return {name: float}."""
-    p = run(*args, env=env)
+    return printed(run(*args, env=env))
+
+
+def printed(p):
+    """The `name = number` lines of a post's run, which must have succeeded, as {name: float}."""
     assert p.returncode == 0, p.stderr
     assert p.stderr == ""
     out = {}
