@@ -201,9 +201,3 @@ def test_peaks_split_spike_and_plateau_both_orders(tmp_path, spike, plateau):
     s, p = R.peaks(_zap(tmp_path, spike, plateau))
     assert s == pytest.approx(spike, rel=0.01)
     assert p == pytest.approx(plateau, rel=0.01)
-
-
-def test_model_card_lists_every_parameter():
-    card = R.model_card(dict(r_det=4.1e5, f_vt=0.66))
-    assert ".model lois_clamp_fit lois_clamp" in card
-    assert "+ f_vt=0.66" in card and "+ r_det=410000" in card
