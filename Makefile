@@ -45,6 +45,12 @@ model: build/model/lois_clamp.osdi
 build/model/lois_clamp.osdi: model/lois_clamp.va scripts/build_model.tcl
 	tclsh scripts/build_model.tcl
 
+# --- model cards: the model bench at each corner -> build/model/cards/, which signoff's rebuilt
+# check holds model/cards/ to; it judges the build before its benches run, so `make test` makes them
+.PHONY: model-cards
+model-cards: netlists extracted model
+	tclsh scripts/model_cards.tcl
+
 # --- further targets (simulation, tests, signoff) go below this line -------
 
 .PHONY: hbm test
@@ -54,7 +60,7 @@ hbm: netlists extracted
 	tclsh scripts/hbm.tcl
 
 # The project's tests and the sign-off of every configuration in signoff/.
-test: netlists extracted model
+test: netlists extracted model model-cards
 	tclsh scripts/test.tcl
 
 .PHONY: hbm-kv
