@@ -122,3 +122,8 @@ records-model: netlists extracted model
 # Every record beyond CI: the transistor points first, then the model against them.
 records: hbm-kv hbm-pre por-sweep
 	$(MAKE) records-model
+
+.PHONY: top-agree
+# The drawn macro against the estimated one on the 2 kV peak at tt (within 1 %), in doc/top_agree.md.
+top-agree: netlists extracted
+	tclsh scripts/top_agree.tcl

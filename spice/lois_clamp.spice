@@ -16,13 +16,13 @@ xkeep g trig s en_n vss lois_keep
 * (scripts/wire_loads.py on build/extracted/, `make extracted`; tests/test_wire_loads.py holds
 * these figures to that run). The wiring inside each leaf is in its extracted netlist.
 xca   a    vss cparasitic C=4.67f   $ a: Metal3 from Mcap's S/D riser over fci to INV_A's gates
-xct   trig vss cparasitic C=5.46f   $ trig: Metal4 from INV_A's drains up over fci to the keeper
-xcb   b    vss cparasitic C=10.48f  $ b: the Metal5 riser from the driver's gates to fci and Mcap's gate
+xct   trig vss cparasitic C=5.47f   $ trig: Metal4 from INV_A's drains up over fci to the keeper
+xcb   b    vss cparasitic C=10.78f  $ b: the Metal5 riser from the driver's gates to fci and Mcap's gate
 xcs   s    vss cparasitic C=5.64f   $ s: Metal4 from fci's s stack up to the keeper's MK3
 * g: the driver's trunk stands on the BigFET's gate column (1.5 um of Metal2), and Metal4 from the
 * keeper's MK1 down the macro's left side (budget 0.5 pF, R16). It sits here, at the trigger's
 * output, so that benches that place the BigFET apart still see it.
-xcg   g    vss cparasitic C=10.60f
+xcg   g    vss cparasitic C=13.67f
 .ends lois_trigger
 
 * The BigFET with the metal of its ESD path, which a capacitance-only extraction cannot see: the

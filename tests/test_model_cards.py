@@ -27,7 +27,7 @@ OSDI = ROOT / "build" / "model" / "lois_clamp.osdi"
 # hbm_model_peak_v (V), the model's 2 kV peak, as printed by the model bench on the fit that wrote
 # the committed cards: `signoff sim signoff/lois.toml model --corner C --samples 0`, one corner a
 # run, the leaves extracted.
-MODEL_PEAK_V = dict(tt=2.05664, ss_hot=2.3887, ss_cold=2.09448, ff_hot=2.10901, ff_cold=1.82517)
+MODEL_PEAK_V = dict(tt=2.0564, ss_hot=2.3877, ss_cold=2.0935, ff_hot=2.1078, ff_cold=1.8246)
 PEAK_TOLERANCE = 0.02
 
 VALUE = re.compile(r"-?\d\.\d{5}e[+-]\d\d\d?")

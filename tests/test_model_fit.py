@@ -180,11 +180,11 @@ def test_printed_values():
 
 def test_wire_loads_and_straps_of_the_top_level():
     loads = R.wire_loads()
-    assert loads == pytest.approx(dict(a=5e-15, trig=5e-15, b=20e-15, s=5e-15, g=200e-15))
+    assert loads == pytest.approx(dict(a=4.67e-15, trig=5.47e-15, b=10.78e-15, s=5.64e-15, g=13.67e-15))
     straps = R.strap_resistances()
     assert straps["rstrap_d"] == pytest.approx(0.0524)
     assert straps["rstrap_s"] == pytest.approx(0.0522)
-    assert straps["rstrap_g"] == pytest.approx(1.6710)
+    assert straps["rstrap_g"] == pytest.approx(1.0544)
 
 
 def _zap(tmp_path, spike, plateau):

@@ -168,6 +168,15 @@ def test_hbm_decks_use_the_layout_figures():
     assert rd and rs, "no rstrap_d or rstrap_s line in spice/lois_clamp.spice"
     assert float(rd.group(1)) == float(m.group(1))
     assert float(rs.group(1)) == float(m.group(2))
+    # the macro's benches put the same two at the pins
+    for deck in ("hbm_top.sp", "hbm_top_est.sp"):
+        with open(os.path.join(root, "benches", deck)) as f:
+            text = f.read()
+        rd = re.search(r"^rstrap_d\s+\S+\s+\S+\s+([0-9.]+)\s*$", text, re.M)
+        rs = re.search(r"^rstrap_s\s+\S+\s+\S+\s+([0-9.]+)\s*$", text, re.M)
+        assert rd and rs, f"no rstrap_d or rstrap_s line in benches/{deck}"
+        assert float(rd.group(1)) == float(m.group(1))
+        assert float(rs.group(1)) == float(m.group(2))
 
 
 def test_hbm_decks_use_the_gate_figure():

@@ -9,7 +9,7 @@ first), with the project's xschem/ on XSCHEM_USER_LIBRARY_PATH, which the kit's 
 to its library path. The symbol's spice_sym_def puts `.include spice/lois_clamp.spice` in place of
 a .subckt of its own, so the instance must read `x1 vdd GND en_n lois_clamp`. Then ngspice runs
 the zap, and the peak rail must stay under 3.3 V and within 5 % of the hbm bench's tt figure
-(2.0519 V against 2.052): the same netlist with the clamp held off (en_n driven to 1.2 V) peaked at
+(the figure below): the same netlist with the clamp held off (en_n driven to 1.2 V) peaked at
 14.3 V, and without the clamp at 1000 V.
 A missing xschem, ngspice, kit, leaf netlist or figure fails; nothing here skips.
 """
@@ -27,9 +27,9 @@ SYM = ROOT / "xschem" / "lois_clamp.sym"
 LEAVES = [ROOT / "build" / "merged" / ("lois_%s.spice" % c)
           for c in ("rc", "fci", "drv", "keep", "bigfet")]
 
-# `signoff sim signoff/lois.toml hbm --corner tt --samples 0` on commit 1010e21 (the leaves
-# extracted): "hbm tt: peak_v=2.052, ...".
-HBM_TT_PEAK_V = 2.052
+# `signoff sim signoff/lois.toml hbm --corner tt --samples 0` with the wire loads and g's route of
+# the drawn top cell in spice/lois_clamp.spice (the leaves extracted): "hbm tt: peak_v=2.0508, ...".
+HBM_TT_PEAK_V = 2.0508
 TOLERANCE = 0.05
 LIMIT_V = 3.3
 
