@@ -289,21 +289,37 @@ figures are in the README's results table, with the run that made them.
        driver redrawn in one row and the keeper in two; ``lois_rc`` redrawn tighter with R still
        rppd. The four core leaves: 4,988 um2 (rc 2,018, fci 1,068, drv 1,485, keep 417).
      - ``signoff run signoff/lois_<cell>.toml`` for each leaf (area_um2, SIGNOFF PASS); the
-       README's area table. The macro's budget waits for the top cell (next round).
+       README's area table. The macro: ``layout/lois_clamp.tcl`` stacks the BigFET, the driver
+       and the other three leaves (rc turned a quarter) at 0.52 to 0.7 um gaps, 103.61 by 134.9 um;
+       row ``macro_area`` of ``signoff run signoff/lois_clamp.toml``, 13,989 um2 against 14,000.
    * - R34
      - g's route was budgeted for capacitance only; the BigFET's gate bus was 8.4 ohm at 125 C
        as first drawn.
      - high
-     - The gate bus redrawn (design note 27); ``layout/lois_bigfet.tcl`` prints the bus and an
-       estimated route to the driver (Metal2, 10 by 100 um) from geometry, 1.671 ohm together
-       against 2 ohm, and ``rstrap_g`` puts it in series on g in the HBM decks.
-     - ``tests/test_strap_res.py`` (known answers, and the printed line tied to ``rstrap_g``);
-       ``hbm`` at every corner in signoff run. The drawn route of the top cell is the next
-       round's: the estimate stands in until then.
+     - The gate bus redrawn (design note 27). The top cell places the driver mirrored over the
+       BigFET, so that its g trunk stands on the gate column: g's route is the trunk and a 1.5 um
+       Metal2 bridge. ``layout/lois_clamp.tcl`` prints, from its geometry and the BigFET's
+       printed bus, the trunk 0.293, the bridge 0.044, the column fed at its top 0.307 and the
+       rest of the bus 0.410 ohm: 1.054 ohm at 125 C against 2 ohm (the estimate it replaces
+       was 1.671), and ``rstrap_g`` puts it in series on g in the HBM decks. The extracted wiring
+       on g is 13.7 fF (budget 0.5 pF).
+     - ``tests/test_strap_res.py`` (the route's known answers, and the printed line tied to
+       ``rstrap_g``); ``tests/test_wire_loads.py`` (the wire loads tied to the top's extraction);
+       ``hbm`` at every corner in signoff run. The flat extraction of the top cell cannot take a
+       resistor on g, so ``hbm_top`` (``signoff run signoff/lois_clamp.toml``) carries the ESD
+       path's metal at the pins and leaves g's route out; ``make top-agree`` compares it with the
+       estimated macro set up the same way (``doc/top_agree.md``).
    * - R35
      - Committed model cards go stale when a leaf changes.
      - medium
-     - Not built in this round: no model card is committed yet. The cards and their
-       ``[[rebuilt]]`` entries come with the top cell and its views (next round). The model bench
-       already prints the model's second-zap peak beside the transistors'.
-     - The next round's ``signoff run`` (rebuilt item); now, bench ``model`` in signoff run.
+     - The model bench (``model/run.py``) writes each corner's fitted card to
+       ``build/model/cards/`` (6 significant digits, sorted, a generated first line); the five
+       are committed in ``model/cards/`` with one ``[[rebuilt]]`` entry in
+       ``signoff/lois.toml``. signoff's rebuilt check judges the build before the benches run, so
+       ``make model-cards`` (the model bench at each corner) makes the cards before ``signoff
+       run``; ``model/example.sp`` uses a card with no fit. The model bench prints the model's
+       second-zap peak beside the transistors'.
+     - ``signoff run signoff/lois.toml`` (rebuilt item, five cards); ``tests/test_model_cards.py``
+       (every card parses, and the example deck with each card gives the bench's model peak
+       within 2 %).
+

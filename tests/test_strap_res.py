@@ -179,14 +179,18 @@ def test_hbm_decks_use_the_layout_figures():
         assert float(rs.group(1)) == float(m.group(2))
 
 
+def layout_log(cell):
+    """What `make layout` kept of Magic's run on layout/lois_<cell>.tcl; no log: the test fails."""
+    return (Path(__file__).resolve().parent.parent / "build" / "gds" / f"lois_{cell}.log").read_text()
+
+
 def test_hbm_decks_use_the_gate_figure():
     # spice/lois_clamp.spice puts g's route and the gate bus in series on g (rstrap_g); its value
     # must be the total that layout/lois_clamp.tcl printed for the route it drew and the BigFET's
     # gate bus, and that total the sum of the four printed parts. No log: the test fails.
     import re
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    with open(os.path.join(root, "build", "gds", "lois_clamp.log")) as f:
-        log = f.read()
+    log = layout_log("clamp")
     parts = re.search(r"lois_clamp: g route at 125 C: driver trunk ([0-9.]+), bridge ([0-9.]+), "
                       r"gate column fed at its top ([0-9.]+), rest of the gate bus ([0-9.]+) ohm", log)
     total = re.search(r"lois_clamp: g route and gate bus at 125 C: total ([0-9.]+) ohm", log)
@@ -208,9 +212,7 @@ def test_top_cell_route_known_answers():
     #   0.088 * 70.84 / 9.1 / 3 * 1.34594 = 0.30735, against 0.076838 fed at its middle.
     # A factor of 2, a lost third or a column still fed at its middle are far outside 2e-4.
     import re
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    with open(os.path.join(root, "build", "gds", "lois_clamp.log")) as f:
-        log = f.read()
+    log = layout_log("clamp")
     parts = re.search(r"driver trunk ([0-9.]+), bridge ([0-9.]+), gate column fed at its top "
                       r"([0-9.]+), rest of the gate bus ([0-9.]+) ohm", log)
     assert parts, "no g route line in build/gds/lois_clamp.log"
@@ -221,8 +223,7 @@ def test_top_cell_route_known_answers():
     assert value("strap_res::at_temp [strap_res::strap m2 70.84 9.1 centre] 125") == \
         pytest.approx(0.076838, rel=1e-4)
     # the rest is the BigFET's printed gate bus less its column
-    with open(os.path.join(root, "build", "gds", "lois_bigfet.log")) as f:
-        bf = f.read()
+    bf = layout_log("bigfet")
     bus = re.search(r"gate bus resistance at 125 C: ([0-9.]+) ohm \(Metal2 column ([0-9.]+),", bf)
     assert bus, "no gate bus line in build/gds/lois_bigfet.log"
     assert rest == pytest.approx(float(bus.group(1)) - float(bus.group(2)), abs=2e-4)
@@ -232,9 +233,7 @@ def test_top_cell_esd_path():
     # layout/lois_clamp.tcl prints the ESD path's metal: the top's straps (none in series: the
     # pins lie on the spines) and the BigFET's two figures, and their sum within 0.15 ohm.
     import re
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    with open(os.path.join(root, "build", "gds", "lois_clamp.log")) as f:
-        log = f.read()
+    log = layout_log("clamp")
     m = re.search(r"top vdd strap ([0-9.]+) ohm, top vss strap ([0-9.]+) ohm .*drain ([0-9.]+) "
                   r"and source ([0-9.]+): total ([0-9.]+) ohm", log)
     assert m, "no ESD path line in build/gds/lois_clamp.log"

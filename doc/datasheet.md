@@ -18,10 +18,12 @@ and stays off on a power-up of 100 ns or slower and on the specification's power
 - Power-on: 1.1 uA peak on a 10 us ramp, 12.3 uA on a 1 us ramp. **Fastest safe rise time
   100 ns at every corner.**
 - The powered step (0.5 V in 10 ns on 1.32 V) leaves g at 8 mV: no fire.
-- Area: 4988 um2 for the four core cells and 12405 um2 with the BigFET (no top cell is drawn
-  yet). No logic.
-- Views: xschem schematics, Magic layout, extracted netlists, and a Verilog-A model
-  (`model/lois_clamp.va`, OpenVAF) within 0.6 % of the transistors on the 2 kV peak.
+- Area: the macro `lois_clamp` is 103.7 x 134.9 um, 13,989 um2 (the four core cells 4,988 um2,
+  the BigFET 7,417 um2). No logic.
+- Views: the macro's layout and LEF (`lef/lois_clamp.lef`), an xschem symbol
+  (`xschem/lois_clamp.sym`), xschem schematics of the leaves, extracted netlists, a Verilog-A model
+  (`model/lois_clamp.va`, OpenVAF) with fitted cards for the five corners (`model/cards/`), and a
+  simulated TLP curve.
 
 Each figure below names its view and its run. Views:
 - **extracted**: transistors with all five leaves drawn and extracted, and the ESD path's strap
@@ -34,11 +36,17 @@ commit of the run.
 
 ## Pins
 
-| pin | type | function |
-|---|---|---|
-| `vdd` | power | the protected 1.2 V core rail; the BigFET's drain |
-| `vss` | ground | ground; the BigFET's source and body, and the substrate ties |
-| `en_n` | input, active low | disable. Held low, tied to vss or left open, the clamp is armed. |
+| pin | type | function | LEF (`lef/lois_clamp.lef`) |
+|---|---|---|---|
+| `vdd` | power | the protected 1.2 V core rail; the BigFET's drain | TopMetal2, x 0 to 7.9, y 0.27 to 71.81 um: over the BigFET's drain spine |
+| `vss` | ground | ground; the BigFET's source and body, and the substrate ties | TopMetal2, x 95.0 to 102.9, y 0.27 to 71.81 um: over its source spine |
+| `en_n` | input, active low | disable. Held low, tied to vss or left open, the clamp is armed. | Metal2, x 0 to 16.19, y 115.0 to 115.9 um, at the left edge |
+
+Land the rail's power grid or pad-ring bus on the vdd and vss pins: the ESD current enters the
+BigFET's spines there, and the figures below count no metal between the pins and the spines. The
+straps that continue up the macro's edges feed the core cells only and are OBS in the LEF. The
+macro is 103.7 x 134.9 um (LEF SIZE from Magic's outline); every other layer up to TopMetal2 is OBS
+over it.
 
 **The en_n rule.** Drive en_n high only from a source that vdd does not feed, and at least 1 us
 before vdd rises. The clamp then stays off through a power-up as fast as 5 ns: bench `enpup`,
@@ -180,33 +188,82 @@ The peak has two parts:
 | `lois_keep` | 417.1 | en_n filter (RF, RPD rhigh), keepers MK1, MK2, MK3 |
 | `lois_bigfet` | 7417.0 | 600 fingers of 10 x 0.45 um in six rows, ptap rows and ring, the gate bus |
 | the four core cells | 4987.8 | budget 6,000 um2 |
-| the five cells | 12404.8 | no top cell is drawn yet |
+| **`lois_clamp`** | **13989** | the macro: the five cells, the supply straps and the wires between them, 103.7 x 134.9 um; budget 14,000 um2 |
 
 - The areas are the drawn cells' `area_um2`, from `signoff run signoff/lois_<cell>.toml`. Every
-  cell has zero DRC errors and an LVS match.
-- The ESD path's metal inside the BigFET is 0.0524 ohm on the drain and 0.0522 ohm on the source,
-  at 125 C. g's gate bus is 0.4866 ohm and its estimated route from the driver 1.1844 ohm (Metal2,
-  10 by 100 um, until the top cell draws it): 1.671 ohm against 2 ohm. `layout/lois_bigfet.tcl`
-  prints these values from its own geometry, and the HBM decks put them in series.
+  cell, and the macro, has zero DRC errors and an LVS match (the macro against its five cells
+  alone).
+- The ESD path's metal, pin to fingers, is 0.0524 ohm on the drain and 0.0522 ohm on the source at
+  125 C (0.1046 ohm against 0.15 ohm): the macro's pins lie on the BigFET's spines, so its own
+  straps add nothing in series. g's route from the driver and the gate bus: 1.054 ohm at 125 C
+  against 2 ohm (the driver's trunk 0.293, a 1.5 um bridge 0.044, the gate column fed at its top
+  0.307, the rest of the bus 0.410). `layout/lois_bigfet.tcl` and `layout/lois_clamp.tcl` print
+  these from their own geometry, and the HBM decks put them in series.
+- The wires between cells add 4.7 fF on a, 5.5 on trig, 10.8 on b, 5.6 on s and 13.7 fF on g
+  (the macro's extraction less the cells' own, `scripts/wire_loads.py`).
 - Layout rules, measured on the GDS by `scripts/layout_rules.py` (`make test`):
-  - LU.b, the farthest N+ from a substrate tie: 5.67 um worst, in `lois_bigfet`, against 20 um.
-  - The least space beside wide metal: 1.70 um on Metal3 to Metal5, in `lois_bigfet`, against
-    0.6 um.
+  - LU.b, the farthest N+ from a substrate tie: 5.67 um worst, in the BigFET, against 20 um.
+  - The least space beside wide metal: 1.005 um on Metal5 (the b wire beside fci's MIM plate, in
+    the macro) and 1.70 um on Metal3 and Metal4, against 0.6 um.
+
+![The macro](plots/lois_clamp.png)
 
 ![BigFET layout](plots/lois_bigfet.png)
 
 ![Core cells](plots/lois_core.png)
 
+## Schematic symbol
+
+`xschem/lois_clamp.sym` (pins vdd at the top, vss at the bottom, en_n on the left) netlists as one
+instance of `lois_clamp` and brings in `spice/lois_clamp.spice` itself. Put the IP's `xschem/` on
+xschem's library path; the testbench needs the kit's corner libraries and OSDI models and the five
+cells' netlists (extracted: `make extracted`). `tests/cases/lois_clamp_user.sch` is a worked
+example with the 2 kV HBM network (`tests/test_symbol.py`).
+
+![Symbol](plots/lois_clamp_sym.png)
+
+## TLP curve (simulated)
+
+100 ns pulses with 10 ns rise and fall from a 50 ohm source; voltage and current averaged over 70
+to 90 % of the pulse at the clamp's pins, en_n low, the rail unpowered (extracted cells with the
+ESD path's metal in series; `make tlp`, `doc/tlp.md`, `doc/records/tlp.csv`). **The curve shows
+the MOS channel only**: transistor-level simulation models no snapback and no failure current
+(It2), so a tester's curve can leave it where the drain junction breaks down or the device fails.
+
+| corner | on-resistance, 0.5 to 2.6 A fit (ohm) | rail at 1.33 A (V) |
+|---|---:|---:|
+| tt | 0.735 | 2.073 |
+| ss_hot | 0.882 | 2.403 |
+| ss_cold | 0.766 | 2.118 |
+| ff_hot | 0.760 | 2.123 |
+| ff_cold | 0.638 | 1.834 |
+
+The clamp conducts from the lowest level, 0.1 A; at 2.5 A it holds 2.59 V (ff_cold) to 3.43 V
+(ss_hot). About 0.105 ohm of the on-resistance is the drain and source straps.
+
+![TLP curve](plots/tlp.png)
+
 ## The Verilog-A model
 
-`model/lois_clamp.va` has the ports `vdd vss en_n`, continuous time and no events. To build and
-use it:
+`model/lois_clamp.va` has the ports `vdd vss en_n`, continuous time and no events.
 
-1. Build it with `make model`. This gives `build/model/lois_clamp.osdi` (OpenVAF).
-2. Load it in a deck with `pre_osdi lois_clamp.osdi` at the top of `.control`.
-3. Instantiate it as `N1 vdd 0 en_n lois_clamp_fit`, with the `.model` card that the command
-   bench `model` writes at each corner
-   (`build/signoff/lois.sim.model/spec/model/<corner>/model_hbm/lois_clamp_params.inc`).
+**Using the model without a fit.** Its fitted cards for the five corners are committed in
+`model/cards/lois_clamp_<corner>.mod` (tt, ss_hot, ss_cold, ff_hot, ff_cold). Each is generated by
+the command bench `model` (`model/run.py`), as its first line says; its second line names the
+corner's temperature; every parameter is written to 6 significant digits, sorted, one a line.
+signoff's `[[rebuilt]]` check holds each card equal to the one the bench has just fitted, so a
+cell change that moves the fit fails until the cards are renewed (`make model-cards`, then copy
+`build/model/cards/*.mod` to `model/cards/`). To use a card:
+1. `make model` builds `build/model/lois_clamp.osdi` (OpenVAF).
+2. In the deck: `pre_osdi build/model/lois_clamp.osdi` at the top of `.control`, `.include` one
+   card, and `.temp` set to the card's temperature (27, 125, -40, 125, -40 C for tt, ss_hot,
+   ss_cold, ff_hot, ff_cold).
+3. The clamp is `N1 vdd 0 en_n lois_clamp_fit`, with en_n low (armed).
+
+`model/example.sp` is such a deck with the `hbm` bench's network (`ngspice -b model/example.sp`
+from the project's root prints the peak). The 2 kV peak with each committed card (model;
+`tests/test_model_cards.py` runs the deck with each card; the cards from `make model-cards`):
+tt 2.056 V, ss_hot 2.388 V, ss_cold 2.094 V, ff_hot 2.108 V, ff_cold 1.825 V.
 
 The model has the circuit's nodes a, trig, b, s, g and dis, and the following elements:
 - R and Mcap's C-V;

@@ -428,3 +428,43 @@ and id_avg_a 2.5412 A at all three, peak_v 2.9588 V at 10n against 2.9589 V at 1
 (0.03 %). The deck keeps `.tran 10n 150n`: ngspice caps the step at a fiftieth of the run (3 ns)
 as well, and the solver's own control sets it below that (236 points at 10n, 316 at 1n, 1605 at
 0.1n). Each call of two runs took 8 to 10 s, most of it the call's set-up of the netlists.
+
+## 42. The top cell's first supply stacks had no TopVia2
+The first `layout/lois_clamp.tcl` dropped R's vdd end and fci's and the keeper's vss to their
+straps through stacks 1.7 um tall. Magic lays TopVia2 cuts (0.9 um) 0.5 um inside the via area,
+so 1.7 um holds none: `signoff run signoff/lois_clamp.toml --only drc,lvs` found R's vdd end on a
+net of its own ("port vdd lacks 1 rppd end"). The vss stacks were as empty, and LVS did not see
+it, because every vss tap also reaches the substrate and the extraction joins them there. Fix:
+every stack at least 2.2 um tall, and the cuts of each level counted in the GDS (at least one
+TopVia2 in each, three to nine in the vss stacks); the driver's vdd stack reaches over the g trunk
+and up the driver (y 73.5 to 84.8) for more cuts: 0.56 ohm from the pin to its bus at 125 C,
+printed by the script (about 15 mV at the 28 mA that charges g at the spike).
+
+## 43. fci's vdd plate reached through its tab: TopMetal1 beside the MIM
+fci's TopMetal1 plate (vdd) lies over its MIM but for a tab 1.64 um tall at its top left, too
+narrow for TopVia2. The first try painted TopMetal1 and TopVia2 over x 7 to 12.1 of the cell down
+its left side: MIM.e (TopMetal1 0.6 um from the MIM) and TM1.b failed at x 12.35, where the new
+TopMetal1 stood 0.5 um from the MIM and made a notch with the plate. Fix: the tab widened to the
+left, under the vdd strap (x 1.5 to 7.1, y 23.4 to 27.15 of the cell), with TopVia2 there.
+
+## 44. Via pads wider than the strips they land on
+A 0.6 um Metal2 pad round a Via2 on the keeper's 0.2 um trig and s strips stood past the strip's
+end by 0.06 um (M2.b, notch), and the pad of R's vss Via2 reached 0.05 um past the macro's edge,
+beside the 0.5 um Metal2 under it (M2.b). Fix: a landing on a leaf's strip gets no lower pad (the
+strip is the pad), and the Via2 on R's vss pad sits inside it.
+
+## 45. The macro's row read 3 % above the estimated clamp
+`hbm_top` on the extracted top cell read 2.1132 V at tt and `hbm` of signoff/lois.toml 2.0508 V. The
+wiring was not the cause: the same deck on the top cell's schematic view read 2.1148 V. The flat
+netlist takes the ESD path's metal (0.1046 ohm) only at its pins, so the trigger, and with it g,
+sits behind the drain strap, 1.29 A x 0.0524 ohm = 68 mV lower; in the layout, and in the
+estimated clamp, the driver takes vdd from the pin. Removing the straps from the deck read 1.981 V.
+The row keeps the straps at the pins (the pessimistic side, 0.64 V under 2.9 V). The comparison of
+the two views is made alike: `hbm_top_est` sets up the estimated clamp as `hbm_top` sets up the
+drawn one, and `make top-agree` records 2.1151 against 2.1132 V, 0.09 % (`doc/top_agree.md`).
+
+## 46. The first wire-load count took the BigFET's source for the net s
+`scripts/wire_loads.py` first summed each leaf's capacitance by port name: the BigFET's port s is
+its source (vss), so the net s read 45.5 fF in the top against 1,997 fF in the leaves. Fix: the
+leaves' ports are mapped onto the top's nets through the instance lines of
+spice/lois_clamp_drawn.spice (`tests/test_wire_loads.py` has a port that maps to another net).
