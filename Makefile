@@ -41,7 +41,12 @@ build/gds/lois_clamp.gds: $(LAYOUTS) layout/strap_res.tcl
 
 # --- extracted: LVS match, Magic's extraction, fingers merged -> build/merged/ --
 .PHONY: extracted
-extracted: $(MERGED) build/extracted/lois_clamp.spice
+extracted: extracted-leaves build/extracted/lois_clamp.spice
+
+# the five leaves alone (netlists, layout, merged extraction): what signoff/lois.toml simulates, and
+# what its planted faults rebuild
+.PHONY: extracted-leaves
+extracted-leaves: $(MERGED)
 
 build/merged/lois_%.spice: build/gds/lois_%.gds build/lois_%.spice signoff/lois_%.toml scripts/extract.tcl scripts/merge_fingers.py
 	tclsh scripts/extract.tcl $*

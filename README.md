@@ -65,8 +65,8 @@ carries this text (8 cores, an empty HOME); the worst corner is named.
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
 | `main_tt` | BigFET peak drain current >= 1.2 A under 2 kV HBM | 1.292 A | extracted | tt | `signoff run`, bench hbm |
-| `main` | the same at every corner | 1.292 A | extracted | ff_hot | `signoff run`, bench hbm |
-| `hbm_peak` | peak rail <= 3.3 V under 2 kV HBM | 2.379 V | extracted | ss_hot | `signoff run`, bench hbm |
+| `main` | the same at every corner | 1.292 A | extracted | ff_cold | `signoff run`, bench hbm |
+| `hbm_peak` | peak rail <= 3.3 V under 2 kV HBM | 2.378 V | extracted | ss_hot | `signoff run`, bench hbm |
 | `hbm_on` | on-time (g > 0.5 V) >= 500 ns | 915 ns | extracted | ff_hot | `signoff run`, bench hbm |
 | `step_release` | g below 0.1 V within 10 us of a 0.5 V step at 1.32 V | 0 us (g never reaches 0.1 V) | extracted | all | `signoff run`, bench step |
 | `leak_tt` | standby current <= 50 nA, tt, 1.2 V | 0.206 nA; 0.206 nA on the schematic | extracted; schematic | tt | `signoff run`; `signoff run signoff/lois_schematic.toml` |
@@ -75,46 +75,58 @@ carries this text (8 cores, an empty HOME); the worst corner is named.
 | `por_peak` | BigFET current <= 100 uA, 10 us ramp to 1.32 V | 1.08 uA | extracted | ff_hot | `signoff run`, bench por |
 | `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold, ff_hot | 1.11 uA | extracted | ff_hot | `signoff run`, bench por |
 | `latch_off` | trig <= 0.3 V over the ramp and 10 us after, 30 samples at tt, ss_cold, ff_hot | 0.0033 V | extracted | ff_hot | `signoff run`, bench por |
-| `model_agree` | model's HBM peak within 10 % of the transistors' | 0.53 % | model against extracted | ff_cold | `signoff run`, bench model |
-| `por_1us` (stretch) | BigFET current <= 1 mA, 1 us ramp, tt | 10.1 uA | extracted | tt | `signoff run`, bench por1us |
-| `model_3kv` (stretch) | model's 3 kV HBM peak <= 3.3 V, tt | 2.512 V | model | tt | `signoff run`, bench model |
+| `model_agree` | model's HBM peak within 10 % of the transistors' | 0.57 % | model against extracted | ff_cold | `signoff run`, bench model |
+| `por_1us` (stretch) | BigFET current <= 1 mA, 1 us ramp, tt | 10.2 uA | extracted | tt | `signoff run`, bench por1us |
+| `model_3kv` (stretch) | model's 3 kV HBM peak <= 3.3 V, tt | 2.508 V | model | tt | `signoff run`, bench model |
 
 The project's rows for the detector's rise-time discrimination and the rail's starting level
 (`signoff/lois.toml`, the same run, worst corner):
 
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
-| `por_fast` | BigFET current on a 1 us ramp to 1.32 V <= 100 uA, every corner | 12.3 uA | extracted | ss_cold | `signoff run`, bench por1us |
-| `por_fast_mc` | the same, 30 mismatch samples at ff_hot and ss_hot | 8.26 uA | extracted | ff_hot | `signoff run`, bench por1us |
-| `hbm_twice` | two 2 kV zaps 100 us apart: the second's peak <= 3.3 V | 2.614 V (the rail at 0.85 V before it) | extracted | ss_cold | `signoff run`, bench hbm2 |
-| `hbm_neg_rail` | -2 kV: the rail >= -3.3 V | -3.135 V | extracted | ss_hot | `signoff run`, bench hbmneg |
+| `por_fast` | BigFET current on a 1 us ramp to 1.32 V <= 100 uA, every corner | 12.4 uA | extracted | ss_cold | `signoff run`, bench por1us |
+| `por_fast_mc` | the same, 30 mismatch samples at ff_hot and ss_hot | 8.30 uA | extracted | ff_hot | `signoff run`, bench por1us |
+| `hbm_twice` | two 2 kV zaps 100 us apart: the second's peak <= 3.3 V | 2.618 V (the rail at 0.86 V before it) | extracted | ss_cold | `signoff run`, bench hbm2 |
+| `hbm_neg_rail` | -2 kV: the rail >= -3.3 V | -3.134 V | extracted | ss_hot | `signoff run`, bench hbmneg |
 | `hbm_neg_mcap` | -2 kV: Mcap's a - b within 1.5 V | 0.498 V | extracted | ss_hot | `signoff run`, bench hbmneg |
 | `step_nofire` | g <= 0.25 V through the powered step | 8.2 mV | extracted | ss_hot | `signoff run`, bench step |
-| `hbm_margin` | the 2 kV peak <= 2.9 V, every corner | 2.379 V | extracted | ss_hot | `signoff run`, bench hbm |
+| `hbm_margin` | the 2 kV peak <= 2.9 V, every corner | 2.378 V | extracted | ss_hot | `signoff run`, bench hbm |
 | `por_g` | g <= 80 mV on the 10 us ramp at ff_hot | 0.053 V | extracted | ff_hot | `signoff run`, bench por |
 
 Start-up: the feedback latch (INV_A, INV_FB and Mcap) is the only self-biased block, and LOIS has
 no feedback amplifier, so no stability row applies. Its start-up is shown by `latch_off` and
 `por_peak_mc` above: from 0 V on a 10 us ramp, 90 mismatch samples, the latch resolves off.
 
-The extracted view against the schematic, bench hbm, no mismatch: 2.052 V against 2.053 V at tt
+The extracted view against the schematic, bench hbm, no mismatch: 2.0508 V against 2.0504 V at tt
 (`signoff sim signoff/lois.toml hbm --corner tt --samples 0`, with and without `--schematic`). The
-merged extraction read 0.09 % above signoff's per-finger one at tt (2.0520 against 2.0502 V,
-`doc/design-notes.md`, note 39).
+merged extraction read 0.09 % above signoff's per-finger one at tt before the top cell was drawn
+(2.0520 against 2.0502 V, `doc/design-notes.md`, note 39).
+
+The drawn macro (`signoff run signoff/lois_clamp.toml`, SIGNOFF PASS in the same run): the 2 kV
+peak at tt on the top cell's flat extraction (every leaf one device a finger, the wires between
+them extracted, the ESD path's metal at its pins) is 2.113 V against 3.3 V and the 2.9 V margin
+(rows `hbm_top`, `hbm_top_margin`), and its area 13,989 um2 against 14,000 (`macro_area`). The
+flat netlist cannot take g's route in series, so that row leaves it out, and its straps at the
+pins put the trigger behind the drain strap (68 mV lower on g's supply than in the layout, design
+note 45): it reads 3 % above `hbm`. The estimated clamp set up the same way (`hbm_top_est`) reads
+2.1151 V against the extracted macro's 2.1132 V, 0.09 % apart (`make top-agree`,
+`doc/top_agree.md`, extracted against estimated).
 
 The project's other rows (`signoff/lois.toml`, all on the extracted leaves, worst corner): HBM under
-mismatch, 30 samples at each of the five corners (`hbm_mc`, 2.382 V); the rail after the clamp lets
-go (`hbm_after`, 0.86 V at ss_cold, limit 1.32 V); one pulse (`hbm_pulses`); Mcap under the zap
-(`mcap_esd`, 0.51 V); the turn-on budget on the rail (`turn_on_rail`, 2.373 V at ss_hot, budget
-2.5 V); HBM with en_n open and with en_n driven by an inverter on the zapped rail (2.379 V, 915 ns);
+mismatch, 30 samples at each of the five corners (`hbm_mc`, 2.381 V); the rail after the clamp lets
+go (`hbm_after`, 0.87 V at ss_cold, limit 1.32 V); one pulse (`hbm_pulses`); Mcap under the zap
+(`mcap_esd`, 0.51 V); the turn-on budget on the rail (`turn_on_rail`, 2.372 V at ss_hot, budget
+2.5 V); HBM with en_n open and with en_n driven by an inverter on the zapped rail (2.378 V, 915 ns);
 the latch forced on, timing out (`latch_timeout`, 2.30 us); the armed clamp firing on a 5 ns
 power-up (`pup_fires`, 40 mA) and en_n stopping it (`enpup_off`, 0.33 uA at ff_hot); en_n's current
 when driven high (`en_high`, 9.0 uA at ss_hot); the model's spike and plateau (`model_spike`,
-1.4 %; `model_plateau`, 0.5 %). Two budgets are out of reach after three recorded attempts each
+1.6 %; `model_plateau`, 0.57 %). Two budgets are out of reach after three recorded attempts each
 on this circuit and stand in `signoff/pending` with their best figures: `hbm_hold` (0.917 us at
-ff_hot) and `turn_on_track` (-1.03 V at ss_hot; best attempt -0.95 V).
+ff_hot) and `turn_on_track` (-1.02 V at ss_hot; best attempt -0.95 V).
 
-Records beyond CI, all on the extracted leaves:
+Records beyond CI, all on the extracted leaves. The first three were made on commit 1010e21,
+before the top cell replaced the estimated wire loads (g 0.2 pF, now 13.7 fF) and g's estimated
+route (1.671 ohm, now 1.054 ohm drawn); they have not been rerun since:
 - `doc/por_sweep.md` (`make por-sweep`): the power-on ramp from 100 us down to 100 ns at every
   corner and on until each corner passes 100 uA. **Fastest safe rise time: 100 ns at every
   corner** (tt, ss_hot, ss_cold, ff_hot and ff_cold each pass 100 uA only at 50 ns); at 1 us the
@@ -125,7 +137,11 @@ Records beyond CI, all on the extracted leaves:
   powered at 1.2 V reaches 2.785 V at ss_hot.
 - `doc/hbm_kv.md` (`make hbm-kv`): 0.5, 2, 3 and 4 kV at all five corners: 2.939 V worst at 3 kV,
   3.484 V at 4 kV at ss_hot, over 3.3 V.
-- `doc/crossings.md` (corners outside the lock: no new miss), `doc/tstep.md` (time steps).
+- `doc/crossings.md` (corners outside the lock: no new miss), `doc/tstep.md` (time steps), made on
+  the same earlier circuit.
+- `doc/tlp.md` (`make tlp`, on this commit's clamp): the TLP curve at every corner, on-resistance
+  0.64 to 0.88 ohm, the rail at 1.33 A 2.403 V at worst (ss_hot); MOS channel only.
+- `doc/top_agree.md` (`make top-agree`): the drawn macro against the estimated clamp, 0.09 %.
 
 ![2 kV HBM: rail and BigFET gate at tt and ss_hot, the first 20 ns and the whole run](doc/plots/hbm_waves.png)
 
@@ -141,15 +157,15 @@ C-V with CT, the slope detector (CS, RS, MS), RG and MGN, the BigFET's current, 
 capacitances, and the straps and g's route. The command bench `model` of `signoff/lois.toml`
 (`model/run.py`) runs the block benches `benches/model_*.sp` on the extracted leaves at the
 corner, fits every parameter (`model/fit.py`, tested in `tests/test_model_fit.py`), and runs the
-model's and the transistors' 2 kV zap: 0.08 to 0.53 % apart over the five corners, the spike
-1.4 % and the plateau 0.5 % worst (model against the extracted leaves, the run of the results
+model's and the transistors' 2 kV zap: 0.11 to 0.57 % apart over the five corners, the spike
+1.6 % and the plateau 0.57 % worst (model against the extracted leaves, the run of the results
 table). It also runs two zaps 100 us apart on both: the second zap's peak on the model against
 the transistors is printed at every corner (`hbm2_model_peak2_v`, `hbm2_transistor_peak2_v`).
 `make records` sweeps HBM from 0.5 to 4 kV and power-on from 1 us to 1 ms on the model beside the
-transistor points (`doc/records.md`, which names its runs: at 1 and 10 us the model reads 1.00 to
-1.16 times the transistors' current). Its fitted cards for the five corners are committed in
-`model/cards/` (generated by the model bench, 6 significant digits; a `[[rebuilt]]` entry in `signoff/lois.toml` holds them to the fit, so
-a leaf change that moves the fit fails until `make model-cards` renews them and they are copied
+transistor points (`doc/records.md`, which names its runs, on commit 1010e21's circuit: at 1 and
+10 us the model reads 1.00 to 1.16 times the transistors' current). Its fitted cards for the five corners are committed in
+`model/cards/` (generated by the model bench, 6 significant digits; a `[[rebuilt]]` entry in
+`signoff/lois.toml` holds them to the fit, so a leaf change that moves the fit fails until `make model-cards` renews them and they are copied
 there). `model/example.sp` runs a 2 kV zap on one card with no fit (`tests/test_model_cards.py`
 runs it with each card). The datasheet is `doc/datasheet.md`.
 

@@ -10,12 +10,14 @@ small resistor, about 35 ns) fires the clamp on a zap's edge from any starting l
 and stays off on a power-up of 100 ns or slower and on the specification's powered step.
 
 - Supply rail: 1.08 to 1.32 V; junction temperature -40 to 125 C.
-- 2 kV HBM into the unpowered rail: peak rail 2.38 V; the BigFET carries 1.29 A.
-- 2 kV HBM onto a charged or powered rail: a second zap 100 us after the first 2.61 V; onto a rail
-  left at 0.3 to 0.95 V, 2.78 V at worst; onto the rail powered at 1.2 V, 2.79 V.
+- 2 kV HBM into the unpowered rail: peak rail 2.38 V; the BigFET carries 1.29 A. On the whole
+  drawn macro, extracted, at tt: 2.11 V.
+- 2 kV HBM onto a charged or powered rail: a second zap 100 us after the first 2.62 V; onto a rail
+  left at 0.3 to 0.95 V, 2.78 V at worst; onto the rail powered at 1.2 V, 2.79 V (these two from
+  the records of commit 1010e21's circuit).
 - -2 kV HBM: the rail at -3.13 V at worst.
 - Standby current: 0.21 nA (27 C, 1.2 V, typical), 401 nA (125 C, 1.32 V, fast).
-- Power-on: 1.1 uA peak on a 10 us ramp, 12.3 uA on a 1 us ramp. **Fastest safe rise time
+- Power-on: 1.1 uA peak on a 10 us ramp, 12.4 uA on a 1 us ramp. **Fastest safe rise time
   100 ns at every corner.**
 - The powered step (0.5 V in 10 ns on 1.32 V) leaves g at 8 mV: no fire.
 - Area: the macro `lois_clamp` is 103.7 x 134.9 um, 13,989 um2 (the four core cells 4,988 um2,
@@ -59,7 +61,7 @@ resistors (rhigh, which falls with temperature) to vss: row `en_high`, 9.0 uA wo
 
 Tied to vdd, en_n is misused. The armed clamp fires on a fast power-up (bench `enpuptied`,
 printed only). en_n open (0.3 pF to each rail), or driven by an inverter on the zapped rail, does
-not disable the clamp during a zap: rows `hbmopen_peak` and `hbminv_peak`, both 2.379 V at
+not disable the clamp during a zap: rows `hbmopen_peak` and `hbminv_peak`, both 2.378 V at
 ss_hot, with on-times of 915 ns (extracted, signoff run).
 
 ## Behaviour
@@ -71,8 +73,9 @@ ss_hot, with on-times of 915 ns (extracted, signoff run).
   has collapsed: 915 ns at ff_hot, 1.81 us at ss_cold and 1.52 us at tt (extracted, signoff run,
   bench hbm).
 - **Second zap and charged rail.** Two 2 kV zaps 100 us apart: the first leaves the rail at up to
-  0.85 V (ss_cold, where nothing drains it), and the second reaches 2.614 V (row `hbm_twice`,
-  extracted, signoff run). `make hbm-pre` (`doc/hbm_pre.md`, extracted) zaps a rail left floating
+  0.86 V (ss_cold, where nothing drains it), and the second reaches 2.618 V (row `hbm_twice`,
+  extracted, signoff run). `make hbm-pre` (`doc/hbm_pre.md`, extracted, recorded on commit 1010e21's circuit, before
+  the top cell's wire loads) zaps a rail left floating
   at 0.3, 0.6 and 0.95 V and a rail held through 10 ohm:
   - **Arming level: 0.95 V or higher.** Every floating precharge tried stays under 3.3 V at every
     corner, 2.784 V at worst (from 0.95 V at ss_hot).
@@ -81,7 +84,7 @@ ss_hot, with on-times of 915 ns (extracted, signoff run).
   - A clamp that fires on a powered rail draws the supply for the time-out: a latch forced on with
     the rail powered through 10 ohm times out in 2.30 us at worst (row `latch_timeout`).
 - **Negative zap.** At -2 kV the BigFET's drain junction and its channel in reverse carry the
-  zap; MGN holds g near vss so that the channel conducts. The rail reaches -3.135 V at ss_hot
+  zap; MGN holds g near vss so that the channel conducts. The rail reaches -3.134 V at ss_hot
   (row `hbm_neg_rail`, limit -3.3 V), and Mcap holds 0.50 V (row `hbm_neg_mcap`).
 - **Powered step: no fire.** A 0.5 V, 10 ns step on a rail at 1.32 V (0.05 V/ns) lifts the slope
   detector's node a fraction of MS's threshold: g reaches 8.2 mV at worst (row `step_nofire`,
@@ -89,11 +92,11 @@ ss_hot, with on-times of 915 ns (extracted, signoff run).
 - **Power-up from 0 V.** INV_FB holds b at the rail; b carries no capacitor of its own and follows
   the ramp, and Mcap drags a along, so the loop settles off.
   - Peak BigFET current on a 10 us ramp: 1.08 uA at ff_hot; over 30 mismatch samples the worst
-    is 1.11 uA, and trig stays at or below 3.3 mV. On a 1 us ramp: 12.3 uA at worst (ss_cold;
-    row `por_fast`), 8.26 uA worst of 30 samples at ff_hot (row `por_fast_mc`).
+    is 1.11 uA, and trig stays at or below 3.3 mV. On a 1 us ramp: 12.4 uA at worst (ss_cold;
+    row `por_fast`), 8.30 uA worst of 30 samples at ff_hot (row `por_fast_mc`).
   - **Fastest safe rise time: 100 ns at every corner** (tt, ss_hot, ss_cold, ff_hot, ff_cold),
     the shortest ramp of the sweep at which the BigFET stays at or below 100 uA, every slower ramp
-    too; at 50 ns every corner passes 100 uA. Source: `make por-sweep` (`doc/por_sweep.md`,
+    too; at 50 ns every corner passes 100 uA. Source: `make por-sweep` (commit 1010e21's circuit, `doc/por_sweep.md`,
     extracted), from 100 us down to 100 ns at every corner and on until each corner passes.
   - A faster power-up is safe with the en_n rule above.
 
@@ -104,8 +107,8 @@ All figures are at the worst corner. The limits are in `signoff/lois.limits.toml
 | row | limit | figure | view | where | run |
 |---|---|---|---|---|---|
 | `main_tt` | BigFET peak current under 2 kV HBM at least 1.2 A | 1.292 A | extracted | tt | signoff run, bench hbm |
-| `main` | the same at every corner | 1.292 A | extracted | ff_hot | signoff run, bench hbm |
-| `hbm_peak` | peak rail under 2 kV HBM at most 3.3 V | 2.379 V | extracted | ss_hot | signoff run, bench hbm |
+| `main` | the same at every corner | 1.292 A | extracted | ff_cold | signoff run, bench hbm |
+| `hbm_peak` | peak rail under 2 kV HBM at most 3.3 V | 2.378 V | extracted | ss_hot | signoff run, bench hbm |
 | `hbm_on` | on-time (g above 0.5 V) at least 500 ns | 915 ns | extracted | ff_hot | signoff run, bench hbm |
 | `step_release` | g below 0.1 V within 10 us of a 0.5 V step at 1.32 V | 0 us | extracted | every corner | signoff run, bench step |
 | `leak_tt` | standby current at most 50 nA (1.2 V, 27 C, tt) | 0.206 nA extracted; 0.206 nA schematic | extracted; schematic | tt | signoff run; `signoff run signoff/lois_schematic.toml` |
@@ -114,27 +117,31 @@ All figures are at the worst corner. The limits are in `signoff/lois.limits.toml
 | `por_peak` | BigFET current on a 10 us ramp to 1.32 V at most 100 uA | 1.08 uA | extracted | ff_hot | signoff run, bench por |
 | `por_peak_mc` | the same, 30 mismatch samples at tt, ss_cold and ff_hot | 1.11 uA | extracted | ff_hot | signoff run, bench por |
 | `latch_off` | trig at most 0.3 V over the ramp and 10 us after, 30 samples | 0.0033 V | extracted | ff_hot | signoff run, bench por |
-| `model_agree` | the model's 2 kV peak within 10 % of the transistors' | 0.53 % | model against extracted | ff_cold | signoff run, bench model |
-| `por_1us` (stretch) | BigFET current on a 1 us ramp at most 1 mA, tt | 10.1 uA | extracted | tt | signoff run, bench por1us |
-| `model_3kv` (stretch) | 3 kV HBM peak at most 3.3 V, tt, on the model | 2.512 V | model | tt | signoff run, bench model |
+| `model_agree` | the model's 2 kV peak within 10 % of the transistors' | 0.57 % | model against extracted | ff_cold | signoff run, bench model |
+| `por_1us` (stretch) | BigFET current on a 1 us ramp at most 1 mA, tt | 10.2 uA | extracted | tt | signoff run, bench por1us |
+| `model_3kv` (stretch) | 3 kV HBM peak at most 3.3 V, tt, on the model | 2.508 V | model | tt | signoff run, bench model |
 
 The project also sets rows of its own in `signoff/lois.toml` (extracted, signoff run, worst
 corner):
-- HBM under 30 mismatch samples at every corner: 2.382 V; the 2 kV peak at most 2.9 V at every
-  corner (`hbm_margin`): 2.379 V.
-- The 1 us ramp at every corner (`por_fast`): 12.3 uA; 30 samples at ff_hot and ss_hot: 8.26 uA.
-- Two zaps 100 us apart (`hbm_twice`): 2.614 V; -2 kV (`hbm_neg_rail`): -3.135 V; Mcap then
+- HBM under 30 mismatch samples at every corner: 2.381 V; the 2 kV peak at most 2.9 V at every
+  corner (`hbm_margin`): 2.378 V.
+- The 1 us ramp at every corner (`por_fast`): 12.4 uA; 30 samples at ff_hot and ss_hot: 8.30 uA.
+- Two zaps 100 us apart (`hbm_twice`): 2.618 V; -2 kV (`hbm_neg_rail`): -3.134 V; Mcap then
   (`hbm_neg_mcap`): 0.50 V.
 - The powered step (`step_nofire`): g at 8.2 mV against 0.25 V.
 - g on the 10 us ramp at ff_hot (`por_g`): 0.053 V against 0.08 V.
 - The rail after release: 0.86 V against 1.32 V. Mcap's oxide under a zap: 0.51 V.
 - The turn-on rail: 2.373 V against 2.5 V.
-- The model's spike: 1.4 %. The model's plateau: 0.5 %.
+- The model's spike: 1.6 %. The model's plateau: 0.57 %.
+- The whole drawn macro (`signoff run signoff/lois_clamp.toml`, its own rows): the 2 kV peak at tt
+  on its flat extraction, 2.113 V against 3.3 V and 2.9 V (`hbm_top`, `hbm_top_margin`), with the
+  ESD path's metal at the pins and g's route left out (design note 45); the area 13,989 um2
+  against 14,000 (`macro_area`).
 
 Two architecture budgets are out of reach after three recorded attempts each on this circuit.
 They are printed as unmet in `signoff/pending`:
 - hold 0.917 us against 1.0 us;
-- g tracking the rail at -1.03 V against -0.3 V (best attempt -0.95 V).
+- g tracking the rail at -1.02 V against -0.3 V (best attempt -0.95 V).
 
 The specification's limits that these budgets serve are met.
 
@@ -146,7 +153,9 @@ second breakdown, no self-heating and no oxide or junction failure. A peak rail 
 shows that the BigFET's channel carries the zap at that voltage. It does not show that any device
 survives the energy. That needs silicon (TLP, HBM testing) or a failure model outside this kit.
 
-HBM from 0.5 to 4 kV (`make records`; `doc/records.md`, `doc/hbm_kv.md`):
+HBM from 0.5 to 4 kV (`make records`; `doc/records.md`, `doc/hbm_kv.md`; recorded on commit
+1010e21's circuit, with the estimated g route of 0.2 pF and 1.671 ohm that the top cell has since
+replaced by 13.7 fF and 1.054 ohm; not rerun):
 
 ![HBM peak against kV, model and transistors](plots/hbm_kv.png)
 
@@ -165,7 +174,7 @@ The rail and the BigFET's gate under 2 kV at tt and at the worst corner, ss_hot 
 The peak has two parts:
 - a turn-on spike near 2 ns;
 - a plateau at 10 ns, with g on the rail and the BigFET a diode carrying 1.29 A, which is highest
-  at the hot corners (2.379 V at ss_hot).
+  at the hot corners (2.378 V at ss_hot).
 
 ## Power-on current against rise time
 
@@ -275,10 +284,10 @@ The model has the circuit's nodes a, trig, b, s, g and dis, and the following el
 Every parameter is fitted at the corner by `model/fit.py`, from the block benches
 `benches/model_*.sp` on the extracted leaves.
 
-The model agrees with the transistors on the 2 kV peak within 0.08 to 0.53 % over the five corners
+The model agrees with the transistors on the 2 kV peak within 0.11 to 0.57 % over the five corners
 (row `model_agree`, signoff run). On two zaps 100 us apart, the model's second peak against the
-transistors' (printed by the command bench `model`, signoff run): tt 2.058 / 2.052 V, ss_hot
-2.389 / 2.379 V, ss_cold 2.533 / 2.614 V, ff_hot 2.110 / 2.101 V, ff_cold 1.872 / 1.912 V.
+transistors' (printed by the command bench `model`, signoff run): tt 2.057 / 2.051 V, ss_hot
+2.387 / 2.378 V, ss_cold 2.537 / 2.618 V, ff_hot 2.107 / 2.100 V, ff_cold 1.872 / 1.911 V.
 
 It has no snapback, no self-heating and no leakage from gate tunnelling. Use it for
 system-level HBM and power-on studies, not for standby leakage.
