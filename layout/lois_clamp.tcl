@@ -8,7 +8,7 @@
 #   y   0    .. 72.08   lois_bigfet: drain spine (vdd) on the left, source spine (vss) on the right,
 #                       the gate bus's Metal2 column under the drain spine
 #   y  72.6  .. 86.93   lois_drv, mirrored, so that its g trunk (Metal2, 4 um) stands on the gate
-#                       column: g's route is 1.7 um of Metal2 (R34, R16)
+#                       column: g's route is the trunk and a 1.49 um Metal2 bridge (R34, R16)
 #   y  87.63 .. 115.58  lois_fci on the left, lois_rc turned 90 degrees on the right (87.63 .. 119.79)
 #   y 116.28 .. 134.9   lois_keep over lois_fci, its s port straight over lois_fci's s stack
 # Supplies: vdd and vss are TopMetal2 over the BigFET's drain and source spines (the pins, where
@@ -24,7 +24,8 @@
 #   - g's route: the driver's trunk from its g bus to the cell's edge, the bridge, and the gate
 #     column fed at its top end instead of its middle, with the rest of the BigFET's gate bus
 #     (budget 2 ohm);
-#   - the core's supply straps from the pins to the driver's vdd and vss buses.
+#   - the driver's vdd feed: the TopMetal2 strap from the vdd pin and the via stack down to its
+#     bus (the driver's gate current flows there; the other leaves draw microamps).
 
 source layout/strap_res.tcl
 
@@ -117,7 +118,9 @@ proc at_keep {x y} { global xK yK; return [list [expr {$xK + $x}] [expr {$yK + $
 
 # ---- supplies -------------------------------------------------------------------------------
 # The BigFET's spines (TopMetal1 and TopMetal2, 7.9 um wide, y 0.27 .. 71.81 here) carry the ESD
-# current; the pins lie on them. Above, TopMetal2 straps of the same width run up the edges.
+# current; the pins lie on them. Above, TopMetal2 straps of the same width run up the edges: they
+# carry the core's current only (tens of mA at most, the driver's), so the spines' width is ample
+# and keeps them inside the macro's outline.
 set spineD {0 0.27 7.9 71.81}
 set spineS {95.0 0.27 102.9 71.81}
 r metal7 0 0.27 7.9 [expr {$H - 0.3}]

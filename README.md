@@ -102,6 +102,14 @@ The extracted view against the schematic, bench hbm, no mismatch: 2.0508 V again
 merged extraction read 0.09 % above signoff's per-finger one at tt before the top cell was drawn
 (2.0520 against 2.0502 V, `doc/design-notes.md`, note 39).
 
+The drawn macro's own rows (`signoff/lois_clamp.toml`, the same run):
+
+| row | limit | figure | view | corner | run |
+|---|---|---|---|---|---|
+| `hbm_top` | peak rail <= 3.3 V under 2 kV HBM, the whole macro | 2.113 V | extracted top cell (flat), ESD path's metal at the pins, g's route left out | tt | `signoff run signoff/lois_clamp.toml`, bench hbm_top |
+| `hbm_top_margin` | the same <= 2.9 V | 2.113 V | the same | tt | the same |
+| `macro_area` | <= 14,000 um2 | 13,989 um2 | layout | | the same (lois_clamp.area_um2) |
+
 The drawn macro (`signoff run signoff/lois_clamp.toml`, SIGNOFF PASS in the same run): the 2 kV
 peak at tt on the top cell's flat extraction (every leaf one device a finger, the wires between
 them extracted, the ESD path's metal at its pins) is 2.113 V against 3.3 V and the 2.9 V margin
