@@ -11,7 +11,9 @@ printed as `name = number` lines. Any problem (missing file or column, unparsed 
 exit, never a zero figure.
 
 Mode:
-  hbm   columns time, rail, gate. The zap starts at t = 0.
+  hbm   columns time, rail, gate. The zap starts at t = 0, or at --start when the rail has
+        been powered up first (hbmpwr): the samples before it are left out and every time
+        is counted from it.
         on_ns: length of the first interval with gate >= --level. It is the
           first pulse only: a re-fire does not lengthen the protection of the
           zap, it is a separate event counted in `pulses`.
@@ -117,6 +119,10 @@ def on_intervals(t, y, level):
 def mode_hbm(args):
     w = read_table(args.path, ["time", "rail", "gate"])
     t, rail, g = w["time"], w["rail"], w["gate"]
+    if args.start:
+        t, rail = from_time(t, rail, args.start)
+        g = from_time(w["time"], g, args.start)[1]
+        t = [x - args.start for x in t]
     try:
         spans = on_intervals(t, g, args.level)
     except WaveError:
@@ -135,6 +141,8 @@ def parse_args(argv):
     sub = p.add_subparsers(dest="mode", required=True)
     hbm = sub.add_parser("hbm", help="on-time and rail after an HBM zap")
     hbm.add_argument("--level", type=spice_number, default=0.5)
+    hbm.add_argument("--start", type=spice_number, default=0.0,
+                     help="the zap's start (default 0): earlier samples are left out")
     for s in sub.choices.values():
         s.add_argument("--file", help="table to read (default $SIGNOFF_DIR/MODE.dat)")
     args = p.parse_args(argv)

@@ -142,6 +142,29 @@ def test_hbm_level_option(tmp_path):
     assert close(f["on_ns"], 100.5, 1e-3)
 
 
+def test_hbm_start_leaves_out_the_power_up(tmp_path):
+    # a power-up pulse of the gate at 1 .. 2 us, then the zap's table of hbm_rows shifted to
+    # start at 40 us: from --start 40u the power-up is left out, times count from 40 us
+    zap = [[40e-6 + t, rail, g] for t, rail, g in hbm_rows(100, 150)[1:]]
+    rows = [[0.0, 0.0, 0.0], [1e-6, 1.0, 1.0], [2e-6, 1.0, 0.0], [39e-6, 9.0, 0.0]] + zap
+    p = table(tmp_path / "h.dat", ["time", "rail", "gate"], rows)
+    f = hbm(p, "--start", "40u")
+    assert close(f["on_ns"], 100, 1e-3)
+    assert close(f["release_us"], 110e-3, 1e-6)
+    assert f["pulses"] == 2
+    assert close(f["peak_after_v"], 1.6, 1e-9)
+    # without --start the power-up is the first interval, and the 9 V before the zap is after it
+    f = hbm(p)
+    assert f["pulses"] == 3
+    assert close(f["peak_after_v"], 9.0, 1e-9)
+
+
+def test_hbm_start_outside_the_run_fails(tmp_path):
+    fails("hbm", "--start", "2m", "--file",
+          table(tmp_path / "h.dat", ["time", "rail", "gate"], hbm_rows(100, 150)),
+          words=("outside the run",))
+
+
 def test_hbm_columns_found_by_name(tmp_path):
     rows = [[t, g, rail] for t, rail, g in hbm_rows(100, 150)]
     f = hbm(table(tmp_path / "h.dat", ["time", "gate", "rail"], rows))
