@@ -1,6 +1,6 @@
 #!/bin/bash
 # Writes doc/attempts/ROW_{1,2,3}.txt: the three recorded attempts at a row that stays out of reach.
-#   scripts/attempts.sh hbm_hold | turn_on_track | glitch
+#   scripts/attempts.sh hbm_hold | turn_on_track | glitch [N ...]
 # Each attempt changes sizes in a copy of the project's netlists (a clone of HEAD, `make netlists`,
 # then sed on build/*.spice) and runs the row's bench at the corner where the row is missed, with no
 # mismatch, on the schematic view (--schematic: the drawn leaves' schematics). Run from the
@@ -8,7 +8,8 @@
 # glitch (the rows glitch_sag, glitch_sag_tall and glitch_after) changes the circuit, not sizes:
 # attempt N puts doc/attempts/glitch_N.spice, a hand-written lois_trigger, in place of the one in
 # spice/lois_clamp.spice, and runs the glitch bench at both heights and the powered zap (hbmpwr)
-# at every corner, on the schematic view; it writes doc/attempts/glitch_N.txt.
+# at every corner, on the schematic view; it writes doc/attempts/glitch_N.txt (every attempt, or
+# those named after the row).
 set -eu
 row=${1:?usage: attempts.sh ROW}
 root=$(pwd)
@@ -102,9 +103,13 @@ case $row in
       lois_fci.spice 's/^XMNF b trig vss vss sg13_hv_nmos w=10e-6/XMNF b trig vss vss sg13_hv_nmos w=30e-6/' '^XMNF ' & pids+=($!)
     ;;
   glitch)
-    attempt_circuit 1 "b split from the latch node bm; m, the rail's memory; MRB lifts b while the rail stands under m + |Vtp|" & pids+=($!)
-    attempt_circuit 2 "as 1, with b's pull-downs (MS, MNB) through MXB, gated by the comparator x, and MRB 20 um" & pids+=($!)
-    attempt_circuit 3 "b's pull-downs stopped at m + |Vtp| by a PMOS (gate m) on a powered rail, through MSER (gate not m) on an unpowered one" & pids+=($!)
+    want=" ${*:2} "
+    [ "$want" = "  " ] && want=" 1 2 3 4 "
+    pick() { case $want in *" $1 "*) return 0 ;; esac; return 1; }
+    pick 1 && { attempt_circuit 1 "b split from the latch node bm; m, the rail's memory; MRB lifts b while the rail stands under m + |Vtp|" & pids+=($!); }
+    pick 2 && { attempt_circuit 2 "as 1, with b's pull-downs (MS, MNB) through MXB, gated by the comparator x, and MRB 20 um" & pids+=($!); }
+    pick 3 && { attempt_circuit 3 "b's pull-downs stopped at m + |Vtp| by a PMOS (gate m) on a powered rail, through MSER (gate not m) on an unpowered one" & pids+=($!); }
+    pick 4 && { attempt_circuit 4 "as 1, with the slope detector's MS on b cut to 30 um, MRB 20 um and a 20 um MR on g: a slow pull on b for a glitch, a fast one for a zap" & pids+=($!); }
     ;;
 esac
 fail=0
