@@ -9,6 +9,7 @@
 # extracted. A run that prints no figures is written down as failed and makes the target fail.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source scripts/record_tables.tcl
 set corners {tt ss_hot ss_cold ff_hot ff_cold}
 set cases {0v3 0v6 0v95 pwr vdd}
 set floating {0v3 0.3 0v6 0.6 0v95 0.95}
@@ -47,7 +48,7 @@ foreach c $corners {
     foreach k $cases {
         if {![have $c $k]} {
             lappend cells "run failed"
-            lappend csv [join [list $c $k failed failed] ,]
+            lappend csv [list $c $k failed failed]
             set failed 1
             continue
         }
@@ -55,9 +56,9 @@ foreach c $corners {
         set cell [format "%.3f V from %.2f V" $peak $pre]
         if {$peak > $limit} { set cell "**$cell**" }
         lappend cells $cell
-        lappend csv [join [list $c $k $pre $peak] ,]
+        lappend csv [list $c $k $pre $peak]
     }
-    lappend rows "| $c | [join $cells { | }] |"
+    lappend rows [concat [list $c] $cells]
 }
 # the arming level: the highest floating precharge at or under the limit at every corner, every
 # lower one too
@@ -108,16 +109,13 @@ if {$worst_pwr ne ""} {
                  [lindex $worst_pwr 1] [lindex $worst_pwr 0]]
 }
 puts $f ""
-puts $f "| corner | floating 0.3 V | floating 0.6 V | floating 0.95 V | held at 1.2 V | held at the corner's vdd |"
-puts $f "|---|---|---|---|---|---|"
-foreach r $rows { puts $f $r }
+record_tables::md_table $f {corner {floating 0.3 V} {floating 0.6 V} {floating 0.95 V} {held at 1.2 V}
+    {held at the corner's vdd}} "" $rows
 close $f
 file mkdir doc/records
-set f [open doc/records/hbmpre_transistors.csv w]
-puts $f "# $gen. signoff sim signoff/lois.toml hbmpre --corner CORNER --samples 0, extracted leaves"
-puts $f "corner,case,pre_v,peak_v"
-foreach r $csv { puts $f $r }
-close $f
+record_tables::csv_write doc/records/hbmpre_transistors.csv \
+    "$gen. signoff sim signoff/lois.toml hbmpre --corner CORNER --samples 0, extracted leaves" \
+    {corner case pre_v peak_v} $csv
 puts "hbm_pre.tcl: wrote doc/hbm_pre.md and doc/records/hbmpre_transistors.csv"
 puts "hbm_pre.tcl: arming level: $arm_text"
 if {$failed} { puts stderr "hbm_pre.tcl: a run gave no figures"; exit 1 }

@@ -13,6 +13,7 @@
 #      written down and makes the target fail; its sweep is still recorded, marked as such.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source scripts/record_tables.tcl
 
 set corners {tt ss_hot ss_cold ff_hot ff_cold}
 set kvs {0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0}
@@ -27,20 +28,8 @@ proc fail_now {msg} { puts stderr "records.tcl: $msg"; exit 1 }
 # ---- transistor points (CSV with a comment line on top) -----------------------------
 proc read_csv {path} {
     if {![file exists $path]} { fail_now "$path is missing: run make hbm-kv and make por-sweep" }
-    set f [open $path]; set text [read $f]; close $f
-    set header {}; set rows {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set cells [split $line ,]
-        if {$header eq ""} { set header $cells; continue }
-        if {[llength $cells] != [llength $header]} { fail_now "$path: a row of [llength $cells] cells: $line" }
-        set row {}
-        foreach k $header v $cells { dict set row $k $v }
-        lappend rows $row
-    }
-    if {![llength $rows]} { fail_now "$path: no rows" }
-    return $rows
+    if {[catch {record_tables::csv_read $path} table]} { fail_now $table }
+    return [dict get $table rows]
 }
 set hbm_tr [read_csv doc/records/hbm_transistors.csv]
 set por_tr [read_csv doc/records/por_transistors.csv]
@@ -105,25 +94,25 @@ foreach c $corners {
         set figs [run_model $c model_zap hbm_kv $kv]
         if {![dict exists $figs peak_v]} {
             lappend failures "model zap at $c, $kv kV: no figures"
-            lappend hbm_md "| $c | $kv | run failed | | | |"
+            lappend hbm_md [list $c $kv "run failed" "" "" ""]
             continue
         }
         set pk [dict get $figs peak_v]
         set tr [tr_point $hbm_tr kv $kv $c peak_v]
         set diff ""
         if {$tr ne ""} { set diff [format "%+.1f %%" [expr {100.0 * ($pk - $tr) / $tr}]] }
-        lappend hbm_rows [format "%s,%s,%.4f,%.4f,%.1f,%s" $c $kv $pk [dict get $figs clamp_a] \
-                              [dict get $figs on_ns] $tr]
-        lappend hbm_md [format "| %s | %s | %.3f V%s | %s | %s | %.0f ns |" $c $kv $pk \
-                            [expr {$pk > 3.3 ? " **over 3.3 V**" : ""}] \
-                            [expr {$tr eq "" ? "" : [format "%.3f V" $tr]}] $diff [dict get $figs on_ns]]
+        lappend hbm_rows [list $c $kv [format %.4f $pk] [format %.4f [dict get $figs clamp_a]] \
+                              [format %.1f [dict get $figs on_ns]] $tr]
+        lappend hbm_md [list $c $kv [format "%.3f V%s" $pk [expr {$pk > 3.3 ? " **over 3.3 V**" : ""}]] \
+                            [expr {$tr eq "" ? "" : [format "%.3f V" $tr]}] $diff \
+                            [format "%.0f ns" [dict get $figs on_ns]]]
     }
     set matched 1
     foreach r $ramps {
         set figs [run_model $c model_por ramp_us $r]
         if {![dict exists $figs id_peak_ua]} {
             lappend failures "model power-on at $c, $r us: no figures"
-            lappend por_md "| $c | $r | run failed | | | |"
+            lappend por_md [list $c $r "run failed" "" "" ""]
             if {$r == 1 || $r == 10} { set matched 0 }
             continue
         }
@@ -139,30 +128,26 @@ foreach c $corners {
                 set why [expr {$ok ? "matches" : "**misses**"}]
             }
             if {!$ok} { set matched 0 }
-            lappend match_md [format "| %s | %s | %.3g uA | %s | %s | %s |" $c $r $id \
+            lappend match_md [list $c $r [format "%.3g uA" $id] \
                                   [expr {$tr eq "" ? "" : [format "%.3g uA" $tr]}] $ratio $why]
         }
-        lappend por_rows [format "%s,%s,%.5g,%.5g,%.4f,%.4f,%s" $c $r $id [dict get $figs iclamp_peak_ua] \
-                              [dict get $figs g_peak_v] [dict get $figs trig_peak_v] $tr]
-        lappend por_md [format "| %s | %s | %.3g uA%s | %s | %s | %.3f V |" $c $r $id \
-                            [expr {$id > 100 ? " **over 100 uA**" : ""}] \
-                            [expr {$tr eq "" ? "" : [format "%.3g uA" $tr]}] $ratio [dict get $figs g_peak_v]]
+        lappend por_rows [list $c $r [format %.5g $id] [format %.5g [dict get $figs iclamp_peak_ua]] \
+                              [format %.4f [dict get $figs g_peak_v]] [format %.4f [dict get $figs trig_peak_v]] $tr]
+        lappend por_md [list $c $r [format "%.3g uA%s" $id [expr {$id > 100 ? " **over 100 uA**" : ""}]] \
+                            [expr {$tr eq "" ? "" : [format "%.3g uA" $tr]}] $ratio \
+                            [format "%.3f V" [dict get $figs g_peak_v]]]
     }
     if {!$matched} { lappend failures "power-on at $c: the model does not match the transistors at 1 and 10 us, so its sweep there is not a record of the clamp" }
 }
 
 # ---- 3. records -------------------------------------------------------------------
 file mkdir doc/records
-set f [open doc/records/model_hbm.csv w]
-puts $f "# generated by scripts/records.tcl (make records-model): HBM on the Verilog-A model; transistor_peak_v from doc/records/hbm_transistors.csv"
-puts $f "corner,kv,peak_v,clamp_a,on_ns,transistor_peak_v"
-foreach r $hbm_rows { puts $f $r }
-close $f
-set f [open doc/records/model_por.csv w]
-puts $f "# generated by scripts/records.tcl (make records-model): power-on ramps to 1.32 V on the Verilog-A model; transistor_id_peak_ua from doc/records/por_transistors.csv"
-puts $f "corner,ramp_us,id_peak_ua,iclamp_peak_ua,g_peak_v,trig_peak_v,transistor_id_peak_ua"
-foreach r $por_rows { puts $f $r }
-close $f
+record_tables::csv_write doc/records/model_hbm.csv \
+    "generated by scripts/records.tcl (make records-model): HBM on the Verilog-A model; transistor_peak_v from doc/records/hbm_transistors.csv" \
+    {corner kv peak_v clamp_a on_ns transistor_peak_v} $hbm_rows
+record_tables::csv_write doc/records/model_por.csv \
+    "generated by scripts/records.tcl (make records-model): power-on ramps to 1.32 V on the Verilog-A model; transistor_id_peak_ua from doc/records/por_transistors.csv" \
+    {corner ramp_us id_peak_ua iclamp_peak_ua g_peak_v trig_peak_v transistor_id_peak_ua} $por_rows
 
 set f [open doc/records.md w]
 puts $f "# Records on the Verilog-A model"
@@ -176,32 +161,26 @@ puts $f "extracted. Figures marked model are the model's; transistor figures are
 puts $f ""
 puts $f "## The model against the transistors at 2 kV (row model_agree)"
 puts $f ""
-puts $f "| corner | hbm_err_pct |"
-puts $f "|---|---|"
-foreach c $corners { puts $f [format "| %s | %.2f %% |" $c [dict get $agree $c]] }
+record_tables::md_table $f {corner hbm_err_pct} "" [lmap c $corners {list $c [format "%.2f %%" [dict get $agree $c]]}]
 puts $f ""
 puts $f "## HBM from 0.5 to 4 kV"
 puts $f ""
 puts $f "Peak rail voltage (limit 3.3 V at 2 kV; the other charges are records, not rows)."
 puts $f ""
-puts $f "| corner | kV | model peak | transistor peak | model - transistor | model on-time |"
-puts $f "|---|---|---|---|---|---|"
-foreach r $hbm_md { puts $f $r }
+record_tables::md_table $f {corner kV {model peak} {transistor peak} {model - transistor} {model on-time}} \
+    "" $hbm_md
 puts $f ""
 puts $f "## Power-on ramps to 1.32 V from 1 us to 1 ms"
 puts $f ""
 puts $f "The model matches the transistors at 1 and 10 us first (R14): the BigFET's peak drain current"
 puts $f "within a factor of $MATCH_FACTOR at every corner."
 puts $f ""
-puts $f "| corner | ramp (us) | model | transistors | model / transistors | |"
-puts $f "|---|---|---|---|---|---|"
-foreach r $match_md { puts $f $r }
+record_tables::md_table $f {corner {ramp (us)} model transistors {model / transistors} {}} "" $match_md
 puts $f ""
 puts $f "Peak BigFET drain current (limit 100 uA for the 10 us ramp; the others are records)."
 puts $f ""
-puts $f "| corner | ramp (us) | model | transistors | model / transistors | model g peak |"
-puts $f "|---|---|---|---|---|---|"
-foreach r $por_md { puts $f $r }
+record_tables::md_table $f {corner {ramp (us)} model transistors {model / transistors} {model g peak}} \
+    "" $por_md
 puts $f ""
 puts $f "## Failures"
 puts $f ""

@@ -12,28 +12,20 @@ tc2 = 0.3e-6 /K^2 about 27 C (the kit's rsil): 1 + 98 * (0.0031 + 98 * 0.3e-6) =
 lost tc2 (1.3038) and a wrong sign (0.6933) are all outside 1e-6.
 """
 import os
-import shutil
-import subprocess
-import tempfile
 from pathlib import Path
 
 import pytest
 
+import tclrun
+
 ROOT = Path(__file__).resolve().parent.parent
 PROCS = ROOT / "layout" / "strap_res.tcl"
-TCLSH = shutil.which("tclsh")
 
 
 def tcl(body):
     """Source the procs, run body, return (exit code, stdout, stderr)."""
-    if TCLSH is None:
-        pytest.fail("no tclsh on PATH")
-    # A script file, not stdin: tclsh reading stdin goes on after an error and exits 0.
-    with tempfile.TemporaryDirectory() as tmp:
-        script = Path(tmp) / "case.tcl"
-        script.write_text("source {%s}\n%s\n" % (PROCS, body))
-        p = subprocess.run([TCLSH, str(script)], capture_output=True, text=True, timeout=60)
-    return p.returncode, p.stdout.strip(), p.stderr.strip()
+    code, out, err = tclrun.tcl(PROCS, body)
+    return code, out.strip(), err.strip()
 
 
 def value(expr):
