@@ -118,6 +118,15 @@ plots-hbm: netlists extracted
 tlp: netlists extracted
 	tclsh scripts/tlp.tcl
 
+.PHONY: glitch-sweep
+# A supply glitch of 0.5 to 2.0 V on the powered rail at every corner, recorded for one circuit in
+# doc/records/glitch_$(GLITCH).csv; doc/glitch_sweep.md and doc/plots/glitch_sweep.png set every
+# recorded circuit side by side (landed: the circuit whose latch holds the BigFET on until the RC
+# times out).
+GLITCH ?= redesign
+glitch-sweep: netlists extracted-leaves
+	tclsh scripts/glitch_sweep.tcl $(GLITCH)
+
 .PHONY: records-model records
 # The model's sweeps (HBM 0.5 to 4 kV, power-on 1 us to 1 ms, every corner) against the
 # transistor points that hbm-kv and por-sweep recorded, in doc/records.md and doc/records/.
@@ -125,7 +134,7 @@ records-model: netlists extracted model
 	tclsh scripts/records.tcl
 
 # Every record beyond CI: the transistor points first, then the model against them.
-records: hbm-kv hbm-pre por-sweep
+records: hbm-kv hbm-pre por-sweep glitch-sweep
 	$(MAKE) records-model
 
 .PHONY: top-agree

@@ -23,8 +23,9 @@ class RecordError(Exception):
     pass
 
 
-def read(path, columns):
-    """Rows of a record CSV as dicts of floats (corner kept as text)."""
+def text_rows(path):
+    """Rows of a record CSV (comment lines passed over) as dicts of text; a missing file or no rows
+    fails."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such file")
@@ -32,6 +33,12 @@ def read(path, columns):
     rows = list(csv.DictReader(lines))
     if not rows:
         raise RecordError(f"{path}: no rows")
+    return rows
+
+
+def read(path, columns):
+    """Rows of a record CSV as dicts of floats (corner kept as text)."""
+    rows = text_rows(path)
     out = []
     for n, row in enumerate(rows, start=2):
         item = {}

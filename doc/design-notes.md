@@ -468,3 +468,20 @@ drawn one, and `make top-agree` records 2.1151 against 2.1132 V, 0.09 % (`doc/to
 its source (vss), so the net s read 45.5 fF in the top against 1,997 fF in the leaves. Fix: the
 leaves' ports are mapped onto the top's nets through the instance lines of
 spice/lois_clamp_drawn.spice (`tests/test_wire_loads.py` has a port that maps to another net).
+
+## 47. The landed circuit holds the rail down after a supply glitch
+`make glitch-sweep GLITCH=landed` (doc/glitch_sweep.md) steps the glitch on the rail at 1.32 V from
+0.5 to 2.0 V. From 0.9 V at ff_hot, 1.0 V at ff_cold, 1.1 V at tt and ss_hot and 1.2 V at ss_cold
+the glitch fires the trigger and the latch holds the BigFET on until the RC times out: 635 to
+2,250 ns above 1 mA, drawing more than the 10 Ohm feed gives, so the rail falls to 0.74 to 0.88 V,
+under the 1.08 V floor (rows glitch_sag at 1.0 V and glitch_sag_tall at 1.5 V). At ff_hot the hold
+outlasts the microsecond after the glitch: 54 mA then (row glitch_after). Below those heights the
+BigFET conducts for 6 ns at the most. Cause: the latch that keeps the BigFET on through a zap cannot
+tell a zap from a glitch on a powered rail, whose source then feeds the BigFET. Fix: not yet; the
+redesigned circuit is to be recorded beside it (`make glitch-sweep GLITCH=redesign`).
+
+## 48. The glitch record's first tables lost their digits
+The first `scripts/glitch_sweep.tcl` wrote a table cell as `[expr {$bold ? "**$cell**" : $cell}]`:
+expr reads the formatted 1.320 back as a number and gives 1.32, so the plain cells lost the digits
+that sig4 had written and the bold ones kept them. tests/test_glitch_sweep.py's known table caught
+it. Fix: an `if` sets the bold cell; the cell is never passed through expr.
