@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Command bench `model` (signoff/lois.toml): fit model/lois_clamp.va at one corner and compare it
-with the transistors on the 2 kV zap.
+with the transistors on the 2 kV zap and on the powered rail.
 
 signoff starts it in the project's root with SIGNOFF_HEADER (models, temperature, vdd and options
 of the corner), SIGNOFF_NETLIST (the leaves as signoff/lois.toml gives them: extracted where drawn),
@@ -12,12 +12,21 @@ under SIGNOFF_DIR:
   4. the transistors' 2 kV zap: benches/hbm.sp itself, through the same header and netlist;
   5. two 2 kV zaps 100 us apart on the model (benches/model_hbm2.sp) and on the transistors
      (benches/hbm2.sp itself): the second zap from where the first left the rail;
-  6. the corner's card, the same text as the zaps', to build/model/cards/lois_clamp_<corner>.mod
+  6. the supply glitch on the rail held at 1.32 V through 10 Ohm, 1.0 and 1.5 V high: on the model
+     (benches/model_glitch.sp, both heights in one deck) and on the transistors (benches/glitch.sp
+     itself, once with its own glitch_v of 1.0 V and once with that line set to 1.5 V, as
+     signoff's --at sets it; folders glitch and glitch_tall);
+  7. the 2 kV zap onto the rail fed at 1.32 V from a source that cannot sink, on the model
+     (benches/model_hbmpwr.sp) and on the transistors (benches/hbmpwr.sp itself);
+  8. the corner's card, the same text as the zaps', to build/model/cards/lois_clamp_<corner>.mod
      under the project's root (the committed model/cards/ must equal it: [[rebuilt]]).
 Prints "name = value" lines: hbm_err_pct (model against transistors, 2 kV peak, percent of the
 transistors'), hbm3kv_peak_v, both peaks, the errors on the spike (first 5 ns) and on the plateau
 (5 to 40 ns), the second zap's peak and the rail before it on the model and on the transistors,
-and each fit's worst error. Exits non-zero when a simulation, a table or a fit fails.
+the powered rail's figures on the model and on the transistors side by side (glitch_*_sag_v, the
+rail's lowest value from the glitch's start to 10 us after its end, at 1.0 V and, as
+glitch_tall_*, at 1.5 V; hbmpwr_*_peak_v, the rail's peak after the zap), and each fit's worst
+error. Exits non-zero when a simulation, a table or a fit fails.
 Nothing is kept between runs: every table is made in this run's folder, and the corner's old card
 is removed first, so that a failed run leaves none.
 """
@@ -108,6 +117,15 @@ def printed(log, name):
         return float(found[-1])
     except ValueError:
         raise F.FitError(f"{name} = {found[-1]} is not a number")
+
+
+def set_param(text, name, value):
+    """A composed deck with its own `.param name = ...` line set to value (a line of its own)."""
+    line = re.compile(rf"(?mi)^\.param\s+{re.escape(name)}\s*=\s*\S+[ \t]*$")
+    out, n = line.subn(f".param {name} = {value}", text)
+    if n != 1:
+        raise F.FitError(f"{n} lines `.param {name} = ...` in the deck, one expected")
+    return out
 
 
 def wire_loads():
@@ -342,6 +360,23 @@ def main():
     tr2 = run_dir / "hbm2"
     log_t2 = ngspice(tr2, "hbm2", compose(ROOT / "benches" / "hbm2.sp", header, netlist))
 
+    # the powered rail: the glitch at 1.0 and 1.5 V, and the zap from a source that cannot sink
+    glm = run_dir / "model_glitch"
+    glm.mkdir(parents=True, exist_ok=True)
+    (glm / "lois_clamp_params.inc").write_text(card)
+    log_gm = ngspice(glm, "model_glitch",
+                     with_osdi(compose(ROOT / "benches" / "model_glitch.sp", header, netlist)))
+    glitch = compose(ROOT / "benches" / "glitch.sp", header, netlist)
+    log_gt = ngspice(run_dir / "glitch", "glitch", set_param(glitch, "glitch_v", "1.0"))
+    log_gt15 = ngspice(run_dir / "glitch_tall", "glitch", set_param(glitch, "glitch_v", "1.5"))
+    pwm = run_dir / "model_hbmpwr"
+    pwm.mkdir(parents=True, exist_ok=True)
+    (pwm / "lois_clamp_params.inc").write_text(card)
+    log_pm = ngspice(pwm, "model_hbmpwr",
+                     with_osdi(compose(ROOT / "benches" / "model_hbmpwr.sp", header, netlist)))
+    log_pt = ngspice(run_dir / "hbmpwr", "hbmpwr",
+                     compose(ROOT / "benches" / "hbmpwr.sp", header, netlist))
+
     sm, pm_ = peaks(zap / "model_hbm_2kv.dat")
     st, pt = peaks(tr / "hbm.dat")
     figures = dict(
@@ -355,6 +390,12 @@ def main():
         hbm2_model_peak2_v=printed(log_m2, "peak2_v"),
         hbm2_transistor_rail_pre_v=printed(log_t2, "rail_pre_v"),
         hbm2_transistor_peak2_v=printed(log_t2, "peak2_v"),
+        glitch_model_sag_v=printed(log_gm, "rail_min_v"),
+        glitch_transistor_sag_v=printed(log_gt, "rail_min_v"),
+        glitch_tall_model_sag_v=printed(log_gm, "rail_min_tall_v"),
+        glitch_tall_transistor_sag_v=printed(log_gt15, "rail_min_v"),
+        hbmpwr_model_peak_v=printed(log_pm, "peak_v"),
+        hbmpwr_transistor_peak_v=printed(log_pt, "peak_v"),
     )
     for name, worst in err.items():
         figures[f"fit_{name}_err"] = worst

@@ -178,6 +178,17 @@ def test_printed_values():
         R.printed(log, "r_g_ohm")
 
 
+def test_set_param_replaces_the_decks_own_line_once():
+    deck = (ROOT / "benches" / "glitch.sp").read_text()
+    tall = R.set_param(deck, "glitch_v", "1.5")
+    assert [l for l in tall.splitlines() if l.startswith(".param")] == [".param glitch_v = 1.5"]
+    assert tall.count("{1.32 + glitch_v}") == 2
+    with pytest.raises(F.FitError):
+        R.set_param(deck, "hbm_kv", "3")
+    with pytest.raises(F.FitError):
+        R.set_param(deck + ".param glitch_v = 2\n", "glitch_v", "1.5")
+
+
 def test_wire_loads_and_straps_of_the_top_level():
     loads = R.wire_loads()
     assert loads == pytest.approx(dict(a=4.67e-15, trig=5.47e-15, b=10.78e-15, s=5.64e-15, g=13.67e-15))

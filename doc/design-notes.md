@@ -468,3 +468,20 @@ drawn one, and `make top-agree` records 2.1151 against 2.1132 V, 0.09 % (`doc/to
 its source (vss), so the net s read 45.5 fF in the top against 1,997 fF in the leaves. Fix: the
 leaves' ports are mapped onto the top's nets through the instance lines of
 spice/lois_clamp_drawn.spice (`tests/test_wire_loads.py` has a port that maps to another net).
+
+## 47. The model on a powered rail: the glitch's threshold at ff_cold
+The model bench runs the supply glitch (1.0 and 1.5 V onto 1.32 V through 10 Ohm) and the zap onto
+the rail fed from a source that cannot sink on the model (`benches/model_glitch.sp`,
+`model_hbmpwr.sp`) beside the transistors' `glitch.sp` and `hbmpwr.sp`. The model has every device
+of the leaves, the slope detector (CS, RS, MS) and the INV_A/INV_FB latch among them, and follows
+them on the powered rail: the two glitch decks swept by hand from 0.5 to 2.0 V by 0.1 V fire from
+the same step at tt (1.1 V), ff_hot (0.9 V), ss_hot (1.1 V) and ss_cold (1.2 V); once fired, the
+model's rail dips 10 to 27 mV lower and its hold (BigFET over 1 mA) ends 1 to 10 % sooner (882
+against 886 ns at tt, 2.02 against 2.23 us at ff_hot, 1.5 V); the powered zap peaks within 1.5 %
+at all five corners (2.973 against 3.001 V at tt). What it does not follow: just under the
+threshold its gate rises less (0.40 against 0.83 V at tt, 1.0 V), and at ff_cold the threshold
+falls on 1.0 V. There the transistors fire and latch (trig 0.94 V, b 0 V, hold 980 ns, the rail
+down to 0.770 V); the model fires without setting the latch (trig 0.31 V, b 0.3 to 0.5 V), so its
+driver pulls g down with the falling rail more weakly at the glitch's end, the BigFET draws more,
+the rail dips to 0.575 V and the clamp lets go after 281 ns. Not fixed: the fit and the equations
+stand; glitch_model_sag_v at ff_cold reads the model's threshold, not the circuit's.
