@@ -121,9 +121,9 @@ tlp: netlists extracted
 .PHONY: glitch-sweep
 # A supply glitch of 0.5 to 2.0 V on the powered rail at every corner, recorded for one circuit in
 # doc/records/glitch_$(GLITCH).csv; doc/glitch_sweep.md and doc/plots/glitch_sweep.png set every
-# recorded circuit side by side (landed: the circuit whose latch holds the BigFET on until the RC
-# times out).
-GLITCH ?= redesign
+# recorded circuit side by side. The product's circuit is the landed one, whose latch holds the
+# BigFET on until the RC times out (GLITCH=landed); a redesign would be recorded as GLITCH=redesign.
+GLITCH ?= landed
 glitch-sweep: netlists extracted-leaves
 	tclsh scripts/glitch_sweep.tcl $(GLITCH)
 

@@ -5,7 +5,8 @@
 * every corner's process and temperature (R37). Every node starts at 0 V (uic).
 *   rail_min_v  the rail's lowest value from the glitch's start to 10 us after its end (a clamp
 *               that draws more than the source gives dips the rail inside the glitch, R39)
-*   id_after_ua the BigFET's drain current 1 us after the glitch's end
+*   id_after_ua the BigFET's drain current 1 us after the glitch's end, as a magnitude (at the
+*               cold corners the drain's leakage is a fraction of a pA and can read negative)
 *   g_max_v     the BigFET gate's peak from the glitch's start to the run's end
 *   ton_ns      the time that the BigFET's drain current stands above 1 mA (make glitch-sweep)
 .include ../spice/lois_clamp.spice
@@ -41,7 +42,7 @@ meas tran g_max_v max v(g) from=$&t_start to=$&t_stop
 * time above 1 mA: the integral of a 0/1 flag over the run after the glitch's start
 let on1ma = id ge 1m
 meas tran ton integ on1ma from=$&t_start to=$&t_stop
-let id_after_ua = id_after * 1e6
+let id_after_ua = abs(id_after) * 1e6
 let ton_ns = ton * 1e9
 print rail_min_v id_after_ua g_max_v ton_ns
 .endc

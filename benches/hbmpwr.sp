@@ -8,7 +8,8 @@
 * vs ramps from 0 V to 1.32 V in 10 us; every node settles for 30 us; the zap's edge starts at
 * 40 us. Every node starts at 0 V (uic).
 *   peak_v       the rail's peak from the zap to the run's end
-*   id_after_ua  the BigFET's drain current 10 us after the zap
+*   id_after_ua  the BigFET's drain current 10 us after the zap, as a magnitude (a fraction of a
+*                pA at the cold corners, where it can read negative)
 * benches/waves.py (hbm --start 40u) reads hbm.dat: the pulses, intervals of g at or above 0.5 V
 * after the zap.
 .include ../spice/lois_clamp.spice
@@ -43,7 +44,7 @@ let rail = v(vdd)
 let gate = v(g)
 meas tran peak_v max rail from=$&t_zap to=50.5u
 meas tran id_after find i(xbf:d) at=$&t_after
-let id_after_ua = id_after * 1e6
+let id_after_ua = abs(id_after) * 1e6
 print peak_v id_after_ua
 set wr_singlescale
 set wr_vecnames

@@ -3,9 +3,10 @@ LOIS design review: findings and the runs that cover them
 
 One row for each finding of the reviews of the plan (R1 to R10), for the two cases of the second
 review of the first circuit, for each finding R11 to R17, for each finding R18 to R27 of
-the review of the model plan against the drawn clamp, and for each finding R28 to R35 of the third
+the review of the model plan against the drawn clamp, for each finding R28 to R35 of the third
 round (the detector's rise-time discrimination, the rail's starting level, the negative zap, the
-area and g's route). Severity: **high** where the clamp
+area and g's route), and for each finding R36 to R40 of the fourth round (the powered rail: a
+supply glitch and a zap onto a rail fed from a source that cannot sink). Severity: **high** where the clamp
 could fail to protect or could draw large current in use, **medium** where a figure could be
 misjudged, **low** where only a record or a run time was at stake. "signoff run" is
 ``signoff run signoff/lois.toml`` (every row on the extracted leaves) as ``make test`` runs it; the
@@ -322,4 +323,51 @@ figures are in the README's results table, with the run that made them.
      - ``signoff run signoff/lois.toml`` (rebuilt item, five cards); ``tests/test_model_cards.py``
        (every card parses, and the example deck with each card gives the bench's model peak
        within 2 %).
-
+   * - R36
+     - A powered-zap bench whose supply sinks current does part of the clamping (2.904 V at ss_hot
+       against 3.148 V from a source that cannot), and lets a clamp that releases early pass.
+     - high
+     - Bench ``hbmpwr`` feeds the rail through 10 ohm from a one-way source in the bench
+       (``benches/hbmpwr.sp``, a smoothed max(0, (vs - vdd)/10 ohm)), settles every node at 1.32 V
+       and zaps at 40 us; it prints the peak over the rest of the run, the BigFET's current 10 us
+       after, and ``benches/waves.py hbm --start 40u`` counts the pulses. Met on the landed
+       circuit: 3.148 V at ss_hot, one pulse at every corner, 0.33 uA at ff_hot.
+     - Rows ``hbm_powered``, ``hbm_powered_pulses``, ``hbm_powered_after`` at every corner in
+       signoff run; the model bench prints the model's powered-zap peak beside the transistors'.
+   * - R37
+     - At the corner's own vdd the slow corners would meet the powered rows only at 1.08 V, where
+       a zap peaks lowest.
+     - medium
+     - ``glitch`` and ``hbmpwr`` run at 1.32 V at every corner's process and temperature; each
+       of their rows gives that reason.
+     - The six rows ``glitch_*`` and ``hbm_powered*`` in signoff run (their reason).
+   * - R38
+     - Ending the hold at a rail level L parks an unpowered zap's tail at L (``hbm_after``
+       fails) and L's spread across corners may leave no window.
+     - high
+     - Not built: no hold that ends with the event was kept (design note 50). The four recorded
+       attempts take L from a memory m of the rail (L = m + \|Vtp\|), which sits under 0.5 V on an
+       unpowered rail, so the tail is not parked; their figures are in ``doc/attempts/``.
+     - Rows ``hbm_after``, ``hbm_pulses``, ``hbm_twice``, ``step_release`` stay met on the
+       landed circuit in signoff run; ``scripts/attempts.sh glitch`` (``doc/attempts/glitch_N.txt``,
+       with hbmpwr at every corner).
+   * - R39
+     - A glitch row read after the glitch is blind inside it, and a slowed release still sags
+       the rail by tenths of a volt.
+     - high
+     - ``glitch_sag`` reads the rail from the glitch's start to 10 us after its end; no release
+       fast enough was found (design note 50). The rows stay pending: the landed circuit sags to
+       0.750 V (ff_hot, +1.0 V) and 0.743 V (ff_hot, +1.5 V), and holds 54 mA 1 us after at
+       ff_hot.
+     - Rows ``glitch_sag``, ``glitch_sag_tall``, ``glitch_after`` in signoff run (pending, out
+       of reach with four attempts); ``make glitch-sweep`` (``doc/glitch_sweep.md``).
+   * - R40
+     - A higher slope threshold moves every zap's peak and still latches on every glitch above
+       it.
+     - high
+     - The threshold route was not taken: the landed powered zap has 0.15 V left under 3.3 V.
+       Row ``glitch_sag_tall`` at +1.5 V stands beside ``glitch_sag``; the height sweep from 0.5
+       to 2.0 V is recorded on the landed circuit (smallest failing glitch: 0.9 V at ff_hot,
+       1.0 V at ff_cold, 1.1 V at tt and ss_hot, 1.2 V at ss_cold).
+     - ``make glitch-sweep`` (``doc/glitch_sweep.md``, ``doc/plots/glitch_sweep.png``); rows
+       ``glitch_sag_tall``, ``hbm_powered``, ``hbm_twice``, ``turn_on_rail`` in signoff run.

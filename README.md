@@ -93,6 +93,28 @@ The project's rows for the detector's rise-time discrimination and the rail's st
 | `hbm_margin` | the 2 kV peak <= 2.9 V, every corner | 2.378 V | extracted | ss_hot | `signoff run`, bench hbm |
 | `por_g` | g <= 80 mV on the 10 us ramp at ff_hot | 0.053 V | extracted | ff_hot | `signoff run`, bench por |
 
+The project's rows for the powered rail (`signoff/lois.toml`, the same run, worst corner; the
+supply at 1.32 V, the top of its range, at every corner's process and temperature, R37):
+
+| row | limit | figure | view | corner | run |
+|---|---|---|---|---|---|
+| `hbm_powered` | 2 kV onto the rail fed at 1.32 V through 10 ohm from a source that cannot sink: peak <= 3.3 V | 3.148 V | extracted | ss_hot | `signoff run`, bench hbmpwr |
+| `hbm_powered_pulses` | the same zap: one conduction interval | 1 | extracted | every corner | `signoff run`, bench hbmpwr |
+| `hbm_powered_after` | the same zap: BigFET < 100 uA 10 us after | 0.33 uA | extracted | ff_hot | `signoff run`, bench hbmpwr |
+| `glitch_sag` | +1.0 V supply glitch (1 ns edges, 100 ns) through 10 ohm: the rail >= 1.08 V from its start to 10 us after its end | **0.750 V, unmet** (1.320 V at tt, ss_hot, ss_cold) | extracted | ff_hot | `signoff run`, bench glitch |
+| `glitch_sag_tall` | the same at +1.5 V | **0.743 V, unmet** at every corner | extracted | ff_hot | `signoff run`, bench glitch |
+| `glitch_after` | BigFET <= 100 uA 1 us after a +1.0 or +1.5 V glitch | **54 mA, unmet** (0.02 uA at most elsewhere) | extracted | ff_hot | `signoff run`, bench glitch |
+
+**The clamp does not yet meet its glitch rows.** Its latch cannot tell a glitch from a zap on a
+powered rail: a glitch of 0.9 V (ff_hot) to 1.2 V (ss_cold) fires the slope detector, and the
+latch then holds the BigFET on to the RC time-out, 0.6 to 2.3 us, while the 10 ohm feed holds the
+rail at 0.74 to 0.88 V. Glitches of 0.8 V or less (1 ns edges) fire at no corner (`make
+glitch-sweep`, `doc/glitch_sweep.md`, extracted, on this commit's circuit). Four recorded attempts
+at a hold that ends with the event (`doc/attempts/glitch_N.*`, design note 50) met the glitch rows
+only where they broke the powered zap, so the three rows stand in `signoff/pending` with these
+figures and the circuit is the one whose other rows are met. The model bench prints the model's
+glitch sag and powered-zap peak beside the transistors' (design note 49).
+
 Start-up: the feedback latch (INV_A, INV_FB and Mcap) is the only self-biased block, and LOIS has
 no feedback amplifier, so no stability row applies. Its start-up is shown by `latch_off` and
 `por_peak_mc` above: from 0 V on a 10 us ramp, 90 mismatch samples, the latch resolves off.
@@ -130,23 +152,28 @@ power-up (`pup_fires`, 40 mA) and en_n stopping it (`enpup_off`, 0.33 uA at ff_h
 when driven high (`en_high`, 9.0 uA at ss_hot); the model's spike and plateau (`model_spike`,
 1.6 %; `model_plateau`, 0.57 %). Two budgets are out of reach after three recorded attempts each
 on this circuit and stand in `signoff/pending` with their best figures: `hbm_hold` (0.917 us at
-ff_hot) and `turn_on_track` (-1.02 V at ss_hot; best attempt -0.95 V).
+ff_hot) and `turn_on_track` (-1.02 V at ss_hot; best attempt -0.95 V); so do the three glitch
+rows above, after four.
 
-Records beyond CI, all on the extracted leaves. The first three were made on commit 1010e21,
-before the top cell replaced the estimated wire loads (g 0.2 pF, now 13.7 fF) and g's estimated
-route (1.671 ohm, now 1.054 ohm drawn); they have not been rerun since:
+Records beyond CI, all on the extracted leaves, rerun by `make records` on this commit's circuit
+(the leaves and the top cell's wire loads and g route as drawn):
 - `doc/por_sweep.md` (`make por-sweep`): the power-on ramp from 100 us down to 100 ns at every
   corner and on until each corner passes 100 uA. **Fastest safe rise time: 100 ns at every
   corner** (tt, ss_hot, ss_cold, ff_hot and ff_cold each pass 100 uA only at 50 ns); at 1 us the
-  BigFET draws 12.3 uA at worst.
+  BigFET draws 12.4 uA at worst (ss_cold).
 - `doc/hbm_pre.md` (`make hbm-pre`): 2 kV onto a rail left floating at 0.3, 0.6 and 0.95 V, or held
-  at 1.2 V and at the corner's supply through 10 ohm. The arming level is 0.95 V or higher (every
-  precharge tried stays under 3.3 V; 2.784 V worst, from 0.95 V at ss_hot); the zap on the rail
-  powered at 1.2 V reaches 2.785 V at ss_hot.
-- `doc/hbm_kv.md` (`make hbm-kv`): 0.5, 2, 3 and 4 kV at all five corners: 2.939 V worst at 3 kV,
-  3.484 V at 4 kV at ss_hot, over 3.3 V.
-- `doc/crossings.md` (corners outside the lock: no new miss), `doc/tstep.md` (time steps), made on
-  the same earlier circuit.
+  at 1.2 V and at the corner's supply through 10 ohm (a source that sinks). The arming level is
+  0.95 V or higher (every precharge tried stays under 3.3 V; 2.777 V worst, from 0.95 V at
+  ss_hot); the zap on the rail held at 1.2 V reaches 2.781 V at ss_hot. The powered zap from a
+  source that cannot sink is the row `hbm_powered` above.
+- `doc/hbm_kv.md` (`make hbm-kv`): 0.5, 2, 3 and 4 kV at all five corners: 2.938 V worst at 3 kV,
+  3.482 V at 4 kV at ss_hot, over 3.3 V.
+- `doc/glitch_sweep.md` (`make glitch-sweep`): the supply glitch from 0.5 to 2.0 V at every corner;
+  the smallest that sags the rail under 1.08 V is 0.9 V at ff_hot, 1.0 V at ff_cold, 1.1 V at tt
+  and ss_hot and 1.2 V at ss_cold (`doc/plots/glitch_sweep.png`).
+- `doc/crossings.md` (corners outside the lock: no new miss) and `doc/tstep.md` (time steps), made
+  on commit 1010e21's circuit, before the top cell's wire loads; not part of `make records` and not
+  rerun.
 - `doc/tlp.md` (`make tlp`, on this commit's clamp): the TLP curve at every corner, on-resistance
   0.64 to 0.88 ohm, the rail at 1.33 A 2.403 V at worst (ss_hot); MOS channel only.
 - `doc/top_agree.md` (`make top-agree`): the drawn macro against the estimated clamp, 0.09 %.
@@ -169,9 +196,17 @@ model's and the transistors' 2 kV zap: 0.11 to 0.57 % apart over the five corner
 1.6 % and the plateau 0.57 % worst (model against the extracted leaves, the run of the results
 table). It also runs two zaps 100 us apart on both: the second zap's peak on the model against
 the transistors is printed at every corner (`hbm2_model_peak2_v`, `hbm2_transistor_peak2_v`).
+On the powered rail it runs the supply glitch at 1.0 and 1.5 V and the 2 kV zap from a source
+that cannot sink on both, and prints the model's rail and peak beside the transistors'
+(`glitch_model_sag_v` and `glitch_transistor_sag_v`, `glitch_tall_*`, `hbmpwr_model_peak_v` and
+`hbmpwr_transistor_peak_v`): the powered zap within 1.5 % at every corner, the glitch within 27 mV
+where both fire or both stay off, but at ff_cold the +1.0 V glitch falls on the model's threshold,
+which fires without latching there (0.575 V against the transistors' 0.770 V; design note 49).
+No row holds them.
 `make records` sweeps HBM from 0.5 to 4 kV and power-on from 1 us to 1 ms on the model beside the
-transistor points (`doc/records.md`, which names its runs, on commit 1010e21's circuit: at 1 and
-10 us the model reads 1.00 to 1.16 times the transistors' current). Its fitted cards for the five corners are committed in
+transistor points (`doc/records.md`, which names its runs, rerun on this commit's circuit: at 1
+and 10 us the model reads 1.00 to 1.16 times the transistors' current, and the HBM points lie
+within -2.7 to +1.0 % of them). Its fitted cards for the five corners are committed in
 `model/cards/` (generated by the model bench, 6 significant digits; a `[[rebuilt]]` entry in
 `signoff/lois.toml` holds them to the fit, so a leaf change that moves the fit fails until `make model-cards` renews them and they are copied
 there). `model/example.sp` runs a 2 kV zap on one card with no fit (`tests/test_model_cards.py`
@@ -282,7 +317,8 @@ blocks` (Mcap's C-V, INV_A's trip, the BigFET's I-V at every corner, and `doc/pl
 `doc/plots/inva_trip.png`), `make model` (`build/model/lois_clamp.osdi`), `make records` (the
 transistor points, then `make records-model`: `doc/records.md` and its two plots), `make hbm-kv`
 (`doc/hbm_kv.md`), `make hbm-pre` (`doc/hbm_pre.md`), `make por-sweep`
-(`doc/por_sweep.md`), `make plots-hbm` (`doc/plots/hbm_waves.png`), `make crossings`
+(`doc/por_sweep.md`), `make glitch-sweep` (`doc/glitch_sweep.md`, `doc/plots/glitch_sweep.png`;
+GLITCH=landed, the product's circuit, by default), `make plots-hbm` (`doc/plots/hbm_waves.png`), `make crossings`
 (`doc/crossings.md`). CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Tools the project needs
@@ -300,6 +336,8 @@ of `signoff run`, is signed off; SIGNOFF OPEN means that all that failed stands 
 `xschem/` leaf cells, `layout/` their Magic scripts, `spice/` the levels above, `benches/` ngspice
 decks and `waves.py` (the waveform measures), `model/` the Verilog-A model, its fit and its
 command bench, `signoff/` the configurations, the locked limits and
-the pending list, `scripts/` the Tcl steps of the Makefile and the project's measurement scripts,
+the pending list, `scripts/` the Tcl steps of the Makefile (the records' tables through one
+writer, `record_tables.tcl`) and the project's measurement scripts, `scripts/attempts.sh` and
+`doc/attempts/` the recorded attempts at rows out of reach,
 `tests/` their tests, known-answer cases and the planted faults, `doc/` the datasheet, the design
 notes, the review table (`design_review.rst`), the records and the plots.

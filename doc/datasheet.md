@@ -13,8 +13,11 @@ and stays off on a power-up of 100 ns or slower and on the specification's power
 - 2 kV HBM into the unpowered rail: peak rail 2.38 V; the BigFET carries 1.29 A. On the whole
   drawn macro, extracted, at tt: 2.11 V.
 - 2 kV HBM onto a charged or powered rail: a second zap 100 us after the first 2.62 V; onto a rail
-  left at 0.3 to 0.95 V, 2.78 V at worst; onto the rail powered at 1.2 V, 2.79 V (these two from
-  the records of commit 1010e21's circuit).
+  left at 0.3 to 0.95 V, 2.78 V at worst; onto the rail powered at 1.2 V, 2.78 V (`make hbm-pre`);
+  onto the rail fed at 1.32 V from a source that cannot sink, 3.15 V (row `hbm_powered`).
+- Supply glitches on the powered rail: 0.8 V or less (1 ns edges) never fires; from 0.9 V (ff_hot)
+  to 1.2 V (ss_cold) the latch holds the rail at 0.74 to 0.88 V for up to 2.3 us (see Powered
+  rail: the glitch rows are not met yet).
 - -2 kV HBM: the rail at -3.13 V at worst.
 - Standby current: 0.21 nA (27 C, 1.2 V, typical), 401 nA (125 C, 1.32 V, fast).
 - Power-on: 1.1 uA peak on a 10 us ramp, 12.4 uA on a 1 us ramp. **Fastest safe rise time
@@ -74,15 +77,16 @@ ss_hot, with on-times of 915 ns (extracted, signoff run).
   bench hbm).
 - **Second zap and charged rail.** Two 2 kV zaps 100 us apart: the first leaves the rail at up to
   0.86 V (ss_cold, where nothing drains it), and the second reaches 2.618 V (row `hbm_twice`,
-  extracted, signoff run). `make hbm-pre` (`doc/hbm_pre.md`, extracted, recorded on commit 1010e21's circuit, before
-  the top cell's wire loads) zaps a rail left floating
+  extracted, signoff run). `make hbm-pre` (`doc/hbm_pre.md`, extracted, this circuit) zaps a rail left floating
   at 0.3, 0.6 and 0.95 V and a rail held through 10 ohm:
   - **Arming level: 0.95 V or higher.** Every floating precharge tried stays under 3.3 V at every
-    corner, 2.784 V at worst (from 0.95 V at ss_hot).
-  - **Zap on the rail powered at 1.2 V: 2.785 V** at worst (ss_hot); held at the corner's own
-    supply, 2.713 V at worst (ff_hot, 1.32 V).
+    corner, 2.777 V at worst (from 0.95 V at ss_hot).
+  - **Zap on the rail powered at 1.2 V: 2.781 V** at worst (ss_hot); held at the corner's own
+    supply, 2.710 V at worst (ff_hot, 1.32 V). Both hold the rail from a source that sinks; from
+    one that cannot, as an always-on regulator cannot, see Powered rail below.
   - A clamp that fires on a powered rail draws the supply for the time-out: a latch forced on with
-    the rail powered through 10 ohm times out in 2.30 us at worst (row `latch_timeout`).
+    the rail powered through 10 ohm times out in 2.30 us at worst (row `latch_timeout`); a supply
+    glitch that fires it does the same (see Powered rail).
 - **Negative zap.** At -2 kV the BigFET's drain junction and its channel in reverse carry the
   zap; MGN holds g near vss so that the channel conducts. The rail reaches -3.134 V at ss_hot
   (row `hbm_neg_rail`, limit -3.3 V), and Mcap holds 0.50 V (row `hbm_neg_mcap`).
@@ -96,9 +100,56 @@ ss_hot, with on-times of 915 ns (extracted, signoff run).
     row `por_fast`), 8.30 uA worst of 30 samples at ff_hot (row `por_fast_mc`).
   - **Fastest safe rise time: 100 ns at every corner** (tt, ss_hot, ss_cold, ff_hot, ff_cold),
     the shortest ramp of the sweep at which the BigFET stays at or below 100 uA, every slower ramp
-    too; at 50 ns every corner passes 100 uA. Source: `make por-sweep` (commit 1010e21's circuit, `doc/por_sweep.md`,
+    too; at 50 ns every corner passes 100 uA. Source: `make por-sweep` (this circuit, `doc/por_sweep.md`,
     extracted), from 100 us down to 100 ns at every corner and on until each corner passes.
   - A faster power-up is safe with the en_n rule above.
+
+## Powered rail
+
+LOIS serves an always-on domain, so it spends its life on a powered rail. Three events on the
+rail fed at 1.32 V, the top of the supply, at every corner's process and temperature (extracted,
+signoff run, unless named):
+- **Powered step** (+0.5 V in 10 ns, held): no fire; g reaches 8.2 mV at worst (row
+  `step_nofire`, ss_hot).
+- **Powered zap** (bench `hbmpwr`: 2 kV onto the rail fed through 10 ohm from a source that
+  cannot sink, as an always-on regulator cannot): **3.148 V** at worst (ss_hot; row
+  `hbm_powered`, 3.3 V), one conduction interval at every corner, and the BigFET at 0.33 uA 10 us
+  after (ff_hot). Once the hold ends, the zap's leftover charge lifts the rail, which nothing
+  sinks: to 2.93 V at ss_cold, under the peak (printed by the bench, `peak_after_v`).
+- **Supply glitch** (bench `glitch`: +0.5 to +2.0 V with 1 ns edges for 100 ns at the 10 ohm
+  feed's source, 100 pF of core load). **The landed clamp fails its glitch rows.** A glitch of
+  0.9 V at ff_hot, 1.0 V at ff_cold, 1.1 V at tt and ss_hot and 1.2 V at ss_cold fires the slope
+  detector, and the latch then holds the BigFET on until the RC times out, 0.6 to 2.3 us, drawing
+  more than the feed gives: the rail stays at 0.74 to 0.88 V, under the 1.08 V floor of the
+  supply, and at ff_hot the BigFET still draws 54 mA 1 us after the glitch. **Glitches of 0.8 V
+  or less (1 ns edges) fire at no corner.** Rows `glitch_sag` (+1.0 V: 0.750 V at ff_hot),
+  `glitch_sag_tall` (+1.5 V: 0.743 V at ff_hot, unmet at every corner) and `glitch_after`
+  (54 mA at ff_hot) stand unmet in `signoff/pending`, after four recorded attempts at a hold that
+  ends with the event (design note 50).
+
+Smallest glitch that takes the rail under 1.08 V or leaves the BigFET over 100 uA 1 us after
+(`make glitch-sweep`, `doc/glitch_sweep.md`, extracted, this circuit):
+
+| corner | smallest failing glitch | the rail's lowest value there |
+|---|---|---|
+| tt | 1.1 V | 0.820 V |
+| ss_hot | 1.1 V | 0.861 V |
+| ss_cold | 1.2 V | 0.884 V |
+| ff_hot | 0.9 V | 0.752 V, and 54 mA 1 us after |
+| ff_cold | 1.0 V | 0.770 V |
+
+![The rail's lowest value against the glitch's height, every corner](plots/glitch_sweep.png)
+
+Beside it, the kit's RC-triggered supply clamp (`sg13g2_IOPadVdd`), which has no latch: on the
++1.0 V glitch it conducts at most 1.5 mA for 60 ns (ff_hot) and nothing at the other corners, and
+the rail does not sag. That figure is the plan's (its section on powered-rail transients),
+measured by its review on the same glitch, not run by this project: the project's own bench of
+the kit's clamp did not finish its +1.5 V runs and was not kept (design note 51). What the kit's
+clamp gives up for it is the hold: it conducts only while its RC detector is tripped.
+
+Until the glitch rows are met, a user who must keep the always-on rail above 1.08 V through
+supply glitches keeps them at or under 0.8 V on the rail (1 ns edges), or filters them before
+the rail; the powered zap and every unpowered row hold as listed.
 
 ## Locked rows of the specification
 
@@ -138,12 +189,18 @@ corner):
   ESD path's metal at the pins and g's route left out (design note 45); the area 13,989 um2
   against 14,000 (`macro_area`).
 
-Two architecture budgets are out of reach after three recorded attempts each on this circuit.
-They are printed as unmet in `signoff/pending`:
-- hold 0.917 us against 1.0 us;
-- g tracking the rail at -1.02 V against -0.3 V (best attempt -0.95 V).
+- The powered zap (`hbm_powered`): 3.148 V against 3.3 V, one pulse, 0.33 uA 10 us after.
 
-The specification's limits that these budgets serve are met.
+Two architecture budgets are out of reach after three recorded attempts each on this circuit,
+and the three glitch rows after four (see Powered rail). They are printed as unmet in
+`signoff/pending`:
+- hold 0.917 us against 1.0 us;
+- g tracking the rail at -1.02 V against -0.3 V (best attempt -0.95 V);
+- the rail under a +1.0 V glitch at 0.750 V (ff_hot), under +1.5 V at 0.743 V (ff_hot), against
+  1.08 V; the BigFET 1 us after a glitch at 54 mA (ff_hot) against 100 uA.
+
+The specification's limits that the first two budgets serve are met; the glitch rows are the
+project's own, and no limit of the specification covers them.
 
 ## ESD coverage
 
@@ -153,17 +210,16 @@ second breakdown, no self-heating and no oxide or junction failure. A peak rail 
 shows that the BigFET's channel carries the zap at that voltage. It does not show that any device
 survives the energy. That needs silicon (TLP, HBM testing) or a failure model outside this kit.
 
-HBM from 0.5 to 4 kV (`make records`; `doc/records.md`, `doc/hbm_kv.md`; recorded on commit
-1010e21's circuit, with the estimated g route of 0.2 pF and 1.671 ohm that the top cell has since
-replaced by 13.7 fF and 1.054 ohm; not rerun):
+HBM from 0.5 to 4 kV (`make records`; `doc/records.md`, `doc/hbm_kv.md`; this circuit, with the
+top cell's drawn wire loads and g route):
 
 ![HBM peak against kV, model and transistors](plots/hbm_kv.png)
 
 - The transistor points (extracted) at 0.5, 2, 3 and 4 kV come from `make hbm-kv`. The model's
   sweep in 0.5 kV steps comes from `make records-model`.
-- At 4 kV, ss_hot reaches 3.484 V on the transistors, over 3.3 V. Every other corner stays at or
-  under 3.083 V. 3 kV stays at or below 2.939 V.
-- The model lies within -2.7 % to +0.9 % of the transistors at every transistor point
+- At 4 kV, ss_hot reaches 3.482 V on the transistors, over 3.3 V. Every other corner stays at or
+  under 3.082 V. 3 kV stays at or below 2.938 V.
+- The model lies within -2.7 % to +1.0 % of the transistors at every transistor point
   (`doc/records.md`; the -2.7 % at 4 kV at ss_cold).
 
 The rail and the BigFET's gate under 2 kV at tt and at the worst corner, ss_hot (extracted;

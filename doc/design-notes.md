@@ -477,8 +477,9 @@ the glitch fires the trigger and the latch holds the BigFET on until the RC time
 under the 1.08 V floor (rows glitch_sag at 1.0 V and glitch_sag_tall at 1.5 V). At ff_hot the hold
 outlasts the microsecond after the glitch: 54 mA then (row glitch_after). Below those heights the
 BigFET conducts for 6 ns at the most. Cause: the latch that keeps the BigFET on through a zap cannot
-tell a zap from a glitch on a powered rail, whose source then feeds the BigFET. Fix: not yet; the
-redesigned circuit is to be recorded beside it (`make glitch-sweep GLITCH=redesign`).
+tell a zap from a glitch on a powered rail, whose source then feeds the BigFET. Fix: not found;
+four recorded attempts and what they show are note 50, and a redesign would be recorded beside
+this one (`make glitch-sweep GLITCH=redesign`).
 
 ## 48. The glitch record's first tables lost their digits
 The first `scripts/glitch_sweep.tcl` wrote a table cell as `[expr {$bold ? "**$cell**" : $cell}]`:
@@ -502,3 +503,55 @@ down to 0.770 V); the model fires without setting the latch (trig 0.31 V, b 0.3 
 driver pulls g down with the falling rail more weakly at the glitch's end, the BigFET draws more,
 the rail dips to 0.575 V and the clamp lets go after 281 ns. Not fixed: the fit and the equations
 stand; glitch_model_sag_v at ff_cold reads the model's threshold, not the circuit's.
+
+## 50. A hold that ends with the event: four attempts, none kept
+Rows glitch_sag, glitch_sag_tall and glitch_after (note 47) ask the latch's hold to end with the
+event on a powered rail, while hbm_powered (3.148 V at ss_hot on the landed circuit, 3.3 V
+allowed), its one pulse and every unpowered row stay met. `scripts/attempts.sh glitch` records
+four circuits (doc/attempts/glitch_N.spice, each a hand-written lois_trigger; glitch_N.txt, the
+glitch at both heights and hbmpwr at every corner on the schematic view). All four split the
+driver's input b from the latch node bm (Mcap's gate), so that b can move without undoing the
+latch, and give the trigger a memory m of the rail: a 0.3/20 to 0.3/40 um hv PMOS (gate at vss)
+into an hv MOS capacitor, several microseconds, which a 100 ns glitch or a zap barely moves. A
+powered rail then has m near 1.32 V, an unpowered one near 0 V, so a level L = m + |Vtp| sits
+above the supply on a powered rail and below 0.5 V on an unpowered one, where the zap's tail is
+left as it is (R38's parked tail does not arise).
+- Attempt 1: MRB, 4 um, lifts b while vdd < m + |Vtp|. The slope detector's MS (150 um) keeps b
+  down for tens of ns and the rail re-fires it each time it recovers: +1.5 V still sags to 0.63 V
+  (ff_hot), the powered zap peaks at 3.63 V with 3 to 6 pulses.
+- Attempt 2: the comparator also gates b's pull-downs (MS and the latch's MNB through MXB). MXB's
+  100 um gate slows the comparator: the zap fires late (5.1 V at ss_hot) and the glitch still
+  sags to 0.58 V.
+- Attempt 3: b's pull-downs stop at m + |Vtp| (a PMOS with its gate on m) on a powered rail. No
+  glitch can surge (1.319 V at every corner, both heights) and the hold lets go with the glitch,
+  but the driver then conducts only above m + 2|Vtp|: the powered zap reaches 6.3 V (tt), and
+  four of five runs do not converge.
+- Attempt 4: MS on b cut to 30 um, so that a glitch's s (0.7 to 1 V) pulls b slowly and a zap's
+  (1 to 2.5 V) fast; MRB 20 um and a 20 um MR on g. +1.0 V is met at every corner and so is
+  glitch_after, but +1.5 V sags to 0.73 V (tt) and the powered zap's spike reaches 4.1 to 4.7 V,
+  then the rail rings in a release and re-engage cycle (about 30 pulses).
+What they show. Once the BigFET fires fully on a glitch the rail falls at 1 to 5 V/ns (the BigFET
+at g near 1.2 V draws 0.3 to 0.5 A out of 100 pF), so a release acting at L must act within about
+0.3 ns, while g still carries the charge that the driver's 800 um PMOS gave it; b meanwhile
+follows the falling rail through that PMOS's gate capacitance to below 0 V. A release slower than
+that leaves the sag; one fast enough and strong enough to win is a regulator of the powered zap's
+tail too, and with the rail's 100 pF fed from the zap's current source a loop gain much above 1
+around the BigFET's 2 to 4 A/V does not settle (attempt 4's ringing). The landed circuit's own
+gate drive, g following the rail (a diode-connected BigFET, gain 1), is what keeps the zap stable.
+Routes not yet tried, for the next round: a driver whose output follows the rail with a gain near
+1 and an offset taken from m (g = A (vdd - m) + g0 with A about 1.2, so that g sits near 0.3 V at
+1.32 V and near 2.1 V at 2.8 V), built with a low output impedance; and a floor on b that holds
+only until the rail has passed a second level above the tallest glitch, once the powered zap's
+peak has the margin that this needs. The product keeps the landed circuit; the three rows stay
+pending with the landed circuit's figures.
+
+## 51. The kit's RC clamp on the glitch: a bench that did not finish
+The datasheet sets LOIS's glitch figures beside the kit's RC-triggered supply clamp
+(sg13g2_IOPadVdd). A command bench ran the glitch deck on the kit's I/O netlist through each
+corner's header. First cause of failure: the kit's resistors take their substrate terminal on a
+node sub! that the netlist leaves open, so the operating point was singular and each run ground
+on for tens of minutes; tying sub! to ground fixed it. Second: from the operating point, +1.0 V
+finished in seconds, but +1.5 V at tt and ff_hot did not finish in 10 minutes, with the run
+window cut to 3 us and the time step to 1 ns as well. No fix was found in the time given to it,
+so the bench was dropped; the datasheet quotes the plan's measured figure for the kit's clamp at
++1.0 V and says that it is not this project's run.

@@ -10,23 +10,23 @@ doc/records/hbm_transistors.csv.
 
 | corner | kV | rail peak | 3.3 V | on-time | rail after release |
 |---|---|---|---|---|---|
-| tt | 0.5 | 1.489 V | at most 3.3 V | 1289 ns | 0.532 V |
-| tt | 2 | 2.052 V | at most 3.3 V | 1525 ns | 0.512 V |
-| tt | 3 | 2.519 V | at most 3.3 V | 1592 ns | 0.507 V |
-| tt | 4 | 2.978 V | at most 3.3 V | 1639 ns | 0.504 V |
-| ss_hot | 0.5 | 1.597 V | at most 3.3 V | 1130 ns | 0.512 V |
-| ss_hot | 2 | 2.379 V | at most 3.3 V | 1344 ns | 0.506 V |
-| ss_hot | 3 | 2.939 V | at most 3.3 V | 1407 ns | 0.505 V |
-| ss_hot | 4 | 3.484 V | **over 3.3 V** | 1450 ns | 0.504 V |
-| ss_cold | 0.5 | 1.591 V | at most 3.3 V | 1322 ns | 0.910 V |
-| ss_cold | 2 | 2.096 V | at most 3.3 V | 1806 ns | 0.857 V |
-| ss_cold | 3 | 2.588 V | at most 3.3 V | 1912 ns | 0.818 V |
-| ss_cold | 4 | 3.083 V | at most 3.3 V | 2006 ns | 0.769 V |
-| ff_hot | 0.5 | 1.370 V | at most 3.3 V | 706 ns | 0.500 V |
-| ff_hot | 2 | 2.101 V | at most 3.3 V | 915 ns | 0.500 V |
+| tt | 0.5 | 1.483 V | at most 3.3 V | 1286 ns | 0.535 V |
+| tt | 2 | 2.051 V | at most 3.3 V | 1524 ns | 0.512 V |
+| tt | 3 | 2.518 V | at most 3.3 V | 1592 ns | 0.507 V |
+| tt | 4 | 2.977 V | at most 3.3 V | 1639 ns | 0.504 V |
+| ss_hot | 0.5 | 1.588 V | at most 3.3 V | 1130 ns | 0.513 V |
+| ss_hot | 2 | 2.378 V | at most 3.3 V | 1344 ns | 0.507 V |
+| ss_hot | 3 | 2.938 V | at most 3.3 V | 1406 ns | 0.505 V |
+| ss_hot | 4 | 3.482 V | **over 3.3 V** | 1450 ns | 0.505 V |
+| ss_cold | 0.5 | 1.584 V | at most 3.3 V | 1286 ns | 0.925 V |
+| ss_cold | 2 | 2.096 V | at most 3.3 V | 1754 ns | 0.866 V |
+| ss_cold | 3 | 2.587 V | at most 3.3 V | 1895 ns | 0.827 V |
+| ss_cold | 4 | 3.082 V | at most 3.3 V | 1984 ns | 0.776 V |
+| ff_hot | 0.5 | 1.366 V | at most 3.3 V | 706 ns | 0.500 V |
+| ff_hot | 2 | 2.100 V | at most 3.3 V | 915 ns | 0.500 V |
 | ff_hot | 3 | 2.579 V | at most 3.3 V | 976 ns | 0.500 V |
-| ff_hot | 4 | 3.036 V | at most 3.3 V | 1020 ns | 0.500 V |
-| ff_cold | 0.5 | 1.387 V | at most 3.3 V | 1258 ns | 0.522 V |
-| ff_cold | 2 | 1.816 V | at most 3.3 V | 1476 ns | 0.516 V |
-| ff_cold | 3 | 2.222 V | at most 3.3 V | 1542 ns | 0.512 V |
-| ff_cold | 4 | 2.624 V | at most 3.3 V | 1590 ns | 0.509 V |
+| ff_hot | 4 | 3.034 V | at most 3.3 V | 1020 ns | 0.500 V |
+| ff_cold | 0.5 | 1.382 V | at most 3.3 V | 1255 ns | 0.525 V |
+| ff_cold | 2 | 1.814 V | at most 3.3 V | 1474 ns | 0.517 V |
+| ff_cold | 3 | 2.221 V | at most 3.3 V | 1541 ns | 0.513 V |
+| ff_cold | 4 | 2.622 V | at most 3.3 V | 1589 ns | 0.510 V |

@@ -18,12 +18,12 @@ before it; over 3.3 V in bold.
 **Arming level** (the highest floating precharge whose zap stays at or under 3.3 V at every
 corner): 0.95 V or higher: every floating precharge tried (0.3, 0.6, 0.95 V) stays at or under 3.3 V at every corner.
 
-**Zap on the rail powered at 1.2 V through 10 Ohm**: 2.785 V at worst, at ss_hot.
+**Zap on the rail powered at 1.2 V through 10 Ohm**: 2.781 V at worst, at ss_hot.
 
 | corner | floating 0.3 V | floating 0.6 V | floating 0.95 V | held at 1.2 V | held at the corner's vdd |
 |---|---|---|---|---|---|
-| tt | 2.052 V from 0.30 V | 2.286 V from 0.60 V | 2.632 V from 0.95 V | 2.680 V from 1.20 V | 2.680 V from 1.20 V |
-| ss_hot | 2.379 V from 0.30 V | 2.443 V from 0.60 V | 2.784 V from 0.95 V | 2.785 V from 1.20 V | 2.665 V from 1.08 V |
-| ss_cold | 2.096 V from 0.30 V | 2.355 V from 0.60 V | 2.709 V from 0.95 V | 2.762 V from 1.20 V | 2.644 V from 1.08 V |
-| ff_hot | 2.100 V from 0.28 V | 2.204 V from 0.58 V | 2.549 V from 0.93 V | 2.594 V from 1.20 V | 2.713 V from 1.32 V |
-| ff_cold | 1.871 V from 0.30 V | 2.162 V from 0.60 V | 2.511 V from 0.95 V | 2.587 V from 1.20 V | 2.705 V from 1.32 V |
+| tt | 2.051 V from 0.30 V | 2.280 V from 0.60 V | 2.627 V from 0.95 V | 2.677 V from 1.20 V | 2.677 V from 1.20 V |
+| ss_hot | 2.378 V from 0.30 V | 2.435 V from 0.60 V | 2.777 V from 0.95 V | 2.781 V from 1.20 V | 2.663 V from 1.08 V |
+| ss_cold | 2.096 V from 0.30 V | 2.349 V from 0.60 V | 2.704 V from 0.95 V | 2.759 V from 1.20 V | 2.641 V from 1.08 V |
+| ff_hot | 2.100 V from 0.28 V | 2.200 V from 0.58 V | 2.544 V from 0.93 V | 2.591 V from 1.20 V | 2.710 V from 1.32 V |
+| ff_cold | 1.865 V from 0.30 V | 2.158 V from 0.60 V | 2.507 V from 0.95 V | 2.584 V from 1.20 V | 2.703 V from 1.32 V |

@@ -11,11 +11,11 @@ extracted. Figures marked model are the model's; transistor figures are the extr
 
 | corner | hbm_err_pct |
 |---|---|
-| tt | 0.23 % |
-| ss_hot | 0.43 % |
-| ss_cold | 0.08 % |
-| ff_hot | 0.39 % |
-| ff_cold | 0.53 % |
+| tt | 0.27 % |
+| ss_hot | 0.42 % |
+| ss_cold | 0.11 % |
+| ff_hot | 0.38 % |
+| ff_cold | 0.57 % |
 
 ## HBM from 0.5 to 4 kV
 
@@ -23,46 +23,46 @@ Peak rail voltage (limit 3.3 V at 2 kV; the other charges are records, not rows)
 
 | corner | kV | model peak | transistor peak | model - transistor | model on-time |
 |---|---|---|---|---|---|
-| tt | 0.5 | 1.493 V | 1.489 V | +0.3 % | 1303 ns |
-| tt | 1.0 | 1.628 V |  |  | 1413 ns |
-| tt | 1.5 | 1.817 V |  |  | 1479 ns |
-| tt | 2.0 | 2.057 V | 2.052 V | +0.2 % | 1525 ns |
-| tt | 2.5 | 2.288 V |  |  | 1562 ns |
-| tt | 3.0 | 2.512 V | 2.519 V | -0.3 % | 1591 ns |
-| tt | 3.5 | 2.728 V |  |  | 1616 ns |
-| tt | 4.0 | 2.943 V | 2.978 V | -1.2 % | 1638 ns |
-| ss_hot | 0.5 | 1.610 V | 1.597 V | +0.8 % | 1130 ns |
-| ss_hot | 1.0 | 1.775 V |  |  | 1237 ns |
-| ss_hot | 1.5 | 2.095 V |  |  | 1299 ns |
-| ss_hot | 2.0 | 2.389 V | 2.379 V | +0.4 % | 1343 ns |
+| tt | 0.5 | 1.488 V | 1.483 V | +0.4 % | 1301 ns |
+| tt | 1.0 | 1.624 V |  |  | 1412 ns |
+| tt | 1.5 | 1.816 V |  |  | 1478 ns |
+| tt | 2.0 | 2.056 V | 2.051 V | +0.3 % | 1525 ns |
+| tt | 2.5 | 2.288 V |  |  | 1561 ns |
+| tt | 3.0 | 2.508 V | 2.518 V | -0.4 % | 1591 ns |
+| tt | 3.5 | 2.727 V |  |  | 1616 ns |
+| tt | 4.0 | 2.943 V | 2.977 V | -1.1 % | 1637 ns |
+| ss_hot | 0.5 | 1.602 V | 1.588 V | +0.9 % | 1130 ns |
+| ss_hot | 1.0 | 1.772 V |  |  | 1236 ns |
+| ss_hot | 1.5 | 2.094 V |  |  | 1299 ns |
+| ss_hot | 2.0 | 2.388 V | 2.378 V | +0.4 % | 1343 ns |
 | ss_hot | 2.5 | 2.667 V |  |  | 1377 ns |
-| ss_hot | 3.0 | 2.936 V | 2.939 V | -0.1 % | 1405 ns |
-| ss_hot | 3.5 | 3.199 V |  |  | 1428 ns |
-| ss_hot | 4.0 | 3.456 V **over 3.3 V** | 3.484 V | -0.8 % | 1449 ns |
-| ss_cold | 0.5 | 1.591 V | 1.591 V | +0.0 % | 1622 ns |
-| ss_cold | 1.0 | 1.719 V |  |  | 1795 ns |
-| ss_cold | 1.5 | 1.857 V |  |  | 1883 ns |
-| ss_cold | 2.0 | 2.094 V | 2.096 V | -0.1 % | 1933 ns |
-| ss_cold | 2.5 | 2.326 V |  |  | 1969 ns |
-| ss_cold | 3.0 | 2.551 V | 2.588 V | -1.4 % | 1998 ns |
-| ss_cold | 3.5 | 2.775 V |  |  | 2024 ns |
-| ss_cold | 4.0 | 3.000 V | 3.083 V | -2.7 % | 2049 ns |
-| ff_hot | 0.5 | 1.383 V | 1.370 V | +0.9 % | 720 ns |
-| ff_hot | 1.0 | 1.568 V |  |  | 825 ns |
-| ff_hot | 1.5 | 1.853 V |  |  | 886 ns |
-| ff_hot | 2.0 | 2.109 V | 2.101 V | +0.4 % | 929 ns |
-| ff_hot | 2.5 | 2.349 V |  |  | 963 ns |
-| ff_hot | 3.0 | 2.579 V | 2.579 V | -0.0 % | 990 ns |
-| ff_hot | 3.5 | 2.802 V |  |  | 1014 ns |
-| ff_hot | 4.0 | 3.020 V | 3.036 V | -0.5 % | 1034 ns |
-| ff_cold | 0.5 | 1.384 V | 1.387 V | -0.2 % | 1292 ns |
-| ff_cold | 1.0 | 1.502 V |  |  | 1395 ns |
-| ff_cold | 1.5 | 1.621 V |  |  | 1455 ns |
-| ff_cold | 2.0 | 1.825 V | 1.816 V | +0.5 % | 1498 ns |
-| ff_cold | 2.5 | 2.021 V |  |  | 1532 ns |
-| ff_cold | 3.0 | 2.210 V | 2.222 V | -0.6 % | 1560 ns |
-| ff_cold | 3.5 | 2.399 V |  |  | 1583 ns |
-| ff_cold | 4.0 | 2.582 V | 2.624 V | -1.6 % | 1604 ns |
+| ss_hot | 3.0 | 2.938 V | 2.938 V | +0.0 % | 1405 ns |
+| ss_hot | 3.5 | 3.198 V |  |  | 1428 ns |
+| ss_hot | 4.0 | 3.459 V **over 3.3 V** | 3.482 V | -0.7 % | 1449 ns |
+| ss_cold | 0.5 | 1.588 V | 1.584 V | +0.2 % | 1555 ns |
+| ss_cold | 1.0 | 1.714 V |  |  | 1741 ns |
+| ss_cold | 1.5 | 1.858 V |  |  | 1852 ns |
+| ss_cold | 2.0 | 2.094 V | 2.096 V | -0.1 % | 1916 ns |
+| ss_cold | 2.5 | 2.325 V |  |  | 1956 ns |
+| ss_cold | 3.0 | 2.549 V | 2.587 V | -1.5 % | 1985 ns |
+| ss_cold | 3.5 | 2.773 V |  |  | 2011 ns |
+| ss_cold | 4.0 | 2.999 V | 3.082 V | -2.7 % | 2034 ns |
+| ff_hot | 0.5 | 1.379 V | 1.366 V | +1.0 % | 720 ns |
+| ff_hot | 1.0 | 1.566 V |  |  | 825 ns |
+| ff_hot | 1.5 | 1.851 V |  |  | 886 ns |
+| ff_hot | 2.0 | 2.108 V | 2.100 V | +0.4 % | 929 ns |
+| ff_hot | 2.5 | 2.350 V |  |  | 963 ns |
+| ff_hot | 3.0 | 2.578 V | 2.579 V | -0.0 % | 990 ns |
+| ff_hot | 3.5 | 2.801 V |  |  | 1014 ns |
+| ff_hot | 4.0 | 3.019 V | 3.034 V | -0.5 % | 1034 ns |
+| ff_cold | 0.5 | 1.379 V | 1.382 V | -0.2 % | 1290 ns |
+| ff_cold | 1.0 | 1.496 V |  |  | 1393 ns |
+| ff_cold | 1.5 | 1.619 V |  |  | 1453 ns |
+| ff_cold | 2.0 | 1.825 V | 1.814 V | +0.6 % | 1497 ns |
+| ff_cold | 2.5 | 2.019 V |  |  | 1531 ns |
+| ff_cold | 3.0 | 2.209 V | 2.221 V | -0.6 % | 1559 ns |
+| ff_cold | 3.5 | 2.394 V |  |  | 1582 ns |
+| ff_cold | 4.0 | 2.581 V | 2.622 V | -1.6 % | 1603 ns |
 
 ## Power-on ramps to 1.32 V from 1 us to 1 ms
 
@@ -71,34 +71,34 @@ within a factor of 2.0 at every corner.
 
 | corner | ramp (us) | model | transistors | model / transistors | |
 |---|---|---|---|---|---|
-| tt | 1 | 10.9 uA | 10.1 uA | 1.07 | matches |
+| tt | 1 | 10.9 uA | 10.2 uA | 1.07 | matches |
 | tt | 10 | 0.71 uA | 0.667 uA | 1.06 | matches |
-| ss_hot | 1 | 8.22 uA | 7.9 uA | 1.04 | matches |
+| ss_hot | 1 | 8.26 uA | 7.95 uA | 1.04 | matches |
 | ss_hot | 10 | 0.595 uA | 0.589 uA | 1.01 | matches |
-| ss_cold | 1 | 13.7 uA | 12.3 uA | 1.11 | matches |
-| ss_cold | 10 | 0.795 uA | 0.719 uA | 1.11 | matches |
-| ff_hot | 1 | 8.48 uA | 8.21 uA | 1.03 | matches |
+| ss_cold | 1 | 13.8 uA | 12.4 uA | 1.11 | matches |
+| ss_cold | 10 | 0.793 uA | 0.717 uA | 1.11 | matches |
+| ff_hot | 1 | 8.52 uA | 8.24 uA | 1.03 | matches |
 | ff_hot | 10 | 1.08 uA | 1.08 uA | 1.00 | matches |
-| ff_cold | 1 | 13.3 uA | 11.6 uA | 1.14 | matches |
-| ff_cold | 10 | 0.922 uA | 0.794 uA | 1.16 | matches |
+| ff_cold | 1 | 13.4 uA | 11.7 uA | 1.14 | matches |
+| ff_cold | 10 | 0.923 uA | 0.796 uA | 1.16 | matches |
 
 Peak BigFET drain current (limit 100 uA for the 10 us ramp; the others are records).
 
 | corner | ramp (us) | model | transistors | model / transistors | model g peak |
 |---|---|---|---|---|---|
-| tt | 1 | 10.9 uA | 10.1 uA | 1.07 | 0.165 V |
-| tt | 2.15 | 4.66 uA |  |  | 0.135 V |
-| tt | 4.64 | 1.87 uA |  |  | 0.102 V |
-| tt | 10 | 0.71 uA | 0.667 uA | 1.06 | 0.068 V |
+| tt | 1 | 10.9 uA | 10.2 uA | 1.07 | 0.168 V |
+| tt | 2.15 | 4.68 uA |  |  | 0.137 V |
+| tt | 4.64 | 1.87 uA |  |  | 0.104 V |
+| tt | 10 | 0.71 uA | 0.667 uA | 1.06 | 0.069 V |
 | tt | 21.5 | 0.273 uA |  |  | 0.038 V |
 | tt | 46.4 | 0.113 uA |  |  | 0.019 V |
-| tt | 100 | 0.0502 uA | 0.0502 uA | 1.00 | 0.009 V |
+| tt | 100 | 0.0502 uA | 0.0503 uA | 1.00 | 0.009 V |
 | tt | 215 | 0.0235 uA |  |  | 0.004 V |
 | tt | 464 | 0.011 uA |  |  | 0.002 V |
 | tt | 1000 | 0.00512 uA |  |  | 0.001 V |
-| ss_hot | 1 | 8.22 uA | 7.9 uA | 1.04 | 0.135 V |
-| ss_hot | 2.15 | 3.49 uA |  |  | 0.104 V |
-| ss_hot | 4.64 | 1.43 uA |  |  | 0.073 V |
+| ss_hot | 1 | 8.26 uA | 7.95 uA | 1.04 | 0.137 V |
+| ss_hot | 2.15 | 3.5 uA |  |  | 0.105 V |
+| ss_hot | 4.64 | 1.44 uA |  |  | 0.073 V |
 | ss_hot | 10 | 0.595 uA | 0.589 uA | 1.01 | 0.045 V |
 | ss_hot | 21.5 | 0.261 uA |  |  | 0.024 V |
 | ss_hot | 46.4 | 0.122 uA |  |  | 0.013 V |
@@ -106,33 +106,33 @@ Peak BigFET drain current (limit 100 uA for the 10 us ramp; the others are recor
 | ss_hot | 215 | 0.0357 uA |  |  | 0.004 V |
 | ss_hot | 464 | 0.0243 uA |  |  | 0.003 V |
 | ss_hot | 1000 | 0.0191 uA |  |  | 0.002 V |
-| ss_cold | 1 | 13.7 uA | 12.3 uA | 1.11 | 0.197 V |
-| ss_cold | 2.15 | 5.89 uA |  |  | 0.159 V |
-| ss_cold | 4.64 | 2.28 uA |  |  | 0.114 V |
-| ss_cold | 10 | 0.795 uA | 0.719 uA | 1.11 | 0.068 V |
-| ss_cold | 21.5 | 0.284 uA |  |  | 0.035 V |
+| ss_cold | 1 | 13.8 uA | 12.4 uA | 1.11 | 0.200 V |
+| ss_cold | 2.15 | 5.89 uA |  |  | 0.161 V |
+| ss_cold | 4.64 | 2.28 uA |  |  | 0.115 V |
+| ss_cold | 10 | 0.793 uA | 0.717 uA | 1.11 | 0.069 V |
+| ss_cold | 21.5 | 0.283 uA |  |  | 0.035 V |
 | ss_cold | 46.4 | 0.114 uA |  |  | 0.017 V |
 | ss_cold | 100 | 0.0504 uA | 0.0504 uA | 1.00 | 0.008 V |
 | ss_cold | 215 | 0.0236 uA |  |  | 0.004 V |
 | ss_cold | 464 | 0.011 uA |  |  | 0.002 V |
 | ss_cold | 1000 | 0.0051 uA |  |  | 0.001 V |
-| ff_hot | 1 | 8.48 uA | 8.21 uA | 1.03 | 0.119 V |
-| ff_hot | 2.15 | 3.97 uA |  |  | 0.098 V |
-| ff_hot | 4.64 | 1.96 uA |  |  | 0.078 V |
-| ff_hot | 10 | 1.08 uA | 1.08 uA | 1.00 | 0.060 V |
+| ff_hot | 1 | 8.52 uA | 8.24 uA | 1.03 | 0.120 V |
+| ff_hot | 2.15 | 3.99 uA |  |  | 0.099 V |
+| ff_hot | 4.64 | 1.97 uA |  |  | 0.079 V |
+| ff_hot | 10 | 1.08 uA | 1.08 uA | 1.00 | 0.061 V |
 | ff_hot | 21.5 | 0.646 uA |  |  | 0.045 V |
-| ff_hot | 46.4 | 0.433 uA |  |  | 0.035 V |
-| ff_hot | 100 | 0.341 uA | 0.451 uA | 0.75 | 0.029 V |
-| ff_hot | 215 | 0.322 uA |  |  | 0.031 V |
-| ff_hot | 464 | 0.378 uA |  |  | 0.041 V |
-| ff_hot | 1000 | 0.606 uA |  |  | 0.065 V |
-| ff_cold | 1 | 13.3 uA | 11.6 uA | 1.14 | 0.176 V |
-| ff_cold | 2.15 | 5.88 uA |  |  | 0.150 V |
-| ff_cold | 4.64 | 2.43 uA |  |  | 0.121 V |
-| ff_cold | 10 | 0.922 uA | 0.794 uA | 1.16 | 0.088 V |
+| ff_hot | 46.4 | 0.432 uA |  |  | 0.034 V |
+| ff_hot | 100 | 0.339 uA | 0.449 uA | 0.76 | 0.029 V |
+| ff_hot | 215 | 0.321 uA |  |  | 0.031 V |
+| ff_hot | 464 | 0.377 uA |  |  | 0.041 V |
+| ff_hot | 1000 | 0.604 uA |  |  | 0.065 V |
+| ff_cold | 1 | 13.4 uA | 11.7 uA | 1.14 | 0.179 V |
+| ff_cold | 2.15 | 5.91 uA |  |  | 0.153 V |
+| ff_cold | 4.64 | 2.43 uA |  |  | 0.123 V |
+| ff_cold | 10 | 0.923 uA | 0.796 uA | 1.16 | 0.089 V |
 | ff_cold | 21.5 | 0.329 uA |  |  | 0.055 V |
-| ff_cold | 46.4 | 0.123 uA |  |  | 0.028 V |
-| ff_cold | 100 | 0.0514 uA | 0.0503 uA | 1.02 | 0.014 V |
+| ff_cold | 46.4 | 0.123 uA |  |  | 0.029 V |
+| ff_cold | 100 | 0.0513 uA | 0.0503 uA | 1.02 | 0.014 V |
 | ff_cold | 215 | 0.0231 uA |  |  | 0.006 V |
 | ff_cold | 464 | 0.0108 uA |  |  | 0.003 V |
 | ff_cold | 1000 | 0.00501 uA |  |  | 0.001 V |
