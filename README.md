@@ -199,7 +199,7 @@ the transistors is printed at every corner (`hbm2_model_peak2_v`, `hbm2_transist
 On the powered rail it runs the supply glitch at 1.0 and 1.5 V and the 2 kV zap from a source
 that cannot sink on both, and prints the model's rail and peak beside the transistors'
 (`glitch_model_sag_v` and `glitch_transistor_sag_v`, `glitch_tall_*`, `hbmpwr_model_peak_v` and
-`hbmpwr_transistor_peak_v`): the powered zap within 1.5 % at every corner, the glitch within 27 mV
+`hbmpwr_transistor_peak_v`): the powered zap within 1.5 % at every corner, the glitch within 23 mV
 where both fire or both stay off, but at ff_cold the +1.0 V glitch falls on the model's threshold,
 which fires without latching there (0.575 V against the transistors' 0.770 V; design note 49).
 No row holds them.
