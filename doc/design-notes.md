@@ -478,7 +478,7 @@ under the 1.08 V floor (rows glitch_sag at 1.0 V and glitch_sag_tall at 1.5 V). 
 outlasts the microsecond after the glitch: 54 mA then (row glitch_after). Below those heights the
 BigFET conducts for 6 ns at the most. Cause: the latch that keeps the BigFET on through a zap cannot
 tell a zap from a glitch on a powered rail, whose source then feeds the BigFET. Fix: not found;
-four recorded attempts and what they show are note 50, and a redesign would be recorded beside
+five recorded attempts and what they show are note 50, and a redesign would be recorded beside
 this one (`make glitch-sweep GLITCH=redesign`).
 
 ## 48. The glitch record's first tables lost their digits
@@ -504,11 +504,11 @@ driver pulls g down with the falling rail more weakly at the glitch's end, the B
 the rail dips to 0.575 V and the clamp lets go after 281 ns. Not fixed: the fit and the equations
 stand; glitch_model_sag_v at ff_cold reads the model's threshold, not the circuit's.
 
-## 50. A hold that ends with the event: four attempts, none kept
+## 50. A hold that ends with the event: five attempts, none kept
 Rows glitch_sag, glitch_sag_tall and glitch_after (note 47) ask the latch's hold to end with the
 event on a powered rail, while hbm_powered (3.148 V at ss_hot on the landed circuit, 3.3 V
 allowed), its one pulse and every unpowered row stay met. `scripts/attempts.sh glitch` records
-four circuits (doc/attempts/glitch_N.spice, each a hand-written lois_trigger; glitch_N.txt, the
+five circuits (doc/attempts/glitch_N.spice, each a hand-written lois_trigger; glitch_N.txt, the
 glitch at both heights and hbmpwr at every corner on the schematic view). All four split the
 driver's input b from the latch node bm (Mcap's gate), so that b can move without undoing the
 latch, and give the trigger a memory m of the rail: a 0.3/20 to 0.3/40 um hv PMOS (gate at vss)
@@ -530,6 +530,13 @@ left as it is (R38's parked tail does not arise).
   (1 to 2.5 V) fast; MRB 20 um and a 20 um MR on g. +1.0 V is met at every corner and so is
   glitch_after, but +1.5 V sags to 0.73 V (tt) and the powered zap's spike reaches 4.1 to 4.7 V,
   then the rail rings in a release and re-engage cycle (about 30 pulses).
+- Attempt 5: no loop gain at all. On a powered rail (p = not m low) MPD is never fired; the latch
+  instead closes MPKS onto MPK, a 400 um PMOS whose gate is m, so that g follows the rail only
+  above m + |Vtp|, against a resistive pull-down (MNK1/MNK2, gates trig and m): a diode-connected
+  BigFET with its knee above the supply. Every glitch row is met at every corner (1.320 V), but
+  MPK's gate capacitance (about 0.5 pF against m's 1 pF) drags m up with the zap's rail, from
+  1.32 to 2.8 V, and the knee with it: the powered zap reaches 6.1 to 6.5 V, and three of five
+  runs do not converge.
 What they show. Once the BigFET fires fully on a glitch the rail falls at 1 to 5 V/ns (the BigFET
 at g near 1.2 V draws 0.3 to 0.5 A out of 100 pF), so a release acting at L must act within about
 0.3 ns, while g still carries the charge that the driver's 800 um PMOS gave it; b meanwhile
@@ -538,11 +545,12 @@ that leaves the sag; one fast enough and strong enough to win is a regulator of 
 tail too, and with the rail's 100 pF fed from the zap's current source a loop gain much above 1
 around the BigFET's 2 to 4 A/V does not settle (attempt 4's ringing). The landed circuit's own
 gate drive, g following the rail (a diode-connected BigFET, gain 1), is what keeps the zap stable.
-Routes not yet tried, for the next round: a driver whose output follows the rail with a gain near
-1 and an offset taken from m (g = A (vdd - m) + g0 with A about 1.2, so that g sits near 0.3 V at
-1.32 V and near 2.1 V at 2.8 V), built with a low output impedance; and a floor on b that holds
-only until the rail has passed a second level above the tallest glitch, once the powered zap's
-peak has the margin that this needs. The product keeps the landed circuit; the three rows stay
+Attempt 5 shows the other half: a knee taken from a memory holds only while the memory's capacitor
+dwarfs every gate that reads it, several pF for a driver that can carry the zap's spike. Routes
+not yet tried, for the next round: that knee driver with m buffered, or with a memory of some
+5 pF, and a way to fit either in the macro's last 11 um2 (or a larger macro); and a floor on b
+that holds only until the rail has passed a second level above the tallest glitch, once the
+powered zap's peak has the margin that this needs. The product keeps the landed circuit; the three rows stay
 pending with the landed circuit's figures.
 
 ## 51. The kit's RC clamp on the glitch: a bench that did not finish
