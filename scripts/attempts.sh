@@ -104,13 +104,14 @@ case $row in
     ;;
   glitch)
     want=" ${*:2} "
-    [ "$want" = "  " ] && want=" 1 2 3 4 5 "
+    [ "$want" = "  " ] && want=" 1 2 3 4 5 6 "
     pick() { case $want in *" $1 "*) return 0 ;; esac; return 1; }
     pick 1 && { attempt_circuit 1 "b split from the latch node bm; m, the rail's memory; MRB lifts b while the rail stands under m + |Vtp|" & pids+=($!); }
     pick 2 && { attempt_circuit 2 "as 1, with b's pull-downs (MS, MNB) through MXB, gated by the comparator x, and MRB 20 um" & pids+=($!); }
     pick 3 && { attempt_circuit 3 "b's pull-downs stopped at m + |Vtp| by a PMOS (gate m) on a powered rail, through MSER (gate not m) on an unpowered one" & pids+=($!); }
     pick 4 && { attempt_circuit 4 "as 1, with the slope detector's MS on b cut to 30 um, MRB 20 um and a 20 um MR on g: a slow pull on b for a glitch, a fast one for a zap" & pids+=($!); }
     pick 5 && { attempt_circuit 5 "on a powered rail, the latch drives a 400 um knee PMOS (gate m) against a resistive pull-down instead of the driver: g follows the rail only above m + |Vtp|" & pids+=($!); }
+    pick 6 && { attempt_circuit 6 "as 5, with the memory's capacitor at 35 x 35 um (about 5 pF), which the macro has no room for" & pids+=($!); }
     ;;
 esac
 fail=0
