@@ -345,7 +345,7 @@ figures are in the README's results table, with the run that made them.
      - Ending the hold at a rail level L parks an unpowered zap's tail at L (``hbm_after``
        fails) and L's spread across corners may leave no window.
      - high
-     - Not built: no hold that ends with the event was kept (design note 50). The five recorded
+     - Not built: no hold that ends with the event was kept (design note 50). The six recorded
        attempts take L from a memory m of the rail (L = m + \|Vtp\|), which sits under 0.5 V on an
        unpowered rail, so the tail is not parked; their figures are in ``doc/attempts/``.
      - Rows ``hbm_after``, ``hbm_pulses``, ``hbm_twice``, ``step_release`` stay met on the
@@ -360,7 +360,7 @@ figures are in the README's results table, with the run that made them.
        0.750 V (ff_hot, +1.0 V) and 0.743 V (ff_hot, +1.5 V), and holds 54 mA 1 us after at
        ff_hot.
      - Rows ``glitch_sag``, ``glitch_sag_tall``, ``glitch_after`` in signoff run (pending, out
-       of reach with five attempts); ``make glitch-sweep`` (``doc/glitch_sweep.md``).
+       of reach with six attempts); ``make glitch-sweep`` (``doc/glitch_sweep.md``).
    * - R40
      - A higher slope threshold moves every zap's peak and still latches on every glitch above
        it.

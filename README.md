@@ -109,7 +109,7 @@ supply at 1.32 V, the top of its range, at every corner's process and temperatur
 powered rail: a glitch of 0.9 V (ff_hot) to 1.2 V (ss_cold) fires the slope detector, and the
 latch then holds the BigFET on to the RC time-out, 0.6 to 2.3 us, while the 10 ohm feed holds the
 rail at 0.74 to 0.88 V. Glitches of 0.8 V or less (1 ns edges) fire at no corner (`make
-glitch-sweep`, `doc/glitch_sweep.md`, extracted, on this commit's circuit). Five recorded attempts
+glitch-sweep`, `doc/glitch_sweep.md`, extracted, on this commit's circuit). Six recorded attempts
 at a hold that ends with the event (`doc/attempts/glitch_N.*`, design note 50) met the glitch rows
 only where they broke the powered zap, so the three rows stand in `signoff/pending` with these
 figures and the circuit is the one whose other rows are met. The model bench prints the model's
@@ -153,7 +153,7 @@ when driven high (`en_high`, 9.0 uA at ss_hot); the model's spike and plateau (`
 1.6 %; `model_plateau`, 0.57 %). Two budgets are out of reach after three recorded attempts each
 on this circuit and stand in `signoff/pending` with their best figures: `hbm_hold` (0.917 us at
 ff_hot) and `turn_on_track` (-1.02 V at ss_hot; best attempt -0.95 V); so do the three glitch
-rows above, after five.
+rows above, after six.
 
 Records beyond CI, all on the extracted leaves, rerun by `make records` on this commit's circuit
 (the leaves and the top cell's wire loads and g route as drawn):

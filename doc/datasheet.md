@@ -124,7 +124,7 @@ signoff run, unless named):
   supply, and at ff_hot the BigFET still draws 54 mA 1 us after the glitch. **Glitches of 0.8 V
   or less (1 ns edges) fire at no corner.** Rows `glitch_sag` (+1.0 V: 0.750 V at ff_hot),
   `glitch_sag_tall` (+1.5 V: 0.743 V at ff_hot, unmet at every corner) and `glitch_after`
-  (54 mA at ff_hot) stand unmet in `signoff/pending`, after five recorded attempts at a hold that
+  (54 mA at ff_hot) stand unmet in `signoff/pending`, after six recorded attempts at a hold that
   ends with the event (design note 50).
 
 Smallest glitch that takes the rail under 1.08 V or leaves the BigFET over 100 uA 1 us after
@@ -192,7 +192,7 @@ corner):
 - The powered zap (`hbm_powered`): 3.148 V against 3.3 V, one pulse, 0.33 uA 10 us after.
 
 Two architecture budgets are out of reach after three recorded attempts each on this circuit,
-and the three glitch rows after five (see Powered rail). They are printed as unmet in
+and the three glitch rows after six (see Powered rail). They are printed as unmet in
 `signoff/pending`:
 - hold 0.917 us against 1.0 us;
 - g tracking the rail at -1.02 V against -0.3 V (best attempt -0.95 V);

@@ -478,7 +478,7 @@ under the 1.08 V floor (rows glitch_sag at 1.0 V and glitch_sag_tall at 1.5 V). 
 outlasts the microsecond after the glitch: 54 mA then (row glitch_after). Below those heights the
 BigFET conducts for 6 ns at the most. Cause: the latch that keeps the BigFET on through a zap cannot
 tell a zap from a glitch on a powered rail, whose source then feeds the BigFET. Fix: not found;
-five recorded attempts and what they show are note 50, and a redesign would be recorded beside
+six recorded attempts and what they show are note 50, and a redesign would be recorded beside
 this one (`make glitch-sweep GLITCH=redesign`).
 
 ## 48. The glitch record's first tables lost their digits
@@ -504,11 +504,11 @@ driver pulls g down with the falling rail more weakly at the glitch's end, the B
 the rail dips to 0.575 V and the clamp lets go after 281 ns. Not fixed: the fit and the equations
 stand; glitch_model_sag_v at ff_cold reads the model's threshold, not the circuit's.
 
-## 50. A hold that ends with the event: five attempts, none kept
+## 50. A hold that ends with the event: six attempts, none kept
 Rows glitch_sag, glitch_sag_tall and glitch_after (note 47) ask the latch's hold to end with the
 event on a powered rail, while hbm_powered (3.148 V at ss_hot on the landed circuit, 3.3 V
 allowed), its one pulse and every unpowered row stay met. `scripts/attempts.sh glitch` records
-five circuits (doc/attempts/glitch_N.spice, each a hand-written lois_trigger; glitch_N.txt, the
+six circuits (doc/attempts/glitch_N.spice, each a hand-written lois_trigger; glitch_N.txt, the
 glitch at both heights and hbmpwr at every corner on the schematic view). All four split the
 driver's input b from the latch node bm (Mcap's gate), so that b can move without undoing the
 latch, and give the trigger a memory m of the rail: a 0.3/20 to 0.3/40 um hv PMOS (gate at vss)
@@ -537,6 +537,11 @@ left as it is (R38's parked tail does not arise).
   MPK's gate capacitance (about 0.5 pF against m's 1 pF) drags m up with the zap's rail, from
   1.32 to 2.8 V, and the knee with it: the powered zap reaches 6.1 to 6.5 V, and three of five
   runs do not converge.
+- Attempt 6: attempt 5 with the memory's capacitor at 35 x 35 um, about 5 pF, which the macro has
+  no room for. m now holds; every glitch row is met again, the powered zap keeps one pulse and
+  every run converges, but it peaks at 4.1 to 4.6 V: the knee driver, 400 um behind a 400 um
+  switch that closes only once the latch has set, is slower and weaker at the zap's edge than
+  MPD (800 um, fired by the slope detector directly).
 What they show. Once the BigFET fires fully on a glitch the rail falls at 1 to 5 V/ns (the BigFET
 at g near 1.2 V draws 0.3 to 0.5 A out of 100 pF), so a release acting at L must act within about
 0.3 ns, while g still carries the charge that the driver's 800 um PMOS gave it; b meanwhile
@@ -545,12 +550,14 @@ that leaves the sag; one fast enough and strong enough to win is a regulator of 
 tail too, and with the rail's 100 pF fed from the zap's current source a loop gain much above 1
 around the BigFET's 2 to 4 A/V does not settle (attempt 4's ringing). The landed circuit's own
 gate drive, g following the rail (a diode-connected BigFET, gain 1), is what keeps the zap stable.
-Attempt 5 shows the other half: a knee taken from a memory holds only while the memory's capacitor
-dwarfs every gate that reads it, several pF for a driver that can carry the zap's spike. Routes
-not yet tried, for the next round: that knee driver with m buffered, or with a memory of some
-5 pF, and a way to fit either in the macro's last 11 um2 (or a larger macro); and a floor on b
-that holds only until the rail has passed a second level above the tallest glitch, once the
-powered zap's peak has the margin that this needs. The product keeps the landed circuit; the three rows stay
+Attempts 5 and 6 show the other half: a knee taken from a memory holds only while the memory's
+capacitor dwarfs every gate that reads it (several pF), and the knee driver must be as strong and
+as early at the zap's edge as MPD is now. Routes not yet tried, for the next round: the knee on
+MPD itself (MPD's gate held at m once fired on a powered rail, through a buffer of m rather than
+into it), so that the driver that carries the zap's spike is the same one that stops at the knee;
+and a floor on b that holds only until the rail has passed a second level above the tallest
+glitch, once the powered zap's peak has the margin that this needs. Either needs room that the
+macro (13,989 of 14,000 um2) does not have today. The product keeps the landed circuit; the three rows stay
 pending with the landed circuit's figures.
 
 ## 51. The kit's RC clamp on the glitch: a bench that did not finish
