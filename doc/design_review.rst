@@ -346,8 +346,9 @@ figures are in the README's results table, with the run that made them.
        fails) and L's spread across corners may leave no window.
      - high
      - Not built: no hold that ends with the event was kept (design note 50). The six recorded
-       attempts take L from a memory m of the rail (L = m + \|Vtp\|), which sits under 0.5 V on an
-       unpowered rail, so the tail is not parked; their figures are in ``doc/attempts/``.
+       attempts take L from a memory m of the rail (L = m + \|Vtp\| or m + 2\|Vtp\|); m stays near
+       0 V on an unpowered rail, so L stays under 1.32 V there and the tail is not parked above
+       the supply; their figures are in ``doc/attempts/``.
      - Rows ``hbm_after``, ``hbm_pulses``, ``hbm_twice``, ``step_release`` stay met on the
        landed circuit in signoff run; ``scripts/attempts.sh glitch`` (``doc/attempts/glitch_N.txt``,
        with hbmpwr at every corner).

@@ -513,9 +513,9 @@ glitch at both heights and hbmpwr at every corner on the schematic view). All fo
 driver's input b from the latch node bm (Mcap's gate), so that b can move without undoing the
 latch, and give the trigger a memory m of the rail: a 0.3/20 to 0.3/40 um hv PMOS (gate at vss)
 into an hv MOS capacitor, several microseconds, which a 100 ns glitch or a zap barely moves. A
-powered rail then has m near 1.32 V, an unpowered one near 0 V, so a level L = m + |Vtp| sits
-above the supply on a powered rail and below 0.5 V on an unpowered one, where the zap's tail is
-left as it is (R38's parked tail does not arise).
+powered rail then has m near 1.32 V, an unpowered one near 0 V, so a level L = m + |Vtp| (0.4
+to 0.7 V) sits above the supply on a powered rail and under it on an unpowered one, where the
+zap's tail is not parked above 1.32 V (R38's parked tail does not arise).
 - Attempt 1: MRB, 4 um, lifts b while vdd < m + |Vtp|. The slope detector's MS (150 um) keeps b
   down for tens of ns and the rail re-fires it each time it recovers: +1.5 V still sags to 0.63 V
   (ff_hot), the powered zap peaks at 3.63 V with 3 to 6 pulses.
