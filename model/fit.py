@@ -24,6 +24,16 @@ from scipy.optimize import least_squares, brentq
 
 K_OVER_Q = 8.617333262e-5  # V/K
 
+# Every least-squares fit runs to its optimum, not to scipy's default stopping point (1e-8), so
+# that the card's sixth digit is the optimum's and not where the optimizer happened to stop (R44).
+# At these tolerances trf stops when a step no longer changes the cost or the parameters by more
+# than a few units in the last place; a fit that ends for any other reason fails.
+TIGHT = 4 * np.finfo(float).eps
+MAX_NFEV = 20000
+# A parameter that ends this close to a bound, relative to its bounds' span, is the bound itself: it
+# is written as the bound (0.0, not the 1e-19 that trf leaves it at), whatever the host.
+AT_BOUND = 1e-9
+
 
 class FitError(Exception):
     """A table that can't be read or a fit that can't be trusted."""
@@ -114,6 +124,25 @@ def cjunc(v, cj0, pb, mj):
 
 # ---------------------------------------------------------------- fits
 
+def solve(resid, x0, lo, hi, x_scale=1.0):
+    """least_squares (trf) from x0 within [lo, hi], run to its optimum (TIGHT, R44). Returns the
+    result with x snapped onto a bound where it ends within AT_BOUND of the bounds' span of it.
+    A fit that stops on its evaluation count, or on anything but convergence, raises FitError."""
+    lo, hi = np.asarray(lo, dtype=float), np.asarray(hi, dtype=float)
+    r = least_squares(resid, x0, bounds=(lo, hi), x_scale=x_scale, method="trf",
+                      ftol=TIGHT, xtol=TIGHT, gtol=TIGHT, max_nfev=MAX_NFEV)
+    if r.status <= 0:
+        raise FitError(f"least_squares did not converge: {r.message}")
+    x = np.array(r.x, dtype=float)
+    span = hi - lo
+    x = np.where(x - lo <= AT_BOUND * span, lo, x)
+    x = np.where(hi - x <= AT_BOUND * span, hi, x)
+    r.x = x
+    r.cost = 0.5 * float(np.sum(np.square(resid(x))))
+    return r
+
+
+
 def fit_mos(vgs, vds, ids, ut, i_floor=None, guess_vt=0.6, weights=None):
     """EKV parameters of one device from (vgs, vds, id) with vds > 0 and id > 0.
     The residual is the log of the current ratio, so subthreshold and strong inversion weigh alike;
@@ -147,8 +176,7 @@ def fit_mos(vgs, vds, ids, ut, i_floor=None, guess_vt=0.6, weights=None):
         x0 = [vt0, 1.3, math.log(b0), 0.1, 0.02, 0.01, 0.01]
         lo = [-0.5, 1.0, math.log(b0) - 12, 0.0, 0.0, 0.0, 0.0]
         hi = [2.0, 3.0, math.log(b0) + 12, 10.0, 1.0, 0.3, 10.0]
-        r = least_squares(resid, x0, bounds=(lo, hi), x_scale=[0.1, 0.1, 1.0, 0.1, 0.02, 0.02, 0.02],
-                          max_nfev=4000)
+        r = solve(resid, x0, lo, hi, x_scale=[0.1, 0.1, 1.0, 0.1, 0.02, 0.02, 0.02])
         if best is None or r.cost < best.cost:
             best = r
     p = unpack(best.x)
@@ -185,7 +213,7 @@ def fit_csteps(v, c, steps=1):
     def resid(x):
         return (csteps(v, *x) - c) / scale
 
-    r = least_squares(resid, x0, bounds=(lo, hi), max_nfev=4000)
+    r = solve(resid, x0, lo, hi)
     names = ["c0", "c1", "v1", "s1", "c2", "v2", "s2"][:len(x0)]
     return dict(zip(names, r.x)), float(np.abs(resid(r.x)).max())
 
@@ -210,7 +238,7 @@ def fit_cdown(v, c):
     def resid(x):
         return (model(x) - c) / cmax
 
-    r = least_squares(resid, x0, bounds=(lo, hi), max_nfev=4000)
+    r = solve(resid, x0, lo, hi)
     p = dict(c0=r.x[0], c1=0.0, v1=0.0, s1=1.0, c2=r.x[1], v2=r.x[2], s2=r.x[3])
     return p, float(np.abs(resid(r.x)).max())
 
@@ -228,8 +256,7 @@ def fit_cjunc(v, c):
     def resid(x):
         return cjunc(v, *x) / c - 1.0
 
-    r = least_squares(resid, [c[0], 0.8, 0.4], bounds=([0.0, 0.1, 0.01], [10 * c.max(), 5.0, 0.95]),
-                      max_nfev=4000)
+    r = solve(resid, [c[0], 0.8, 0.4], [0.0, 0.1, 0.01], [10 * c.max(), 5.0, 0.95])
     return dict(cj0=r.x[0], pb=r.x[1], mj=r.x[2]), float(np.abs(resid(r.x)).max())
 
 

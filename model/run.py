@@ -19,7 +19,11 @@ under SIGNOFF_DIR:
   7. the 2 kV zap onto the rail fed at 1.32 V from a source that cannot sink, on the model
      (benches/model_hbmpwr.sp) and on the transistors (benches/hbmpwr.sp itself);
   8. the corner's card, the same text as the zaps', to build/model/cards/lois_clamp_<corner>.mod
-     under the project's root (the committed model/cards/ must equal it: [[rebuilt]]).
+     under the project's root (the committed model/cards/ must equal it: [[rebuilt]]), and the
+     block folders that it was fitted from to build/model/fitdata/<corner>/.
+`python3 model/run.py --refit FOLDER CORNER TEMP_C` fits the card again from such a folder, with no
+simulation, and prints it (tests/test_card_generator.py). Either way the fit runs on pinned
+arithmetic (ARITHMETIC below), so the card is the same whatever the caller's environment (R44).
 Prints "name = value" lines: hbm_err_pct (model against transistors, 2 kV peak, percent of the
 transistors'), hbm3kv_peak_v, both peaks, the errors on the spike (first 5 ns) and on the plateau
 (5 to 40 ns), the second zap's peak and the rail before it on the model and on the transistors,
@@ -34,9 +38,41 @@ is removed first, so that a failed run leaves none.
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+# The card is compared byte for byte on whatever host runs CI (R44), so the bench pins the
+# arithmetic of its fit before numpy and OpenBLAS load, whatever the caller's environment says:
+# OpenBLAS's most basic x86-64 kernel (Prescott, which every x86-64 host runs) on one thread, and
+# numpy on its baseline SIMD alone (every optional dispatch target off: the AVX2 and AVX-512 paths
+# differ in their last bits from host to host). Names of the numpy 2.0 to 2.4 dispatch targets.
+ARITHMETIC = {
+    "OPENBLAS_CORETYPE": "Prescott",
+    "OPENBLAS_NUM_THREADS": "1",
+    "OMP_NUM_THREADS": "1",
+    "NPY_DISABLE_CPU_FEATURES": " ".join([
+        "AVX", "F16C", "FMA3", "AVX2", "AVX512F", "AVX512CD", "AVX512_KNL", "AVX512_KNM",
+        "AVX512_SKX", "AVX512_CLX", "AVX512_CNL", "AVX512_ICL", "AVX512_SPR", "AVX512FP16",
+        "X86_V3", "X86_V4"]),
+}
+# and nothing that would enable a feature again or choose another BLAS threading
+ARITHMETIC_UNSET = ("NPY_ENABLE_CPU_FEATURES", "GOTO_NUM_THREADS", "OPENBLAS_VERBOSE")
+
+
+def pin_arithmetic(environ):
+    """The environment that the fit runs in: the caller's, with ARITHMETIC set over it."""
+    out = {k: v for k, v in environ.items() if k not in ARITHMETIC_UNSET}
+    out.update(ARITHMETIC)
+    return out
+
+
+if __name__ == "__main__":
+    # before numpy is imported: OpenBLAS and numpy read these when they load
+    _pinned = pin_arithmetic(os.environ)
+    os.environ.clear()
+    os.environ.update(_pinned)
 
 import numpy as np
 
@@ -46,6 +82,8 @@ import fit as F  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "lois_clamp.osdi"
 CARDS = ROOT / "build" / "model" / "cards"
+# the block tables and logs that each corner's card was fitted from (`--refit` reads them again)
+FITDATA = ROOT / "build" / "model" / "fitdata"
 # Every parameter in the card to 6 significant digits, always as d.ddddde+XX: the same fit gives
 # the same bytes, and the model's own zaps simulate the card as the users get it.
 CARD_FORMAT = "{:.5e}"
@@ -325,6 +363,28 @@ def peaks(dat):
     return spike, plateau
 
 
+def keep_fitdata(blocks, corner):
+    """The block folders that the corner's card was fitted from, to build/model/fitdata/<corner>/,
+    so that `--refit` (and tests/test_card_generator.py) can fit them again."""
+    dest = FITDATA / card_path(corner).stem.removeprefix("lois_clamp_")
+    shutil.rmtree(dest, ignore_errors=True)
+    for name, folder in blocks.items():
+        shutil.copytree(folder, dest / name)
+
+
+def refit(folder, corner, temp_c):
+    """The card fitted again from the block folders that keep_fitdata wrote (no simulation)."""
+    folder = Path(folder)
+    blocks, logs = {}, {}
+    for name in BLOCKS:
+        log = folder / name / f"{name}.log"
+        if not log.is_file():
+            raise F.FitError(f"{log}: no such block log")
+        blocks[name], logs[name] = folder / name, log.read_text()
+    p, _ = fit_all(blocks, logs, temp_c)
+    return model_card(p, corner, temp_c)
+
+
 def main():
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     temp_c = float(env("SIGNOFF_TEMP"))
@@ -339,6 +399,7 @@ def main():
         blocks[name] = folder
     p, err = fit_all(blocks, logs, temp_c)
     card = model_card(p, corner, temp_c)
+    keep_fitdata(blocks, corner)
 
     zap = run_dir / "model_hbm"
     zap.mkdir(parents=True, exist_ok=True)
@@ -405,9 +466,25 @@ def main():
     return 0
 
 
+USAGE = "usage: run.py (as signoff's command bench) | run.py --refit FOLDER CORNER TEMP_C"
+
+
+def cli(argv):
+    if not argv:
+        return main()
+    if len(argv) != 4 or argv[0] != "--refit":
+        raise F.FitError(USAGE)
+    try:
+        temp_c = float(argv[3])
+    except ValueError:
+        raise F.FitError(f"TEMP_C = {argv[3]!r} is not a number; {USAGE}")
+    sys.stdout.write(refit(argv[1], argv[2], temp_c))
+    return 0
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(cli(sys.argv[1:]))
     except (F.FitError, OSError) as e:
         print(f"model: {e}", file=sys.stderr)
         sys.exit(1)

@@ -212,3 +212,47 @@ def test_peaks_split_spike_and_plateau_both_orders(tmp_path, spike, plateau):
     s, p = R.peaks(_zap(tmp_path, spike, plateau))
     assert s == pytest.approx(spike, rel=0.01)
     assert p == pytest.approx(plateau, rel=0.01)
+
+
+# ---------------------------------------------------------------- the fits run to their optimum (R44)
+
+def test_fit_lands_on_the_optimum_whatever_the_units():
+    # the same C-V table (a step with 2 % ripple, so the optimum is not the table's own parameters)
+    # in pF and in F has one optimum: the two fits agree to 1e-9. Stopped at scipy's default
+    # tolerances (1e-8 on the step, which the 0.4 V of v1 dominates in F), they differed by about
+    # 1e-6, the sixth digit of a card (R44).
+    v = np.linspace(-1.0, 2.0, 40)
+    c = (1.0 + 2.0 / (1.0 + np.exp(-(v - 0.4) / 0.1))) * (1.0 + 0.02 * np.sin(np.arange(40)))
+    pf, _ = F.fit_csteps(v, c, steps=1)
+    ff, _ = F.fit_csteps(v, c * 1e-12, steps=1)
+    for k in ("c0", "c1"):
+        assert ff[k] == pytest.approx(pf[k] * 1e-12, rel=1e-9), k
+    for k in ("v1", "s1"):
+        assert ff[k] == pytest.approx(pf[k], rel=1e-9), k
+    assert pf["v1"] == pytest.approx(0.4, abs=0.01) and pf["c1"] == pytest.approx(2.0, rel=0.05)
+
+
+def test_a_parameter_at_its_bound_is_written_as_the_bound():
+    # lambda and theta2 are 0 in the table: the fit ends at their lower bound, exactly 0, not 1e-19
+    zero = dict(NMOS, **{"lambda": 0.0}, theta2=0.0)
+    vg, vd, i = grid(zero)
+    p, _ = F.fit_mos(vg, vd, i, UT, i_floor=1e-12)
+    assert p["lambda"] == 0.0 and p["theta2"] == 0.0
+    assert p["theta"] == pytest.approx(zero["theta"], rel=1e-6)
+
+
+def test_solve_snaps_onto_either_bound_and_leaves_the_inside_alone():
+    # minimum at x = (-1, 0.5, 3) inside bounds [0, 2] x [0, 2] x [0, 2]: the first ends on its lower
+    # bound, the third on its upper one, the second inside
+    target = np.array([-1.0, 0.5, 3.0])
+    r = F.solve(lambda x: x - target, [1.0, 1.0, 1.0], [0.0, 0.0, 0.0], [2.0, 2.0, 2.0])
+    assert r.x[0] == 0.0 and r.x[2] == 2.0
+    assert r.x[1] == pytest.approx(0.5, abs=1e-12)
+    assert r.cost == pytest.approx(0.5 * (1.0 + 1.0), rel=1e-12)
+
+
+def test_solve_that_runs_out_of_evaluations_fails(monkeypatch):
+    monkeypatch.setattr(F, "MAX_NFEV", 2)
+    vg, vd, i = grid(NMOS)
+    with pytest.raises(F.FitError, match="did not converge"):
+        F.fit_mos(vg, vd, i, UT, i_floor=1e-12)
