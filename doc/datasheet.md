@@ -318,7 +318,13 @@ the command bench `model` (`model/run.py`), as its first line says; its second l
 corner's temperature; every parameter is written to 6 significant digits, sorted, one a line.
 signoff's `[[rebuilt]]` check holds each card equal to the one the bench has just fitted, so a
 cell change that moves the fit fails until the cards are renewed (`make model-cards`, then copy
-`build/model/cards/*.mod` to `model/cards/`). To use a card:
+`build/model/cards/*.mod` to `model/cards/`). The cards rebuild byte for byte on another host:
+every fit runs to its optimum, a parameter that ends on a bound is written as the bound (0, not
+1e-19), and the bench pins its own arithmetic (OpenBLAS's Prescott kernel on one thread, numpy's
+baseline SIMD alone, numpy 2.4.6 and scipy 1.17.1 as CI installs them);
+`tests/test_card_generator.py` fits each corner again with the caller asking for other OpenBLAS
+kernels, numpy's AVX2 and AVX-512 paths and eight threads, and gets the same bytes (design note
+52). To use a card:
 1. `make model` builds `build/model/lois_clamp.osdi` (OpenVAF).
 2. In the deck: `pre_osdi build/model/lois_clamp.osdi` at the top of `.control`, `.include` one
    card, and `.temp` set to the card's temperature (27, 125, -40, 125, -40 C for tt, ss_hot,

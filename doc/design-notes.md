@@ -570,3 +570,33 @@ finished in seconds, but +1.5 V at tt and ff_hot did not finish in 10 minutes, w
 window cut to 3 us and the time step to 1 ns as well. No fix was found in the time given to it,
 so the bench was dropped; the datasheet quotes the plan's measured figure for the kit's clamp at
 +1.0 V and says that it is not this project's run.
+
+## 52. Model cards that changed with the host
+signoff's rebuilt check compares the committed cards with the model bench's byte for byte. On a
+fresh clone on an AMD EPYC host (numpy 2.4.6, scipy 1.17.1, OpenBLAS 0.3.31 choosing its kernel at
+run time) all five differed from the committed ones: `f_lambda` and `n_lambda` near 1e-19, and
+`f_theta` in its sixth digit; `OPENBLAS_CORETYPE=SkylakeX` changed `f_lambda` again. Rebuilt here
+with the landed fit (this host also exports `OPENBLAS_CORETYPE=Haswell`), the tt card read
+`f_lambda=2.58864e-19` against the committed `2.68923e-19`, as on that host (R44).
+Causes, read in model/fit.py: every `least_squares` stopped at scipy's default tolerances (1e-8),
+where a fit in farads is dominated by its volts (xtol is relative to the whole parameter vector),
+so the sixth digit of the C-V fits and of theta was the stopping point, not the optimum; and a
+parameter held at its lower bound of 0 came back as whatever trf's strictly feasible iterate left
+(1e-24 to 1e-19), which the card prints as a number.
+Fix: `fit.solve` runs trf to a few ulp (ftol, xtol and gtol 4 eps, 20,000 evaluations at most; a
+fit that ends any other way fails) and snaps a parameter within 1e-9 of its bounds' span onto the
+bound; model/run.py pins its arithmetic before numpy loads (OpenBLAS's Prescott kernel, which every
+x86-64 host runs, on one thread; every optional numpy dispatch target off, so only its x86-64-v2
+baseline runs), whatever the caller has set; CI installs numpy 2.4.6 and scipy 1.17.1. Fewer
+printed digits would not have helped (R44). The bench keeps each corner's block tables in
+build/model/fitdata/, and `run.py --refit` fits them again without simulating.
+Check (this host): before the fix, fitting the same tables under the Haswell, SkylakeX, Zen and
+Prescott kernels changed one or two parameters at tt, ss_cold and ff_hot; with the fit run to its
+optimum but the arithmetic left to the caller, still one or two (`f_pb`, `n_theta2`, `c_vb2`: the
+pb-mj and theta-theta2 pairs are ill-conditioned, about 1e-8 relative between kernels); with the
+pins, the same bytes at every corner under every kernel, with one to eight threads and numpy's
+AVX2 and AVX-512 paths asked for (`tests/test_card_generator.py`, 15 refits). The same tables
+fitted in pF and in F now agree to 1e-10, against 1e-6 before (`tests/test_model_fit.py`).
+Not checked here: a second host. The fit's inputs are ngspice's tables as wrdata prints them;
+their last bits could still differ on a host whose libm takes other code paths (every x86-64
+host with FMA and AVX2 takes the same ones), and were not rounded further.
