@@ -590,8 +590,9 @@ x86-64 host runs, on one thread; every optional numpy dispatch target off, so on
 baseline runs), whatever the caller has set; CI installs numpy 2.4.6 and scipy 1.17.1. Fewer
 printed digits would not have helped (R44). The bench keeps each corner's block tables in
 build/model/fitdata/, and `run.py --refit` fits them again without simulating.
-Check (this host): before the fix, fitting the same tables under the Haswell, SkylakeX, Zen and
-Prescott kernels changed one or two parameters at tt, ss_cold and ff_hot; with the fit run to its
+Check (this host, the same block tables of `make model-cards` fitted again): with the landed fit,
+the SkylakeX and Prescott kernels changed two to five parameters of every corner's card against
+Haswell (tt under SkylakeX: `f_lambda=2.08166e-18`, the figure seen on the other host); with the fit run to its
 optimum but the arithmetic left to the caller, still one or two (`f_pb`, `n_theta2`, `c_vb2`: the
 pb-mj and theta-theta2 pairs are ill-conditioned, about 1e-8 relative between kernels); with the
 pins, the same bytes at every corner under every kernel, with one to eight threads and numpy's
