@@ -6,7 +6,9 @@ review of the first circuit, for each finding R11 to R17, for each finding R18 t
 the review of the model plan against the drawn clamp, for each finding R28 to R35 of the third
 round (the detector's rise-time discrimination, the rail's starting level, the negative zap, the
 area and g's route), and for each finding R36 to R40 of the fourth round (the powered rail: a
-supply glitch and a zap onto a rail fed from a source that cannot sink). Severity: **high** where the clamp
+supply glitch and a zap onto a rail fed from a source that cannot sink), and for R41, R42 and
+R44 of the fifth round (route 7 and model cards across machines; R43 and R45 belong to the analog
+pad, not built yet). Severity: **high** where the clamp
 could fail to protect or could draw large current in use, **medium** where a figure could be
 misjudged, **low** where only a record or a run time was at stake. "signoff run" is
 ``signoff run signoff/lois.toml`` (every row on the extracted leaves) as ``make test`` runs it; the
@@ -372,3 +374,17 @@ figures are in the README's results table, with the run that made them.
        1.0 V at ff_cold, 1.1 V at tt and ss_hot, 1.2 V at ss_cold).
      - ``make glitch-sweep`` (``doc/glitch_sweep.md``, ``doc/plots/glitch_sweep.png``); rows
        ``glitch_sag_tall``, ``hbm_powered``, ``hbm_twice``, ``turn_on_rail`` in signoff run.
+   * - R44
+     - Fewer printed digits cannot make the model cards equal on every machine: a fresh clone on
+       another host read 0 of 5 cards rebuilt (``f_lambda`` near 1e-19, ``f_theta`` in its
+       sixth digit).
+     - medium
+     - Every fit runs to its optimum (``fit.solve``: tolerances of 4 eps, a fit that ends any
+       other way fails), a parameter at its bound is written as the bound, and the model bench
+       pins its arithmetic before numpy loads (OpenBLAS Prescott on one thread, numpy's baseline
+       SIMD alone); CI installs numpy 2.4.6 and scipy 1.17.1 (design note 52). The rebuilt check
+       is unchanged.
+     - ``tests/test_card_generator.py`` (each corner fitted again from ``make model-cards``'s
+       tables with the caller asking for the SkylakeX, Haswell and Zen kernels, numpy's AVX2 and
+       AVX-512 paths and up to eight threads: the same bytes); ``tests/test_model_fit.py``
+       (bounds, convergence); the rebuilt item of signoff run. A second host was not run here.
