@@ -1,6 +1,6 @@
 #!/bin/bash
 # Writes doc/attempts/ROW_{1,2,3}.txt: the three recorded attempts at a row that stays out of reach.
-#   scripts/attempts.sh hbm_hold | turn_on_track | glitch [N ...]
+#   scripts/attempts.sh hbm_hold | turn_on_track | glitch [N ...]   (glitch: 0 to 9; 1 to 6 when none are named)
 # Each attempt changes sizes in a copy of the project's netlists (a clone of HEAD, `make netlists`,
 # then sed on build/*.spice) and runs the row's bench at the corner where the row is missed, with no
 # mismatch, on the schematic view (--schematic: the drawn leaves' schematics). Run from the
@@ -148,9 +148,9 @@ case $row in
     pick 5 && { attempt_circuit 5 "on a powered rail, the latch drives a 400 um knee PMOS (gate m) against a resistive pull-down instead of the driver: g follows the rail only above m + |Vtp|" & pids+=($!); }
     pick 6 && { attempt_circuit 6 "as 5, with the memory's capacitor at 35 x 35 um (about 5 pF), which the macro has no room for" & pids+=($!); }
     pick 0 && { attempt_circuit 0 "the landed trigger, unchanged: the baseline of route 7's records" & pids+=($!); }
-    pick 7 && { attempt_circuit 7 "ATTEMPT7" & pids+=($!); }
-    pick 8 && { attempt_circuit 8 "ATTEMPT8" & pids+=($!); }
-    pick 9 && { attempt_circuit 9 "ATTEMPT9" & pids+=($!); }
+    pick 7 && { attempt_circuit 7 "route 7: the landed trigger with Cb (6.2 pF of hv MOS capacitor) on b and RB (4.8 kOhm, R.Cb about 30 ns) from vdd to b" & pids+=($!); }
+    pick 8 && { attempt_circuit 8 "as 7, with the latch set on the powered zap: INV_A PMOS 30 um, INV_FB PMOS 1/2 um and NMOS 20 um, RB 50 kOhm" & pids+=($!); }
+    pick 9 && { attempt_circuit 9 "as 8, with b rising slowly after the release: INV_FB PMOS 1/5 um, RB 100 kOhm" & pids+=($!); }
     ;;
 esac
 fail=0
