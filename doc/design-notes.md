@@ -570,3 +570,91 @@ finished in seconds, but +1.5 V at tt and ff_hot did not finish in 10 minutes, w
 window cut to 3 us and the time step to 1 ns as well. No fix was found in the time given to it,
 so the bench was dropped; the datasheet quotes the plan's measured figure for the kit's clamp at
 +1.0 V and says that it is not this project's run.
+
+## 52. Route 7: Cb's value, area and place, fixed before the attempts
+Route 7 gives the driver's input b a capacitance Cb of its own to vss and a pull-up RB from vdd,
+so that on a 1 ns edge b keeps near its level before the edge and MPD (gate b) clamps the rail's
+excursion at that level plus |Vtp| (a knee against MND) before the slope detector's s can set
+the latch. Cb is set by the share of a fast excursion that b may follow, not by MPD's gate
+alone. On the landed circuit b follows about 0.65 of a 1 ns excursion (MPD's 2.07 pF of gate
+against about 0.5 pF of its own), so MPD sees a third of it and waits for MS. The hv PMOS's
+|Vtp| is 0.7 to 0.9 V on these runs (g starts to rise at that Vsg), and the glitch's s (about 0.8
+of the excursion) starts to pull b at about 0.9 to 1.0 V, an excursion of about 1.1 to 1.2 V: the
+knee must open MPD under that, so b may follow at most about 0.2 of the excursion, which takes Cb
+near three times MPD's gate. The sweep agrees (attempt 7's circuit, schematic, +1.5 V glitch, tt
+and ff_hot): Cb 2.1 pF lets the rail fall to 0.94 V, 3.2 pF to 1.313 V, 4.3 pF and 6.2 pF hold
+1.320 V. Cb = 6.2 pF: 27 fingers of sg13_hv_nmos 10 x 5 um, gate b, drain, source and body on vss;
+its C-V in the kit is 5.8 pF at 1.32 V and 1.9 pF near 0 V, where the channel is depleted; with
+it b follows about 0.15 of a 1 ns excursion. It is 1,350 um2 of hv gate (about 4.65 fF/um2) and
+about 1,800 to 2,000 um2 drawn with its S/D contacts and ptap ring (an estimate: not drawn). The
+hv oxide holds vdd in standby as CT and CF do. Its place is lois_drv, beside MPD's gate fingers,
+whose Metal5 riser is b. The core's four cells are 4,988 um2 of their 6,000 um2 budget and the
+macro 13,989 of 14,000 um2 (`macro_area` stays a gate), so about 1,900 um2 must come out of the
+core before it can be drawn. Candidates are the area under CS's MIM, and the 1,584 um2 between the
+leaves, where only the upper-metal supply straps run. RB starts at R.Cb near 30 ns (4.8 kOhm of
+rhigh, 1 x 3.3 um). First mistake: the first Cb was written w=10e-6 with ng=27, 0.23 pF. In the
+kit's wrapper w is the total width, as in the leaves (MS: w=200e-6 ng=20). A C-V check of the
+capacitor alone caught it before any record.
+Baseline: `scripts/attempts.sh glitch 0` (doc/attempts/glitch_0.txt) runs the landed trigger
+through the benches of route 7's records on the schematic view. There hbm_powered reads 3.041 V
+(tt), 3.195 (ss_hot), 3.110 (ss_cold), 2.977 (ff_hot) and 2.916 (ff_cold), 0.03 to 0.05 V above
+the extracted figures (3.001 to 3.147 V). por1us now prints b's share of the rail at g's peak:
+0.80 (ff_hot) to 0.84 (ss_cold) on the schematic, not the 0.65 that review row R41 estimated.
+
+## 53. Route 7, attempt 7: Cb holds b where MS can no longer set the latch
+doc/attempts/glitch_7.{spice,txt}: the landed trigger with Cb (6.2 pF) and RB (4.8 kOhm), as
+note 52 sets them. The knee works: the three glitch rows are met at every corner (1.320 V at
+both heights, 0.33 uA after), step and por1us keep their rows (g_max_v at most 8 mV; b's share at
+g's peak 0.95 to 0.97), and hbm_neg_* are met. But no powered or unpowered zap finishes: hbmpwr
+stops at every corner 0.56 to 0.63 us into the zap, hbm and hbm2 at four corners, hbmopen and
+hbminv at three or four, and pup_fires misses at three corners. Cause, from the nodes of the
+powered zap at tt: with Cb, MS pulls b only from 1.48 to about 0.8 V in the 0.4 ns that s stands
+above 1 V, since it must now take Cb's charge. The rail's ring after the spike no longer drags b
+below 0 V, as it did MPD's light gate on the landed circuit. a follows b through Mcap, and INV_A
+under a 2 V rail reads a at 0.8 V as high: trig stops at 0.66 V and falls back, so the latch is
+never set. INV_FB's PMOS (4/0.9 um, on while trig is low) and RB then lift b with the rail, the
+knee with it, and the BigFET lets go while the zap still brings its charge: the rail runs to
+about 11 V, where the runs stop. A knee that lasts 30 ns does not carry a zap that lasts
+microseconds; the latch must set from the knee's state. Fix tried next: attempt 8.
+
+## 54. Route 7, attempt 8: the latch sets, and lets go too early
+doc/attempts/glitch_8.{spice,txt}: attempt 7 with a latch that sets on the powered zap: INV_A's
+PMOS 10 -> 30 um (a higher trip, so that a at 0.8 V under a 2 V rail reads low; 50 um also sets
+the latch on the +1.5 V glitch at ss_hot and ff_hot), INV_FB's PMOS 4/0.9 -> 1/2 um and RB 4.8 ->
+50 kOhm (INV_FB's NMOS then wins at trig near its threshold), INV_FB's NMOS 10 -> 20 um. The
+glitch rows stay met at every corner. The powered zap sets the latch with one pulse, and its spike
+falls under the landed one at four corners (2.972 V at tt, 3.086 at ss_hot, 2.871 at ff_hot,
+2.866 at ff_cold). But at ss_cold the rail climbs to 4.460 V after the hold, and the unpowered
+zap at ss_hot peaks at 3.342 V after its hold (hbm_peak, hbm_margin, hbm_after, hbmopen_peak and
+hbminv_peak missed there; hbm2 stops at ss_hot). enpup_off also misses at two corners (53 mA at
+ff_hot). Cause: with b held near its level by Cb, the latch starts from a at about 0.1 V instead
+of -0.5 V. The hold ends when R lifts a to INV_A's trip, which falls with the rail. That comes
+after 0.82 to 0.89 us, not after 1.0 to 1.35 us as on the landed circuit, while the zap still
+brings about 1 mA. INV_FB's PMOS and RB lift b and the knee faster than the rail falls, so the
+BigFET lets go, and the zap's rest (about 0.15 nC, 1.5 V on 100 pF) lands on a rail that nothing
+drains. On enpup, the keeper's 2 um MK2 cannot hold trig against a 30 um MPA once Cb keeps b and
+a low on a 5 ns power-up. A longer R (1,200 and 1,600 um of rppd) does not move the release (the
+trip falls with the rail).
+Fix tried next: b rises slowly after the release (attempt 9).
+
+## 55. Route 7, attempt 9: the 1 us power-up and the zap's tail ask opposite things of RB
+doc/attempts/glitch_9.{spice,txt}: attempt 8 with INV_FB's PMOS 1/5 um and RB 100 kOhm, so that b
+rises slowly after the release and the knee keeps draining the rail. The glitch rows are met at
+every corner (1.320 V, at most 0.33 uA after; g rings down from 1.05 V in two damped swings over
+10 ns at ff_hot, +1.5 V). hbm_powered falls at every corner with one pulse: 2.969 V (tt), 3.084
+(ss_hot, the worst, against 3.195 V for the landed trigger on the schematic), 3.057 (ss_cold),
+2.870 (ff_hot), 2.864 (ff_cold). step, por1us (19.7 uA at ff_hot, b's share 0.63 there),
+hbmneg, hbmopen, hbminv, latchon, pupfire and por keep their rows. It leaves three met rows at
+ss_hot: hbm_after (1.712 V against 1.32), hbm_twice (3.472 V against 3.3, from a rail left at
+1.69 V) and enpup_off (41 mA at ss_hot, 53 mA at ff_hot, as in attempt 8). Cause: the zap's tail
+after a hold that ends at 1.07 us (1.35 us on the landed circuit) needs b to rise slowly, and the
+1 us power-up needs b to follow the rail (MPD's Vsg at g's peak). On the schematic, RB 100, 140
+and 200 kOhm give hbm_after at ss_hot 1.71, 1.24 and 0.85 V, and por_fast at ff_hot 20 uA, 1.85 mA
+and 18 mA. Cb 4.3 pF with RB 200 and 280 kOhm gives the same cliff (0.54 and 9.0 mA). A 20 or
+10 um MND, or a 10x stronger RG, does not open a window either (por_fast 0.2 to 12.7 mA at
+ff_hot). No RB meets both rows, and the attempt is not adoptable: it lowers hbm_powered but
+leaves met rows. What the three attempts show: Cb makes the knee, and the glitch rows are met
+wherever b's pull-ups are slower than the edge. But the same Cb costs the latch its deep start
+and its hold, and a pull-up that conducts from 0 V cannot be both fast for the power-up and slow
+for the zap's tail. A route that keeps Cb needs a hold that does not start from b (the hold's
+time-out set apart from a's start), and a keeper sized against the larger INV_A.
