@@ -14,7 +14,10 @@
 * - INV_FB's PMOS 4/0.9 -> 1/2 um and RB 4.8 -> 50 kOhm (R.Cb about 300 ns; por1us keeps b's
 *   share at g's peak at 0.73 or more): INV_FB's NMOS wins at trig near its threshold;
 * - INV_FB's NMOS 10 -> 20 um: b is held nearer 0 V once set.
-* Cb's place and area as attempt 7 (about 1,900 um2 from compacting the core).
+* Cb as attempt 7 (design note 52): 6.2 pF, so that b follows about 0.15 of a 1 ns excursion and
+* the knee opens MPD (|Vtp| 0.7 to 0.9 V) before the glitch's s can set the latch; 1,350 um2 of
+* hv gate, about 1,800 to 2,000 um2 drawn, in lois_drv beside MPD, with about 1,900 um2 to come
+* from compacting the core.
 .subckt lois_trigger vdd g en_n vss
 xrc   vdd a b vss       lois_rc
 * INV_A: PMOS 30 um (was 10), a higher trip, so that the zap's a (0.8 V under 2 V) sets trig

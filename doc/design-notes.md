@@ -606,9 +606,9 @@ doc/attempts/glitch_7.{spice,txt}: the landed trigger with Cb (6.2 pF) and RB (4
 note 52 sets them. The knee works: the three glitch rows are met at every corner (1.320 V at
 both heights, 0.33 uA after), step and por1us keep their rows (g_max_v at most 8 mV; b's share at
 g's peak 0.95 to 0.97), and hbm_neg_* are met. But no powered or unpowered zap finishes: hbmpwr
-stops at every corner 0.56 to 0.63 us into the zap, hbm and hbm2 at four corners, hbmopen and
-hbminv at three or four, and pup_fires misses at three corners. Cause, from the nodes of the
-powered zap at tt: with Cb, MS pulls b only from 1.48 to about 0.8 V in the 0.4 ns that s stands
+stops at every corner 0.56 to 0.63 us into the zap, hbm at four corners (at ff_cold it ends at
+9.5 V), hbm2 at all five, hbmopen and hbminv at four and three, and pup_fires misses at three
+corners. Cause, from the nodes of the powered zap at tt: with Cb, MS pulls b only from 1.48 to about 0.8 V in the 0.4 ns that s stands
 above 1 V, since it must now take Cb's charge. The rail's ring after the spike no longer drags b
 below 0 V, as it did MPD's light gate on the landed circuit. a follows b through Mcap, and INV_A
 under a 2 V rail reads a at 0.8 V as high: trig stops at 0.66 V and falls back, so the latch is
@@ -633,8 +633,8 @@ after 0.82 to 0.89 us, not after 1.0 to 1.35 us as on the landed circuit, while 
 brings about 1 mA. INV_FB's PMOS and RB lift b and the knee faster than the rail falls, so the
 BigFET lets go, and the zap's rest (about 0.15 nC, 1.5 V on 100 pF) lands on a rail that nothing
 drains. On enpup, the keeper's 2 um MK2 cannot hold trig against a 30 um MPA once Cb keeps b and
-a low on a 5 ns power-up. A longer R (1,200 and 1,600 um of rppd) does not move the release (the
-trip falls with the rail).
+a low on a 5 ns power-up. A longer R (1,200 and 1,600 um of rppd, tried on attempt 9's circuit)
+does not move the release (the trip falls with the rail).
 Fix tried next: b rises slowly after the release (attempt 9).
 
 ## 55. Route 7, attempt 9: the 1 us power-up and the zap's tail ask opposite things of RB
