@@ -13,7 +13,11 @@
 * A longer R (1,200 and 1,600 um of rppd) and a smaller MND (20 and 10 um) were tried at tt,
 * ss_hot and ss_cold on the schematic and not kept: R does not move the release, which is set
 * by INV_A's trip falling with the rail, and MND under 50 um lets por_fast fail at ff_hot
-* (207 uA at 20 um). Cb's place and area as attempt 7 (about 1,900 um2 from compacting the core).
+* (207 uA at 20 um).
+* Cb as attempt 7 (design note 52): 6.2 pF, so that b follows about 0.15 of a 1 ns excursion and
+* the knee opens MPD (|Vtp| 0.7 to 0.9 V) before the glitch's s can set the latch; 1,350 um2 of
+* hv gate, about 1,800 to 2,000 um2 drawn, in lois_drv beside MPD, with about 1,900 um2 to come
+* from compacting the core.
 .subckt lois_trigger vdd g en_n vss
 xrc   vdd a b vss       lois_rc
 * INV_A: PMOS 30 um (was 10), as attempt 8

@@ -608,8 +608,8 @@ both heights, 0.33 uA after), step and por1us keep their rows (g_max_v at most 8
 g's peak 0.95 to 0.97), and hbm_neg_* are met. But no powered or unpowered zap finishes: hbmpwr
 stops at every corner 0.56 to 0.63 us into the zap, hbm at four corners (at ff_cold it ends at
 9.5 V), hbm2 at all five, hbmopen and hbminv at four and three, and pup_fires misses at three
-corners. Cause, from the nodes of the powered zap at tt: with Cb, MS pulls b only from 1.48 to about 0.8 V in the 0.4 ns that s stands
-above 1 V, since it must now take Cb's charge. The rail's ring after the spike no longer drags b
+corners. Cause, from the nodes of the powered zap at tt: with Cb, MS pulls b only from 1.48 to
+about 0.8 V in the 0.4 ns that s stands above 1 V, since it must now take Cb's charge. The rail's ring after the spike no longer drags b
 below 0 V, as it did MPD's light gate on the landed circuit. a follows b through Mcap, and INV_A
 under a 2 V rail reads a at 0.8 V as high: trig stops at 0.66 V and falls back, so the latch is
 never set. INV_FB's PMOS (4/0.9 um, on while trig is low) and RB then lift b with the rail, the
