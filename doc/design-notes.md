@@ -602,20 +602,20 @@ the extracted figures (3.001 to 3.147 V). por1us now prints b's share of the rai
 0.80 (ff_hot) to 0.84 (ss_cold) on the schematic, not the 0.65 that review row R41 estimated.
 
 ## 53. Route 7, attempt 7: Cb holds b where MS can no longer set the latch
-doc/attempts/glitch_7.{spice,txt}: the landed trigger with Cb (6.2 pF) and RB (4.8 kOhm), as
-note 52 sets them. The knee works: the three glitch rows are met at every corner (1.320 V at
-both heights, 0.33 uA after), step and por1us keep their rows (g_max_v at most 8 mV; b's share at
-g's peak 0.95 to 0.97), and hbm_neg_* are met. But no powered or unpowered zap finishes: hbmpwr
-stops at every corner 0.56 to 0.63 us into the zap, hbm at four corners (at ff_cold it ends at
-9.5 V), hbm2 at all five, hbmopen and hbminv at four and three, and pup_fires misses at three
-corners. Cause, from the nodes of the powered zap at tt: with Cb, MS pulls b only from 1.48 to
-about 0.8 V in the 0.4 ns that s stands above 1 V, since it must now take Cb's charge. The rail's ring after the spike no longer drags b
-below 0 V, as it did MPD's light gate on the landed circuit. a follows b through Mcap, and INV_A
-under a 2 V rail reads a at 0.8 V as high: trig stops at 0.66 V and falls back, so the latch is
-never set. INV_FB's PMOS (4/0.9 um, on while trig is low) and RB then lift b with the rail, the
-knee with it, and the BigFET lets go while the zap still brings its charge: the rail runs to
-about 11 V, where the runs stop. A knee that lasts 30 ns does not carry a zap that lasts
-microseconds; the latch must set from the knee's state. Fix tried next: attempt 8.
+doc/attempts/glitch_7.{spice,txt}: the landed trigger with Cb (6.2 pF) and RB (4.8 kOhm), as note 52
+sets them. The knee works: the three glitch rows are met at every corner (1.320 V at both heights,
+0.33 uA after), step and por1us keep their rows (g_max_v at most 8 mV; b's share at g's peak 0.95 to
+0.97), and hbm_neg_* are met. But no powered or unpowered zap finishes: hbmpwr stops at every corner
+0.56 to 0.63 us into the zap, hbm at four corners (at ff_cold it ends at 9.5 V), hbm2 at all five,
+hbmopen and hbminv at four and three, and pup_fires misses at three corners. Cause, from the nodes
+of the powered zap at tt: with Cb, MS pulls b only from 1.48 to about 0.8 V in the 0.4 ns that s
+stands above 1 V, since it must now take Cb's charge. The rail's ring after the spike no longer
+drags b below 0 V, as it did MPD's light gate on the landed circuit. a follows b through Mcap, and
+INV_A under a 2 V rail reads a at 0.8 V as high: trig stops at 0.66 V and falls back, so the latch
+is never set. INV_FB's PMOS (4/0.9 um, on while trig is low) and RB then lift b with the rail, the
+knee with it, and the BigFET lets go while the zap still brings its charge: the rail runs to about
+11 V, where the runs stop. A knee that lasts 30 ns does not carry a zap that lasts microseconds; the
+latch must set from the knee's state. Fix tried next: attempt 8.
 
 ## 54. Route 7, attempt 8: the latch sets, and lets go too early
 doc/attempts/glitch_8.{spice,txt}: attempt 7 with a latch that sets on the powered zap: INV_A's
