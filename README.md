@@ -153,7 +153,8 @@ when driven high (`en_high`, 9.0 uA at ss_hot); the model's spike and plateau (`
 1.6 %; `model_plateau`, 0.57 %). Two budgets are out of reach after three recorded attempts each
 on this circuit and stand in `signoff/pending` with their best figures: `hbm_hold` (0.917 us at
 ff_hot) and `turn_on_track` (-1.02 V at ss_hot; best attempt -0.95 V); so do the three glitch
-rows above, after six.
+rows above, after nine (six on a hold that ends with the event, design note 50; three on route 7,
+a capacitance on the driver's input that makes MPD a knee, design notes 53 to 56).
 
 Records beyond CI, all on the extracted leaves, rerun by `make records` on this commit's circuit
 (the leaves and the top cell's wire loads and g route as drawn):

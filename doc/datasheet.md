@@ -124,8 +124,15 @@ signoff run, unless named):
   supply, and at ff_hot the BigFET still draws 54 mA 1 us after the glitch. **Glitches of 0.8 V
   or less (1 ns edges) fire at no corner.** Rows `glitch_sag` (+1.0 V: 0.750 V at ff_hot),
   `glitch_sag_tall` (+1.5 V: 0.743 V at ff_hot, unmet at every corner) and `glitch_after`
-  (54 mA at ff_hot) stand unmet in `signoff/pending`, after six recorded attempts at a hold that
-  ends with the event (design note 50).
+  (54 mA at ff_hot) stand unmet in `signoff/pending`, after nine recorded attempts: six at a hold
+  that ends with the event (design note 50), and three on route 7, a capacitance of 6.2 pF on the
+  driver's input b with a pull-up from vdd, so that the driver's PMOS clamps the glitch's edge as a
+  knee before the slope detector can set the latch (design notes 53 to 56). Route 7 met the three
+  glitch rows at every corner on the schematic, and its third attempt lowered the powered zap to
+  3.084 V at ss_hot (3.195 V for the landed trigger on the same schematic run), but each attempt
+  left rows that this circuit meets: the zap's tail after the hold (`hbm_after` 1.71 V and
+  `hbm_twice` 3.47 V at ss_hot) and en_n's keeper (`enpup_off`, 53 mA at ff_hot) in the best one
+  (`doc/attempts/glitch_{0,7,8,9}.txt`, `scripts/attempts.sh glitch 0 7 8 9`, schematic view).
 
 Smallest glitch that takes the rail under 1.08 V or leaves the BigFET over 100 uA 1 us after
 (`make glitch-sweep`, `doc/glitch_sweep.md`, extracted, this circuit):
@@ -192,7 +199,7 @@ corner):
 - The powered zap (`hbm_powered`): 3.148 V against 3.3 V, one pulse, 0.33 uA 10 us after.
 
 Two architecture budgets are out of reach after three recorded attempts each on this circuit,
-and the three glitch rows after six (see Powered rail). They are printed as unmet in
+and the three glitch rows after nine (see Powered rail). They are printed as unmet in
 `signoff/pending`:
 - hold 0.917 us against 1.0 us;
 - g tracking the rail at -1.02 V against -0.3 V (best attempt -0.95 V);
