@@ -374,6 +374,29 @@ figures are in the README's results table, with the run that made them.
        1.0 V at ff_cold, 1.1 V at tt and ss_hot, 1.2 V at ss_cold).
      - ``make glitch-sweep`` (``doc/glitch_sweep.md``, ``doc/plots/glitch_sweep.png``); rows
        ``glitch_sag_tall``, ``hbm_powered``, ``hbm_twice``, ``turn_on_rail`` in signoff run.
+   * - R41
+     - A capacitance on b alone makes the 1 us power-up fire: b then follows less of the ramp,
+       MPD opens and g goes to the rail.
+     - high
+     - Route 7 was tried with a pull-up RB from vdd to b beside Cb (design notes 53 to 56). It
+       keeps ``por_fast`` only while RB is low enough (100 kOhm with 6.2 pF: 19.7 uA at ff_hot,
+       b's share 0.63; 140 kOhm: 1.85 mA), and that RB lets the zap's tail rise again at ss_hot
+       (``hbm_after`` 1.71 V): no RB met both, so route 7 was not adopted and the landed circuit,
+       with no Cb, stays. ``por1us`` now prints b's share of the rail and trig at g's peak: 0.80
+       to 0.84 on the landed schematic, not the 0.65 that this finding estimated.
+     - ``por1us`` at every corner in each route 7 record (``doc/attempts/glitch_{0,7,8,9}.txt``,
+       ``scripts/attempts.sh glitch 0 7 8 9``, schematic view); rows ``por_fast``,
+       ``por_fast_mc``, ``latch_off`` in signoff run on the landed circuit.
+   * - R42
+     - The capacitance on b does not fit the macro as drawn (13,989 of 14,000 um2).
+     - medium
+     - Cb's value was fixed before the attempts from the share of a 1 ns excursion that b may
+       follow (about 0.2): 6.2 pF, 1,350 um2 of hv gate, about 1,800 to 2,000 um2 drawn (an
+       estimate), placed in ``lois_drv`` beside MPD, with about 1,900 um2 to come out of the core
+       first (design note 53). No attempt was adopted, so nothing was drawn and ``macro_area``
+       stands at 13,989 um2.
+     - ``macro_area`` in ``signoff run signoff/lois_clamp.toml`` (unchanged layout); the Cb sweep
+       of design note 53 (2.1, 3.2, 4.3 and 6.2 pF on the +1.5 V glitch, schematic).
    * - R44
      - Fewer printed digits cannot make the model cards equal on every machine: a fresh clone on
        another host read 0 of 5 cards rebuilt (``f_lambda`` near 1e-19, ``f_theta`` in its
