@@ -363,7 +363,8 @@ figures are in the README's results table, with the run that made them.
        0.750 V (ff_hot, +1.0 V) and 0.743 V (ff_hot, +1.5 V), and holds 54 mA 1 us after at
        ff_hot.
      - Rows ``glitch_sag``, ``glitch_sag_tall``, ``glitch_after`` in signoff run (pending, out
-       of reach with six attempts); ``make glitch-sweep`` (``doc/glitch_sweep.md``).
+       of reach with nine attempts, route 7's three included); ``make glitch-sweep``
+       (``doc/glitch_sweep.md``).
    * - R40
      - A higher slope threshold moves every zap's peak and still latches on every glitch above
        it.
