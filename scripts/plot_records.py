@@ -8,7 +8,8 @@ lines, the transistor points as markers, every corner, with the 3.3 V limit) and
 OUTDIR/por_rise.png (the BigFET's peak drain current against the power-on rise time, log-log, the
 same way, with the 100 uA limit). Every CSV has a comment line on top naming its generator, then a
 header. A missing file, a missing column or a cell that is not a number fails (exit 1) and no
-plot is written.
+plot is written, except that a transistor point written "failed" (its run gave no figures) is
+left off the plot and named under it.
 """
 
 import csv
@@ -36,8 +37,9 @@ def text_rows(path):
     return rows
 
 
-def read(path, columns):
-    """Rows of a record CSV as dicts of floats (corner kept as text)."""
+def read(path, columns, may_fail=()):
+    """Rows of a record CSV as dicts of floats (corner kept as text); a cell "failed" in a column
+    of may_fail is read as None."""
     rows = text_rows(path)
     out = []
     for n, row in enumerate(rows, start=2):
@@ -48,6 +50,9 @@ def read(path, columns):
             if col == "corner":
                 item[col] = row[col]
                 continue
+            if col in may_fail and row[col] == "failed":
+                item[col] = None
+                continue
             try:
                 item[col] = float(row[col])
             except ValueError:
@@ -57,7 +62,7 @@ def read(path, columns):
 
 
 def series(rows, corner, x, y):
-    pts = sorted((r[x], r[y]) for r in rows if r["corner"] == corner)
+    pts = sorted((r[x], r[y]) for r in rows if r["corner"] == corner and r[y] is not None)
     return [p[0] for p in pts], [p[1] for p in pts]
 
 
@@ -65,9 +70,9 @@ def main(argv):
     if len(argv) != 6:
         raise RecordError(__doc__.strip().splitlines()[2].strip())
     model_hbm = read(argv[1], ["kv", "peak_v"])
-    tr_hbm = read(argv[2], ["kv", "peak_v"])
+    tr_hbm = read(argv[2], ["kv", "peak_v"], may_fail=("peak_v",))
     model_por = read(argv[3], ["ramp_us", "id_peak_ua"])
-    tr_por = read(argv[4], ["ramp_us", "id_peak_ua"])
+    tr_por = read(argv[4], ["ramp_us", "id_peak_ua"], may_fail=("id_peak_ua",))
     outdir = Path(argv[5])
     if not outdir.is_dir():
         raise RecordError(f"{outdir}: no such folder")
@@ -76,7 +81,12 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    def figure(model, tr, x, y, log, limit, limit_text, xlabel, ylabel, title, source, name):
+    def figure(model, tr, x, y, log, limit, limit_text, xlabel, ylabel, title, source, name, unit):
+        failed = [r for r in tr if r[y] is None]
+        if failed:
+            source += "; transistor runs failed, not drawn: " + ", ".join(
+                f"{r['corner']} {r[x]:g} {unit}" for r in failed)
+        ok = [r for r in tr if r[y] is not None]
         fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
         for c in CORNERS:
             xs, ys = series(model, c, x, y)
@@ -87,7 +97,7 @@ def main(argv):
             ax.set_xscale("log")
             ax.set_yscale("log")
         ax.axhline(limit, color="grey", ls="--", lw=1)
-        ax.text(1.05 * min(r[x] for r in tr + model), limit * (1.15 if log else 1.01), limit_text, color="grey")
+        ax.text(1.05 * min(r[x] for r in ok + model), limit * (1.15 if log else 1.01), limit_text, color="grey")
         ax.set_xlabel(xlabel)
         ax.set_ylabel(ylabel)
         ax.set_title(title, fontsize=10)
@@ -100,12 +110,12 @@ def main(argv):
 
     figure(model_hbm, tr_hbm, "kv", "peak_v", False, 3.3, "3.3 V", "HBM charge voltage (kV)",
            "peak rail voltage (V)", "HBM peak rail: model (lines) and extracted transistors (circles)",
-           "make records-model: doc/records/model_hbm.csv, doc/records/hbm_transistors.csv", "hbm_kv.png")
+           "make records-model: doc/records/model_hbm.csv, doc/records/hbm_transistors.csv", "hbm_kv.png", "kV")
     figure(model_por, tr_por, "ramp_us", "id_peak_ua", True, 100.0, "100 uA",
            "power-on rise time to 1.32 V (us)", "peak BigFET drain current (uA)",
            "Power-on: model (lines) and extracted transistors (circles)",
            "make records-model: doc/records/model_por.csv; make por-sweep: doc/records/por_transistors.csv",
-           "por_rise.png")
+           "por_rise.png", "us")
     print(f"plot_records.py: wrote {outdir / 'hbm_kv.png'} and {outdir / 'por_rise.png'}")
 
 

@@ -11,6 +11,10 @@
 #      counts, the model must match the transistors at 1 and 10 us at every corner (R14): the
 #      BigFET's peak drain current within a factor of MATCH_FACTOR. A corner that misses is
 #      written down and makes the target fail; its sweep is still recorded, marked as such.
+# A transistor point whose run failed ("failed" in its CSV, as hbm_kv.tcl and por_sweep.tcl write
+# it) is written as failed wherever the model is set beside it (the tables, the CSVs, the plots),
+# the other points go on, and the target ends with an error that names every failed point. Any
+# other cell that is not a number, or a missing file, fails at once, before the long runs.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source scripts/record_tables.tcl
@@ -26,13 +30,41 @@ set failures {}
 proc fail_now {msg} { puts stderr "records.tcl: $msg"; exit 1 }
 
 # ---- transistor points (CSV with a comment line on top) -----------------------------
-proc read_csv {path} {
+# Each row's corner and KEY (kv or ramp_us) must be there and KEY a number; each of FIELDS is a
+# number or "failed" (the transistor run gave no figures). Returns the rows; every failed point is
+# added to the failures, named by WHAT and UNIT.
+proc read_csv {path key fields what unit} {
+    global failures
     if {![file exists $path]} { fail_now "$path is missing: run make hbm-kv and make por-sweep" }
     if {[catch {record_tables::csv_read $path} table]} { fail_now $table }
-    return [dict get $table rows]
+    set rows [dict get $table rows]
+    set n 0
+    foreach r $rows {
+        incr n
+        foreach col [concat corner $key $fields] {
+            if {![dict exists $r $col]} { fail_now "$path: no column $col" }
+        }
+        if {![string is double -strict [dict get $r $key]]} {
+            fail_now "$path: row $n: $key = '[dict get $r $key]' is not a number"
+        }
+        set bad {}
+        foreach col $fields {
+            set v [dict get $r $col]
+            if {$v eq "failed"} {
+                lappend bad $col
+            } elseif {![string is double -strict $v]} {
+                fail_now "$path: row $n: $col = '$v' is neither a number nor failed"
+            }
+        }
+        if {[llength $bad]} {
+            lappend failures "$what at [dict get $r corner], [dict get $r $key] $unit: the transistor run failed ([join $bad {, }] failed in $path), so the model is not compared there"
+        }
+    }
+    return $rows
 }
-set hbm_tr [read_csv doc/records/hbm_transistors.csv]
-set por_tr [read_csv doc/records/por_transistors.csv]
+set hbm_tr [read_csv doc/records/hbm_transistors.csv kv peak_v "transistor zap" kV]
+set por_tr [read_csv doc/records/por_transistors.csv ramp_us id_peak_ua "transistor power-on" us]
+# The transistors' FIELD at CORNER and KEY = KEYVAL: a number, "failed", or "" where none was run.
 proc tr_point {rows key keyval corner field} {
     foreach r $rows {
         if {[dict get $r corner] eq $corner && abs([dict get $r $key] - $keyval) < 1e-6 * max(1.0, $keyval)} {
@@ -87,57 +119,75 @@ proc run_model {corner deck param value} {
     return $figs
 }
 
+# 1 when FIGS holds every one of KEYS
+proc has_all {figs keys} {
+    foreach k $keys { if {![dict exists $figs $k]} { return 0 } }
+    return 1
+}
+
 set hbm_rows {}; set por_rows {}
 set hbm_md {}; set por_md {}; set match_md {}
 foreach c $corners {
     foreach kv $kvs {
         set figs [run_model $c model_zap hbm_kv $kv]
-        if {![dict exists $figs peak_v]} {
+        set tr [tr_point $hbm_tr kv $kv $c peak_v]
+        set tr_md [expr {$tr eq "" ? "" : $tr eq "failed" ? "**run failed**" : [format "%.3f V" $tr]}]
+        if {![has_all $figs {peak_v clamp_a on_ns}]} {
             lappend failures "model zap at $c, $kv kV: no figures"
-            lappend hbm_md [list $c $kv "run failed" "" "" ""]
+            lappend hbm_md [list $c $kv "run failed" $tr_md "" ""]
             continue
         }
         set pk [dict get $figs peak_v]
-        set tr [tr_point $hbm_tr kv $kv $c peak_v]
         set diff ""
-        if {$tr ne ""} { set diff [format "%+.1f %%" [expr {100.0 * ($pk - $tr) / $tr}]] }
+        if {$tr eq "failed"} {
+            set diff "not compared: the transistor run failed"
+        } elseif {$tr ne ""} {
+            set diff [format "%+.1f %%" [expr {100.0 * ($pk - $tr) / $tr}]]
+        }
         lappend hbm_rows [list $c $kv [format %.4f $pk] [format %.4f [dict get $figs clamp_a]] \
                               [format %.1f [dict get $figs on_ns]] $tr]
         lappend hbm_md [list $c $kv [format "%.3f V%s" $pk [expr {$pk > 3.3 ? " **over 3.3 V**" : ""}]] \
-                            [expr {$tr eq "" ? "" : [format "%.3f V" $tr]}] $diff \
-                            [format "%.0f ns" [dict get $figs on_ns]]]
+                            $tr_md $diff [format "%.0f ns" [dict get $figs on_ns]]]
     }
     set matched 1
     foreach r $ramps {
         set figs [run_model $c model_por ramp_us $r]
-        if {![dict exists $figs id_peak_ua]} {
+        set tr [tr_point $por_tr ramp_us $r $c id_peak_ua]
+        set tr_md [expr {$tr eq "" ? "" : $tr eq "failed" ? "**run failed**" : [format "%.3g uA" $tr]}]
+        if {![has_all $figs {id_peak_ua iclamp_peak_ua g_peak_v trig_peak_v}]} {
             lappend failures "model power-on at $c, $r us: no figures"
-            lappend por_md [list $c $r "run failed" "" "" ""]
-            if {$r == 1 || $r == 10} { set matched 0 }
+            lappend por_md [list $c $r "run failed" $tr_md "" ""]
+            if {$r == 1 || $r == 10} {
+                set matched 0
+                lappend match_md [list $c $r "run failed" $tr_md "" "**not compared**: the model run failed"]
+            }
             continue
         }
         set id [dict get $figs id_peak_ua]
-        set tr [tr_point $por_tr ramp_us $r $c id_peak_ua]
         set ratio ""
-        if {$tr ne "" && $tr > 0} { set ratio [format "%.2f" [expr {$id / $tr}]] }
+        if {$tr eq "failed"} {
+            set ratio "not compared: the transistor run failed"
+        } elseif {$tr ne "" && $tr > 0} {
+            set ratio [format "%.2f" [expr {double($id) / $tr}]]
+        }
         if {$r == 1 || $r == 10} {
-            if {$ratio eq ""} {
+            if {$tr eq "failed"} {
+                set ok 0; set why "**not compared**: the transistor run failed"
+            } elseif {$ratio eq ""} {
                 set ok 0; set why "no transistor point"
             } else {
                 set ok [expr {$ratio <= $MATCH_FACTOR && $ratio >= 1.0 / $MATCH_FACTOR}]
                 set why [expr {$ok ? "matches" : "**misses**"}]
             }
             if {!$ok} { set matched 0 }
-            lappend match_md [list $c $r [format "%.3g uA" $id] \
-                                  [expr {$tr eq "" ? "" : [format "%.3g uA" $tr]}] $ratio $why]
+            lappend match_md [list $c $r [format "%.3g uA" $id] $tr_md $ratio $why]
         }
         lappend por_rows [list $c $r [format %.5g $id] [format %.5g [dict get $figs iclamp_peak_ua]] \
                               [format %.4f [dict get $figs g_peak_v]] [format %.4f [dict get $figs trig_peak_v]] $tr]
         lappend por_md [list $c $r [format "%.3g uA%s" $id [expr {$id > 100 ? " **over 100 uA**" : ""}]] \
-                            [expr {$tr eq "" ? "" : [format "%.3g uA" $tr]}] $ratio \
-                            [format "%.3f V" [dict get $figs g_peak_v]]]
+                            $tr_md $ratio [format "%.3f V" [dict get $figs g_peak_v]]]
     }
-    if {!$matched} { lappend failures "power-on at $c: the model does not match the transistors at 1 and 10 us, so its sweep there is not a record of the clamp" }
+    if {!$matched} { lappend failures "power-on at $c: the model is not shown to match the transistors at 1 and 10 us, so its sweep there is not a record of the clamp" }
 }
 
 # ---- 3. records -------------------------------------------------------------------

@@ -54,3 +54,20 @@ def test_garbled_cell_and_missing_column_fail(tmp_path):
     r = run(args)
     assert r.returncode == 1 and "no column peak_v" in r.stderr
     assert not (out / "por_rise.png").exists()
+
+
+def test_failed_transistor_point_left_off(tmp_path):
+    """A transistor point written "failed" is left off and the plots are still drawn; "failed" in
+    the model's record, or in a transistor record's x column, is a garbled cell and fails."""
+    args, out = cases(tmp_path)
+    write(Path(args[1]), "corner,kv,peak_v", ["tt,2,failed", "ss_hot,2,2.38"])
+    r = run(args)
+    assert r.returncode == 0, r.stderr
+    assert (out / "hbm_kv.png").stat().st_size > 1000
+    write(Path(args[0]), "corner,kv,peak_v", ["tt,2,failed"])
+    r = run(args)
+    assert r.returncode == 1 and "'failed' is not a number" in r.stderr
+    args, out = cases(tmp_path / "c") if (tmp_path / "c").mkdir() is None else None
+    write(Path(args[3]), "corner,ramp_us,id_peak_ua", ["tt,failed,17.2"])
+    r = run(args)
+    assert r.returncode == 1 and "ramp_us = 'failed' is not a number" in r.stderr
