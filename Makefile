@@ -141,3 +141,10 @@ records: hbm-kv hbm-pre por-sweep glitch-sweep
 # The drawn macro against the estimated one on the 2 kV peak at tt (within 1 %), in doc/top_agree.md.
 top-agree: netlists extracted
 	tclsh scripts/top_agree.tcl
+
+.PHONY: kit-glitch
+# The kit's RC-triggered supply clamp (sg13g2_IOPadVdd) on the glitch bench's stimulus at every
+# corner at +1.0 and +1.5 V, beside LOIS's glitch rows, in doc/kit_glitch.md (bench kit_glitch:
+# records, no row). JOBS=1 runs one simulation at a time (default 2).
+kit-glitch: netlists extracted-leaves
+	tclsh scripts/kit_glitch.tcl
