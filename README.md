@@ -171,12 +171,27 @@ Records beyond CI, all on the extracted leaves, rerun by `make records` on this 
 - `doc/glitch_sweep.md` (`make glitch-sweep`): the supply glitch from 0.5 to 2.0 V at every corner;
   the smallest that sags the rail under 1.08 V is 0.9 V at ff_hot, 1.0 V at ff_cold, 1.1 V at tt
   and ss_hot and 1.2 V at ss_cold (`doc/plots/glitch_sweep.png`).
-- `doc/crossings.md` (corners outside the lock: no new miss) and `doc/tstep.md` (time steps), made
-  on commit 1010e21's circuit, before the top cell's wire loads; not part of `make records` and not
-  rerun.
+- `doc/crossings.md` (`make crossings`, on commit 065ff70's circuit, the circuit of this text):
+  the four corners outside the lock, 32 runs; 9 rows missed, none new (turn_on_track and hbm_hold,
+  pending at the locked corners too; leak_tt and por_g, rows the configuration holds at one corner
+  only). Against the record of commit 1010e21 (before the top cell's wire loads) the same rows miss;
+  the 2 kV peak moves by 1 mV at most, the on-time at x_ss_cold_1v32 from 1805 to 1753 ns, and por_g
+  at x_ss_cold_rwcs from 0.0826 to 0.0835 V (its limit of 0.08 V is held at ff_hot only).
+- `doc/tstep.md` (`scripts/tstep_compare.sh`, on commit 69fc7a8's circuit, the same): every deck's
+  own step moves its figures by under 1 % against a tenfold finer one at tt, except leak (vcap,
+  microvolts against 50 mV: 2.65 %), enpup (its current after the power-up, a fraction of a nA:
+  50 %) and glitch, now in the list with hbmpwr (at +1.5 V, the BigFET's leakage 1 us after the
+  glitch, 0.19 nA: 1.66 %; the rail's lowest value 0.00 %, the hold 0.08 %), as in the record of
+  commit 1010e21; step's 100n, which no deck uses, now moves 0.99 % (1.23 % then). Neither is part
+  of `make records`.
 - `doc/tlp.md` (`make tlp`, on this commit's clamp): the TLP curve at every corner, on-resistance
   0.64 to 0.88 ohm, the rail at 1.33 A 2.403 V at worst (ss_hot); MOS channel only.
 - `doc/top_agree.md` (`make top-agree`): the drawn macro against the estimated clamp, 0.09 %.
+- `doc/kit_glitch.md` (`make kit-glitch`): the kit's RC clamp `sg13g2_IOPadVdd` (its schematic
+  netlist, not LOIS) on the same glitch at every corner at +1.0 and +1.5 V. Where its runs finished
+  (ss_cold, ff_cold; ff_hot at +1.0 V) its BigFET never reaches 1 mA (0.28 to 0.43 mA peak) and
+  the rail stays at 1.319 V; tt and ss_hot at both heights and ff_hot at +1.5 V did not finish in
+  3 minutes a run (design note 53). Not part of `make records`.
 
 ![2 kV HBM: rail and BigFET gate at tt and ss_hot, the first 20 ns and the whole run](doc/plots/hbm_waves.png)
 
@@ -319,7 +334,7 @@ transistor points, then `make records-model`: `doc/records.md` and its two plots
 (`doc/hbm_kv.md`), `make hbm-pre` (`doc/hbm_pre.md`), `make por-sweep`
 (`doc/por_sweep.md`), `make glitch-sweep` (`doc/glitch_sweep.md`, `doc/plots/glitch_sweep.png`;
 GLITCH=landed, the product's circuit, by default), `make plots-hbm` (`doc/plots/hbm_waves.png`), `make crossings`
-(`doc/crossings.md`). CI runs `.ci/run`, which installs what it uses and calls `make test`.
+(`doc/crossings.md`), `make kit-glitch` (the kit's RC clamp on the glitch, `doc/kit_glitch.md`). CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Tools the project needs
 

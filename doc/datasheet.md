@@ -140,12 +140,15 @@ Smallest glitch that takes the rail under 1.08 V or leaves the BigFET over 100 u
 
 ![The rail's lowest value against the glitch's height, every corner](plots/glitch_sweep.png)
 
-Beside it, the kit's RC-triggered supply clamp (`sg13g2_IOPadVdd`), which has no latch: on the
-+1.0 V glitch it conducts at most 1.5 mA for 60 ns (ff_hot) and nothing at the other corners, and
-the rail does not sag. That figure is the plan's (its section on powered-rail transients),
-measured by its review on the same glitch, not run by this project: the project's own bench of
-the kit's clamp did not finish its +1.5 V runs and was not kept (design note 51). What the kit's
-clamp gives up for it is the hold: it conducts only while its RC detector is tripped.
+Beside it, the kit's RC-triggered supply clamp (`sg13g2_IOPadVdd`), which has no latch, on the
+same glitch (`make kit-glitch`, `doc/kit_glitch.md`; the kit's schematic netlist, not LOIS): where
+its runs finished (ss_cold and ff_cold at +1.0 and +1.5 V, ff_hot at +1.0 V) it never reaches
+1 mA. Its BigFET's peak is 0.28 to 0.29 mA at +1.0 V and 0.41 to 0.43 mA at +1.5 V (of the order of
+its drain's displacement current on the rail's edge; the run does not separate the two), and the
+rail does not sag (1.319 V). At tt and
+ss_hot, both heights, and ff_hot at +1.5 V the runs did not finish in 3 minutes each (design note
+53), so there is no figure there. What the kit's clamp gives up for it is the hold: it conducts
+only while its RC detector is tripped, and on a powered rail a glitch barely trips it.
 
 Until the glitch rows are met, a user who must keep the always-on rail above 1.08 V through
 supply glitches keeps them at or under 0.8 V on the rail (1 ns edges), or filters them before

@@ -570,3 +570,44 @@ finished in seconds, but +1.5 V at tt and ff_hot did not finish in 10 minutes, w
 window cut to 3 us and the time step to 1 ns as well. No fix was found in the time given to it,
 so the bench was dropped; the datasheet quotes the plan's measured figure for the kit's clamp at
 +1.0 V and says that it is not this project's run.
+
+## 52. The records stopped at a failed transistor point
+`make records-model` (scripts/records.tcl) set the model beside the transistor points that
+`make hbm-kv` and `make por-sweep` wrote; a point whose run gave no figures is written "failed" in
+those CSVs, and the script's arithmetic on it stopped the target with a Tcl error, before the
+record was written and without naming the point. Cause: the transistor cells were read as numbers
+with no check. Fix: the two CSVs are read first and checked, cell by cell: a number, or "failed",
+or the target fails at once (a garbled or missing record, before the long runs). A failed point is
+written as failed in records.md's tables, in model_hbm.csv and model_por.csv, and under the
+plots (scripts/plot_records.py leaves it off and names it); the other points go on, and the
+target ends non-zero naming every failed point. At 1 or 10 us a failed transistor point counts as
+no match (R14). tests/test_records.py runs the script with stand-in signoff and ngspice on the
+records in tests/cases/. Its known answer also caught a second slip: the model/transistor ratio
+was a Tcl integer division when both figures were printed as integers (11 / 10 read 1.00); it is
+now taken in floating point.
+
+## 53. The kit's RC clamp on the glitch, run again: five of ten runs finish
+Note 51's bench was dropped and the datasheet quoted a figure that no run of the project made.
+benches/kit_glitch.sp now runs the kit's sg13g2_IOPadVdd (sub! tied to vss) on glitch.sp's own
+stimulus, the 10 us ramp from 0 V included, reading the kit BigFET's drain current through a
+zero-volt source; `make kit-glitch` runs it at every corner at +1.0 and +1.5 V (doc/kit_glitch.md).
+A plain deck bench could not carry it: signoff takes every subckt that a deck instantiates for one
+of the project's cells, so the bench is a command (scripts/kit_glitch_run.tcl) that includes the
+corner's header, as the model bench does. First failure of the new deck: the current was read as
+i(xkit.vid), which ngspice does not know (a source inside a subckt is i(v.xkit.vid)); every run
+that reached the end then failed on its measures. Fixed.
+What finished (make kit-glitch, the kit's schematic netlist, gear, reltol 1e-4, `.tran 10n 50.2u
+uic`, 3 minutes a run): ss_cold and ff_cold at both heights and ff_hot at +1.0 V. The kit's clamp
+never reaches 1 mA: its BigFET's peak is 0.28 to 0.29 mA at +1.0 V and 0.41 to 0.43 mA at +1.5 V,
+of the order of the drain's displacement current on the rail's 1 ns edge (the run does not
+separate the two), and the rail does not sag (1.319 V). The likely reason, not checked on the
+waveforms: its inverter's input sits at 1.32 V on a powered rail, so a glitch of 1.5 V leaves
+both of its transistors on and the BigFET's gate barely rises. What did not finish: tt at both heights,
+ss_hot at both heights and ff_hot at +1.5 V. At tt, the step collapses on the ramp itself: at
+1.64 us, the rail at 0.22 V, it falls from 10 ns to 0.6 ps and stays there, while the inverter's
+body nodes move by 1e-13 V a step; neither the clamp alone nor the RC and inverter alone do it.
+Tried at tt on the first 2 us, each stopped at 90 to 120 s without reaching 2 us: gear and trap,
+reltol 1e-3 and 1e-4, a maximum step of 1 ns (the edge's scale), trtol 7, rshunt 1e12, chgtol
+1e-13, gmin 1e-10, the sparse solver in place of KLU, maxord 2, and an operating point in place of
+uic. Not fixed: the datasheet gives the finished runs' figures and names the others as not
+finished.
