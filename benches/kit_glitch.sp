@@ -40,7 +40,14 @@ vsub    sub! 0 0
 
 .control
 set num_threads=1
+* A run that has not reached the end after 10,000 accepted time points is stopped there and counted
+* as not finished: a count, the same on every host, not a time-out. The runs that finish take
+* about 5,100 (design note 58).
+stop after 10000
 run
+let npts = length(time)
+let t_end = time[npts - 1]
+print npts t_end
 let t_start = 40u
 let t_after = 41.102u
 let t_stop = 50.102u

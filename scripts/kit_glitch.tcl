@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # `make kit-glitch`: the kit's RC-triggered supply clamp (sg13g2_IOPadVdd) on the glitch bench's
 # stimulus at every corner at +1.0 and +1.5 V (bench kit_glitch in signoff/lois.toml: records, no
-# row), recorded in doc/kit_glitch.md for the datasheet's comparison with LOIS's glitch rows. A run
-# that gives no figures (an ngspice error, or the bench's time-out, `minutes` in its entry) is
-# written down as not finished, with the settings that it ran with, and makes the target fail.
+# row), recorded in doc/kit_glitch.md for the datasheet's comparison with LOIS's glitch rows. The
+# deck stops a run after a count of accepted time points (`stop after N`), the same on every host;
+# a run stopped there is written down as not finished, one that gives no figures for another reason
+# (an ngspice error, or the bench's backstop, `minutes` in its entry) as failed, each with the
+# settings that it ran with, and either makes the target fail.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source scripts/record_tables.tcl
@@ -15,7 +17,8 @@ if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} { puts stderr 
 if {[catch {exec git rev-parse --short HEAD} commit]} { puts stderr "kit_glitch.tcl: no git commit: $commit"; exit 1 }
 set dirty [exec git status --porcelain -- benches/kit_glitch.sp scripts/kit_glitch_run.tcl signoff/lois.toml]
 
-# the settings that the runs take: the bench's time-out, the [spice] options, the deck's .tran
+# the settings that the runs take: the deck's count, the bench's backstop, the [spice] options, the
+# deck's .tran
 set f [open signoff/lois.toml]; set toml [read $f]; close $f
 if {![regexp {name = "kit_glitch"\n[^\[]*?minutes = (\d+)} $toml -> minutes]} {
     puts stderr "kit_glitch.tcl: signoff/lois.toml has no kit_glitch bench with minutes"; exit 1
@@ -23,6 +26,9 @@ if {![regexp {name = "kit_glitch"\n[^\[]*?minutes = (\d+)} $toml -> minutes]} {
 if {![regexp {\[spice\]\noptions = "([^"]*)"} $toml -> options]} { set options "(none)" }
 set f [open benches/kit_glitch.sp]; set deck [read $f]; close $f
 if {![regexp -line {^\.tran .*$} $deck tran]} { puts stderr "kit_glitch.tcl: benches/kit_glitch.sp has no .tran"; exit 1 }
+if {![regexp -line {^stop after (\d+)$} $deck -> points]} {
+    puts stderr "kit_glitch.tcl: benches/kit_glitch.sp has no `stop after N`"; exit 1
+}
 
 set out_dir build/signoff/kit_glitch
 set cmd [list signoff sim signoff/lois.toml kit_glitch --corner [join $corners ,] --samples 0 \
@@ -50,8 +56,10 @@ foreach c $corners {
                               "[record_tables::sig4 [dict get $figs ton_ns]] ns" \
                               "[record_tables::sig4 [dict get $figs id_after_ua]] uA"]
         } else {
-            if {[string match "*had not finished after*" $line]} {
-                set why "not finished in $minutes minutes"
+            if {[string match "*not finished: stopped at*" $line]} {
+                set why "not finished within $points time points"
+            } elseif {[string match "*had not finished after*" $line]} {
+                set why "stopped by the bench's backstop of $minutes minutes"
             } elseif {$line eq ""} {
                 set why "no line from signoff"
             } else {
@@ -75,8 +83,9 @@ puts $f "(benches/kit_glitch.sp, run by scripts/kit_glitch_run.tcl through each 
 puts $f "ramped to 1.32 V in 10 us through 10 ohm into 100 pF, settled to 40 us, then the glitch (1 ns"
 puts $f "edges, 100 ns wide)."
 puts $f ""
-puts $f "Settings of every run: `$tran`; options `$options` (signoff/lois.toml's \[spice\]); the bench's"
-puts $f "time-out $minutes minutes a run (`minutes` in its entry)."
+puts $f "Settings of every run: `$tran`; options `$options` (signoff/lois.toml's \[spice\]); a run is"
+puts $f "stopped after $points accepted time points (`stop after $points` in the deck: a count, not a"
+puts $f "time-out), and the bench's backstop is $minutes minutes a run (`minutes` in its entry)."
 puts $f ""
 puts $f "rail_min_v is the rail's lowest value from the glitch's start to 10 us after its end; the peak and"
 puts $f "the time above 1 mA are the kit BigFET's drain current over the same window; the last column is its"

@@ -26,9 +26,17 @@ set f [open $deck w]
 puts $f "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n$body"
 close $f
 cd $env(SIGNOFF_DIR)
-# the log written as ngspice goes, so that a run stopped by the bench's time-out leaves it
+# the log written as ngspice goes, so that a run stopped by the bench's backstop leaves it
 set rc [catch {exec ngspice -b kit_glitch.sp > kit_glitch.log 2>@1}]
 set f [open kit_glitch.log]; set log [read $f]; close $f
+# the deck stops a run after a count of time points (`stop after`): one that ends before the
+# glitch's window does is not finished, whatever else it printed
+if {![regexp -line {^npts = (\S+)$} $log -> npts] || ![regexp -line {^t_end = (\S+)$} $log -> t_end]} {
+    fail "ngspice printed no npts and t_end (kit_glitch.log)"
+}
+if {$t_end < 50.2e-6 * (1 - 1e-6)} {
+    fail "not finished: stopped at [format %.4g $t_end] s after [format %.0f $npts] time points (kit_glitch.log)"
+}
 if {$rc || [regexp -line {^\s*(Error|error:)|Timestep too small} $log]} { fail "ngspice failed (kit_glitch.log)" }
 set n 0
 foreach line [split $log \n] {

@@ -93,6 +93,11 @@ The project's rows for the detector's rise-time discrimination and the rail's st
 | `hbm_margin` | the 2 kV peak <= 2.9 V, every corner | 2.378 V | extracted | ss_hot | `signoff run`, bench hbm |
 | `por_g` | g <= 80 mV on the 10 us ramp at ff_hot | 0.053 V | extracted | ff_hot | `signoff run`, bench por |
 
+On the 1 us ramp, por1us also prints b's share of the rail (MPD's gate against its source) at g's
+peak: 0.80 at ff_hot to 0.85 at ss_cold, extracted (`signoff sim signoff/lois.toml por1us
+--samples 0`, no mismatch; no row holds it). It is what keeps the driver off there: a capacitance
+on b that lowers it lets the ramp fire the BigFET (review row R41, design note 56).
+
 The project's rows for the powered rail (`signoff/lois.toml`, the same run, worst corner; the
 supply at 1.32 V, the top of its range, at every corner's process and temperature, R37):
 
