@@ -20,7 +20,9 @@ set dirty [exec git status --porcelain -- benches/kit_glitch.sp scripts/kit_glit
 # the settings that the runs take: the deck's count, the bench's backstop, the [spice] options, the
 # deck's .tran
 set f [open signoff/lois.toml]; set toml [read $f]; close $f
-if {![regexp {name = "kit_glitch"\n[^\[]*?minutes = (\d+)} $toml -> minutes]} {
+# (a Tcl regexp takes its greediness from its first quantifier: the \n after the digits keeps
+# them whole)
+if {![regexp {name = "kit_glitch"\n[^\[]*?minutes = (\d+)\n} $toml -> minutes]} {
     puts stderr "kit_glitch.tcl: signoff/lois.toml has no kit_glitch bench with minutes"; exit 1
 }
 if {![regexp {\[spice\]\noptions = "([^"]*)"} $toml -> options]} { set options "(none)" }
