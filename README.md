@@ -196,8 +196,8 @@ Records beyond CI, all on the extracted leaves, rerun by `make records` on this 
 - `doc/kit_glitch.md` (`make kit-glitch`): the kit's RC clamp `sg13g2_IOPadVdd` (its schematic
   netlist, not LOIS) on the same glitch at every corner at +1.0 and +1.5 V. Where its runs finished
   (ss_cold, ff_cold; ff_hot at +1.0 V) its BigFET never reaches 1 mA (0.28 to 0.43 mA peak) and
-  the rail stays at 1.319 V; tt and ss_hot at both heights and ff_hot at +1.5 V did not finish in
-  3 minutes a run (design note 58). Not part of `make records`.
+  the rail stays at 1.319 V; tt and ss_hot at both heights and ff_hot at +1.5 V did not finish
+  within 10,000 time points a run (a count in the deck; design note 58). Not part of `make records`.
 
 ![2 kV HBM: rail and BigFET gate at tt and ss_hot, the first 20 ns and the whole run](doc/plots/hbm_waves.png)
 

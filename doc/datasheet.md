@@ -153,8 +153,9 @@ its runs finished (ss_cold and ff_cold at +1.0 and +1.5 V, ff_hot at +1.0 V) it 
 1 mA. Its BigFET's peak is 0.28 to 0.29 mA at +1.0 V and 0.41 to 0.43 mA at +1.5 V (of the order of
 its drain's displacement current on the rail's edge; the run does not separate the two), and the
 rail does not sag (1.319 V). At tt and
-ss_hot, both heights, and ff_hot at +1.5 V the runs did not finish in 3 minutes each (design note
-53), so there is no figure there. What the kit's clamp gives up for it is the hold: it conducts
+ss_hot, both heights, and ff_hot at +1.5 V the runs did not finish within 10,000 time points (a
+finished run takes about 5,090): tt and ss_hot stall on the power-up ramp (at 1.64 and 2.19 us),
+ff_hot at +1.5 V on the glitch's edge (design note 58), so there is no figure there. What the kit's clamp gives up for it is the hold: it conducts
 only while its RC detector is tripped, and on a powered rail a glitch barely trips it.
 
 Until the glitch rows are met, a user who must keep the always-on rail above 1.08 V through

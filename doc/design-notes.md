@@ -568,8 +568,9 @@ node sub! that the netlist leaves open, so the operating point was singular and 
 on for tens of minutes; tying sub! to ground fixed it. Second: from the operating point, +1.0 V
 finished in seconds, but +1.5 V at tt and ff_hot did not finish in 10 minutes, with the run
 window cut to 3 us and the time step to 1 ns as well. No fix was found in the time given to it,
-so the bench was dropped; the datasheet quotes the plan's measured figure for the kit's clamp at
-+1.0 V and says that it is not this project's run.
+so the bench was dropped; the datasheet quoted the plan's measured figure for the kit's clamp at
++1.0 V and said that it was not this project's run. Since note 58 the datasheet gives the
+project's own run of the kit's clamp instead, and that figure is gone.
 
 ## 52. Model cards that changed with the host
 signoff's rebuilt check compares the committed cards with the model bench's byte for byte. On a
@@ -716,13 +717,17 @@ corner's header, as the model bench does. First failure of the new deck: the cur
 i(xkit.vid), which ngspice does not know (a source inside a subckt is i(v.xkit.vid)); every run
 that reached the end then failed on its measures. Fixed.
 What finished (make kit-glitch, the kit's schematic netlist, gear, reltol 1e-4, `.tran 10n 50.2u
-uic`, 3 minutes a run): ss_cold and ff_cold at both heights and ff_hot at +1.0 V. The kit's clamp
+uic`; first with a time-out of 3 minutes a run, then with a count in its place, so that the record
+does not depend on the host's speed: `stop after 10000` in the deck, a run that ends before the
+window counted as not finished, the same five either way): ss_cold and ff_cold at both heights and
+ff_hot at +1.0 V, each in about 5,090 time points. The kit's clamp
 never reaches 1 mA: its BigFET's peak is 0.28 to 0.29 mA at +1.0 V and 0.41 to 0.43 mA at +1.5 V,
 of the order of the drain's displacement current on the rail's 1 ns edge (the run does not
 separate the two), and the rail does not sag (1.319 V). The likely reason, not checked on the
 waveforms: its inverter's input sits at 1.32 V on a powered rail, so a glitch of 1.5 V leaves
-both of its transistors on and the BigFET's gate barely rises. What did not finish: tt at both heights,
-ss_hot at both heights and ff_hot at +1.5 V. At tt, the step collapses on the ramp itself: at
+both of its transistors on and the BigFET's gate barely rises. What did not finish within the 10,000 points: tt at both heights
+(stopped at 1.64 us), ss_hot at both heights (2.19 us) and ff_hot at +1.5 V (40.002 us, on the
+glitch's edge). At tt, the step collapses on the ramp itself: at
 1.64 us, the rail at 0.22 V, it falls from 10 ns to 0.6 ps and stays there, while the inverter's
 body nodes move by 1e-13 V a step; neither the clamp alone nor the RC and inverter alone do it.
 Tried at tt on the first 2 us, each stopped at 90 to 120 s without reaching 2 us: gear and trap,
