@@ -44,7 +44,7 @@ run_one() {  # bench step
   local d=$work/$1_$2
   git clone -q "$root" "$d"
   # the netlists and extracted leaves as built (make extracted), without earlier run folders
-  rsync -a --exclude /signoff --exclude /kit_try "$root/build/" "$d/build/"
+  rsync -a --exclude /signoff "$root/build/" "$d/build/"
   # the step is the first token of .tran, a number or a {brace expression} (por's ramp_us / 500)
   sed -i -E "s/^\.tran (\{[^}]*\}|[^ ]+) /.tran $2 /" "$d/benches/$1.sp"
   grep -q "^\.tran $2 " "$d/benches/$1.sp" || { echo "$1: no .tran line" >&2; return 1; }
