@@ -48,6 +48,8 @@ run
 let npts = length(time)
 let t_end = time[npts - 1]
 print npts t_end
+* the figures only from a run that reached the end: a stopped one prints none
+if t_end ge 50.2e-6
 let t_start = 40u
 let t_after = 41.102u
 let t_stop = 50.102u
@@ -63,5 +65,8 @@ let id_peak_ma = id_peak * 1e3
 let id_after_ua = abs(id_after) * 1e6
 let ton_ns = ton * 1e9
 print rail_min_v id_peak_ma ton_ns id_after_ua
+else
+echo kit_glitch: not finished, stopped after $&npts time points
+end
 .endc
 .end

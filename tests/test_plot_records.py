@@ -28,6 +28,12 @@ def run(args):
     return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True)
 
 
+def fresh_cases(tmp_path, name):
+    """cases() in a folder of its own under tmp_path."""
+    (tmp_path / name).mkdir()
+    return cases(tmp_path / name)
+
+
 def test_draws_both(tmp_path):
     args, out = cases(tmp_path)
     r = run(args)
@@ -49,7 +55,7 @@ def test_garbled_cell_and_missing_column_fail(tmp_path):
     write(Path(args[2]), "corner,ramp_us,id_peak_ua", ["tt,1,x"])
     r = run(args)
     assert r.returncode == 1 and "not a number" in r.stderr
-    args, out = cases(tmp_path / "b") if (tmp_path / "b").mkdir() is None else None
+    args, out = fresh_cases(tmp_path, "b")
     write(Path(args[0]), "corner,kv", ["tt,2"])
     r = run(args)
     assert r.returncode == 1 and "no column peak_v" in r.stderr
@@ -67,7 +73,7 @@ def test_failed_transistor_point_left_off(tmp_path):
     write(Path(args[0]), "corner,kv,peak_v", ["tt,2,failed"])
     r = run(args)
     assert r.returncode == 1 and "'failed' is not a number" in r.stderr
-    args, out = cases(tmp_path / "c") if (tmp_path / "c").mkdir() is None else None
+    args, out = fresh_cases(tmp_path, "c")
     write(Path(args[3]), "corner,ramp_us,id_peak_ua", ["tt,failed,17.2"])
     r = run(args)
     assert r.returncode == 1 and "ramp_us = 'failed' is not a number" in r.stderr
