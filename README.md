@@ -62,6 +62,10 @@ it, on the extracted layout of all five leaves (Magic's capacitance extraction, 
 the view says otherwise. The run: `make test` inside the fresh-clone `.ci/run` of the commit that
 carries this text (8 cores, an empty HOME); the worst corner is named.
 
+The 2 kV figures are with 100 pF of core load on the rail. A rail with tens of nF of decoupling
+rises too slowly under a zap for the slope detector. With 30 nF the clamp does not fire at ss_hot
+or ss_cold, and the zap's charge alone takes the rail above 3.3 V.
+
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
 | `main_tt` | BigFET peak drain current >= 1.2 A under 2 kV HBM | 1.292 A | extracted | tt | `signoff run`, bench hbm |
@@ -151,7 +155,8 @@ The project's other rows (`signoff/lois.toml`, all on the extracted leaves, wors
 mismatch, 30 samples at each of the five corners (`hbm_mc`, 2.381 V); the rail after the clamp lets
 go (`hbm_after`, 0.87 V at ss_cold, limit 1.32 V); one pulse (`hbm_pulses`); Mcap under the zap
 (`mcap_esd`, 0.51 V); the turn-on budget on the rail (`turn_on_rail`, 2.372 V at ss_hot, budget
-2.5 V); HBM with en_n open and with en_n driven by an inverter on the zapped rail (2.378 V, 915 ns);
+2.5 V); HBM with en_n open and with en_n driven by the hbminv inverter (a 2 um sg13_hv PMOS) on the
+zapped rail (2.378 V, 915 ns);
 the latch forced on, timing out (`latch_timeout`, 2.30 us); the armed clamp firing on a 5 ns
 power-up (`pup_fires`, 40 mA) and en_n stopping it (`enpup_off`, 0.33 uA at ff_hot); en_n's current
 when driven high (`en_high`, 9.0 uA at ss_hot); the model's spike and plateau (`model_spike`,
