@@ -216,13 +216,21 @@ def test_peaks_split_spike_and_plateau_both_orders(tmp_path, spike, plateau):
 
 # ---------------------------------------------------------------- the fits run to their optimum (R44)
 
-def test_fit_lands_on_the_optimum_whatever_the_units():
-    # the same C-V table (a step with 2 % ripple, so the optimum is not the table's own parameters)
-    # in pF and in F has one optimum: the two fits agree to 1e-9. Stopped at scipy's default
-    # tolerances (1e-8 on the step, which the 0.4 V of v1 dominates in F), they differed by about
-    # 1e-6, the sixth digit of a card (R44).
+def ripple_step():
+    # a C-V table: a step with 2 % ripple, so the optimum is not the table's own parameters
     v = np.linspace(-1.0, 2.0, 40)
-    c = (1.0 + 2.0 / (1.0 + np.exp(-(v - 0.4) / 0.1))) * (1.0 + 0.02 * np.sin(np.arange(40)))
+    return v, (1.0 + 2.0 / (1.0 + np.exp(-(v - 0.4) / 0.1))) * (1.0 + 0.02 * np.sin(np.arange(40)))
+
+
+# A listed miss (signoff/pending, design note 59): on a host without AVX-512 the two fits agree
+# only to 2.5e-9 in s1, so this case fails there; it passed on the AVX-512 host of the earlier CI.
+@pytest.mark.xfail(strict=False, reason="s1 agrees to 2.5e-9, not 1e-9, on a host without AVX-512 "
+                   "(signoff/pending, design note 59)")
+def test_fit_lands_on_the_optimum_whatever_the_units():
+    # the same C-V table in pF and in F has one optimum: the two fits agree to 1e-9. Stopped at
+    # scipy's default tolerances (1e-8 on the step, which the 0.4 V of v1 dominates in F), they
+    # differed by about 1e-6, the sixth digit of a card (R44).
+    v, c = ripple_step()
     pf, _ = F.fit_csteps(v, c, steps=1)
     ff, _ = F.fit_csteps(v, c * 1e-12, steps=1)
     for k in ("c0", "c1"):
@@ -230,6 +238,20 @@ def test_fit_lands_on_the_optimum_whatever_the_units():
     for k in ("v1", "s1"):
         assert ff[k] == pytest.approx(pf[k], rel=1e-9), k
     assert pf["v1"] == pytest.approx(0.4, abs=0.01) and pf["c1"] == pytest.approx(2.0, rel=0.05)
+
+
+@pytest.mark.parametrize("unit", [1e-15, 1e-13, 1e-12, 3e-12, 1e-11])
+def test_fit_runs_past_the_default_stop_in_farads(unit):
+    # The same table in farads, as the cards hold it, against the unscaled fit. Stopped at scipy's
+    # default tolerances, the fit is 8.1e-7 off in s1 in each of these units. Run to its optimum, it
+    # was at most 1.9e-8 off on a host without AVX-512 (at 1e-11 F). 1e-7 lies between the two.
+    v, c = ripple_step()
+    p1, _ = F.fit_csteps(v, c, steps=1)
+    pu, _ = F.fit_csteps(v, c * unit, steps=1)
+    for k in ("c0", "c1"):
+        assert pu[k] == pytest.approx(p1[k] * unit, rel=1e-7), k
+    for k in ("v1", "s1"):
+        assert pu[k] == pytest.approx(p1[k], rel=1e-7), k
 
 
 def test_a_parameter_at_its_bound_is_written_as_the_bound():

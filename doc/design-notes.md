@@ -735,3 +735,15 @@ reltol 1e-3 and 1e-4, a maximum step of 1 ns (the edge's scale), trtol 7, rshunt
 1e-13, gmin 1e-10, the sparse solver in place of KLU, maxord 2, and an operating point in place of
 uic. Not fixed: the datasheet gives the finished runs' figures and names the others as not
 finished.
+
+## 59. A test of the fit that passed on one host only
+tests/test_model_fit.py asks that the pF and F fits of one C-V table (a step with 2 % ripple) agree
+to 1e-9. It passed on the AVX-512 host of the earlier CI run and failed on a host without AVX-512:
+s1 agreed to 2.5e-9 there (pytest in the fresh-clone `.ci/run`; 3.7e-9 with the model bench's pinned
+arithmetic). Cause, read from the stopping rule (the cost itself was not mapped): the fit stops
+where its cost changes by no more than 4 eps (ftol), and the cost is flat to that level over a span
+of s1 of a few e-9; over other units in farads (1e-15 to 1e-11) the fits agree to 1.9e-8 at worst on
+that host. The five cards are not affected: they rebuilt byte for byte on that host. Not fixed in
+the fit: the case stays in as an expected failure and is listed in signoff/pending. The early stop
+that it was written to catch (scipy's default tolerances put s1 8.1e-7 off in each of those units)
+is gated by test_fit_runs_past_the_default_stop_in_farads at 1e-7.
