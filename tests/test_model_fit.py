@@ -227,9 +227,10 @@ def ripple_step():
 @pytest.mark.xfail(strict=False, reason="s1 agrees to 2.5e-9, not 1e-9, on a host without AVX-512 "
                    "(signoff/pending, design note 59)")
 def test_fit_lands_on_the_optimum_whatever_the_units():
-    # the same C-V table in pF and in F has one optimum: the two fits agree to 1e-9. Stopped at
-    # scipy's default tolerances (1e-8 on the step, which the 0.4 V of v1 dominates in F), they
-    # differed by about 1e-6, the sixth digit of a card (R44).
+    # the same C-V table in pF and in F has one optimum: the case asks that the two fits agree to
+    # 1e-9 (met on one host, missed on another, above). Stopped at scipy's default tolerances (1e-8
+    # on the step, which the 0.4 V of v1 dominates in F), they differed by about 1e-6, the sixth
+    # digit of a card (R44).
     v, c = ripple_step()
     pf, _ = F.fit_csteps(v, c, steps=1)
     ff, _ = F.fit_csteps(v, c * 1e-12, steps=1)

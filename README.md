@@ -64,7 +64,8 @@ carries this text (8 cores, an empty HOME); the worst corner is named.
 
 The 2 kV figures are with 100 pF of core load on the rail. A rail with tens of nF of decoupling
 rises too slowly under a zap for the slope detector. With 30 nF the clamp does not fire at ss_hot
-or ss_cold, and the zap's charge alone takes the rail above 3.3 V.
+or ss_cold, and the zap's charge alone takes the rail above 3.3 V (extracted leaves, bench hbm's
+network with the core load changed, run by hand: no committed bench).
 
 | row | limit | figure | view | corner | run |
 |---|---|---|---|---|---|

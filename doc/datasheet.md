@@ -14,7 +14,8 @@ and stays off on a power-up of 100 ns or slower and on the specification's power
   drawn macro, extracted, at tt: 2.11 V.
 - The 2 kV figures are with 100 pF of core load on the rail. A rail with tens of nF of decoupling
   rises too slowly under a zap for the slope detector. With 30 nF the clamp does not fire at
-  ss_hot or ss_cold, and the zap's charge alone takes the rail above 3.3 V.
+  ss_hot or ss_cold, and the zap's charge alone takes the rail above 3.3 V (extracted leaves,
+  bench hbm's network with the core load changed, run by hand: no committed bench).
 - 2 kV HBM onto a charged or powered rail: a second zap 100 us after the first 2.62 V; onto a rail
   left at 0.3 to 0.95 V, 2.78 V at worst; onto the rail powered at 1.2 V, 2.78 V (`make hbm-pre`);
   onto the rail fed at 1.32 V from a source that cannot sink, 3.15 V (row `hbm_powered`).
@@ -71,7 +72,8 @@ printed only). en_n left open (0.3 pF to each rail) does not disable the clamp d
 stronger than the inverter of bench `hbminv`, a 2 um sg13_hv PMOS (row `hbminv_peak`, 2.378 V at
 ss_hot; both rows extracted, signoff run). The kit's sg13g2_inv_2 and stronger cells, supplied from
 the zapped rail with their input low, disable the clamp in the middle of a 2 kV zap at ss_hot, and
-the rail then rises above 3.3 V.
+the rail then rises above 3.3 V (extracted leaves, bench hbminv with the kit's cell in place of its
+inverter, run by hand: no committed bench).
 
 ## Behaviour
 
